@@ -1,0 +1,44 @@
+SIGNOFF ?= signoff
+CONFIG := signoff/lynwavebuffer.toml
+CORNER ?= tt
+PLANS := channel pulse power
+STIMULI := $(PLANS:%=benches/%_stimulus.inc)
+
+.PHONY: all channel pulse test signoff check stimulus plots clean
+
+all: check
+
+stimulus: $(STIMULI)
+
+benches/%_stimulus.inc: tcl/channel_stimulus.tcl tcl/channel_plan.tcl
+	tclsh tcl/channel_stimulus.tcl $*
+
+# whole channel at one corner, then its readback table
+channel: $(STIMULI)
+	$(SIGNOFF) sim $(CONFIG) channel --corner $(CORNER)
+	@cat build/signoff/lynwavebuffer.sim.channel/spec/channel/$(CORNER)/channel_reads.txt
+
+pulse: $(STIMULI)
+	$(SIGNOFF) sim $(CONFIG) pulse --corner $(CORNER)
+	@cat build/signoff/lynwavebuffer.sim.pulse/spec/pulse/$(CORNER)/pulse_readback.txt
+
+# unit tests of the measurements, and the committed stimuli against their generator
+test:
+	@for plan in $(PLANS); do \
+	  tclsh tcl/channel_stimulus.tcl $$plan build/stimulus_check.inc >/dev/null && \
+	  cmp -s build/stimulus_check.inc benches/$${plan}_stimulus.inc || \
+	  { echo "benches/$${plan}_stimulus.inc is not what tcl/channel_stimulus.tcl writes"; exit 1; }; \
+	done
+	tclsh tests/all.tcl
+
+signoff: $(STIMULI)
+	$(SIGNOFF) run $(CONFIG); status=$$?; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+check: test signoff
+
+plots:
+	tclsh tcl/plots.tcl
+
+clean:
+	rm -rf build

@@ -1,0 +1,104 @@
+.include lwb_cell.spice
+
+.subckt lwb_array inbus
++ strb0 strb1 strb2 strb3 strb4 strb5 strb6 strb7 strb8 strb9 strb10 strb11 strb12 strb13 strb14 strb15
++ strbb0 strbb1 strbb2 strbb3 strbb4 strbb5 strbb6 strbb7 strbb8 strbb9 strbb10 strbb11 strbb12 strbb13 strbb14 strbb15
++ rselb0 rselb1 rselb2 rselb3 rselb4 rselb5 rselb6 rselb7 rselb8 rselb9 rselb10 rselb11 rselb12 rselb13 rselb14 rselb15
++ rbus vdd vddhv vss
+
+* end dummies
+xdl inbus vss vdd vddhv rbus vdd vddhv vss lwb_cell
+xdr inbus vss vdd vddhv rbus vdd vddhv vss lwb_cell
+
+* cells
+x0 inbus strb0 strbb0 rselb0 rbus vdd vddhv vss lwb_cell
+x1 inbus strb1 strbb1 rselb1 rbus vdd vddhv vss lwb_cell
+x2 inbus strb2 strbb2 rselb2 rbus vdd vddhv vss lwb_cell
+x3 inbus strb3 strbb3 rselb3 rbus vdd vddhv vss lwb_cell
+x4 inbus strb4 strbb4 rselb4 rbus vdd vddhv vss lwb_cell
+x5 inbus strb5 strbb5 rselb5 rbus vdd vddhv vss lwb_cell
+x6 inbus strb6 strbb6 rselb6 rbus vdd vddhv vss lwb_cell
+x7 inbus strb7 strbb7 rselb7 rbus vdd vddhv vss lwb_cell
+x8 inbus strb8 strbb8 rselb8 rbus vdd vddhv vss lwb_cell
+x9 inbus strb9 strbb9 rselb9 rbus vdd vddhv vss lwb_cell
+x10 inbus strb10 strbb10 rselb10 rbus vdd vddhv vss lwb_cell
+x11 inbus strb11 strbb11 rselb11 rbus vdd vddhv vss lwb_cell
+x12 inbus strb12 strbb12 rselb12 rbus vdd vddhv vss lwb_cell
+x13 inbus strb13 strbb13 rselb13 rbus vdd vddhv vss lwb_cell
+x14 inbus strb14 strbb14 rselb14 rbus vdd vddhv vss lwb_cell
+x15 inbus strb15 strbb15 rselb15 rbus vdd vddhv vss lwb_cell
+
+* bus wires, one piece a cell pitch
+* metal resistance is left out because extraction gives capacitance only
+xci0 inbus vss cparasitic c=10f
+xci1 inbus vss cparasitic c=10f
+xci2 inbus vss cparasitic c=10f
+xci3 inbus vss cparasitic c=10f
+xci4 inbus vss cparasitic c=10f
+xci5 inbus vss cparasitic c=10f
+xci6 inbus vss cparasitic c=10f
+xci7 inbus vss cparasitic c=10f
+xci8 inbus vss cparasitic c=10f
+xci9 inbus vss cparasitic c=10f
+xci10 inbus vss cparasitic c=10f
+xci11 inbus vss cparasitic c=10f
+xci12 inbus vss cparasitic c=10f
+xci13 inbus vss cparasitic c=10f
+xci14 inbus vss cparasitic c=10f
+xci15 inbus vss cparasitic c=10f
+xci16 inbus vss cparasitic c=10f
+xci17 inbus vss cparasitic c=10f
+xcr0 rbus vss cparasitic c=10f
+xcr1 rbus vss cparasitic c=10f
+xcr2 rbus vss cparasitic c=10f
+xcr3 rbus vss cparasitic c=10f
+xcr4 rbus vss cparasitic c=10f
+xcr5 rbus vss cparasitic c=10f
+xcr6 rbus vss cparasitic c=10f
+xcr7 rbus vss cparasitic c=10f
+xcr8 rbus vss cparasitic c=10f
+xcr9 rbus vss cparasitic c=10f
+xcr10 rbus vss cparasitic c=10f
+xcr11 rbus vss cparasitic c=10f
+xcr12 rbus vss cparasitic c=10f
+xcr13 rbus vss cparasitic c=10f
+xcr14 rbus vss cparasitic c=10f
+xcr15 rbus vss cparasitic c=10f
+xcr16 rbus vss cparasitic c=10f
+xcr17 rbus vss cparasitic c=10f
+
+* strobe wires
+xcs0 strb0 vss cparasitic c=8f
+xcsb0 strbb0 vss cparasitic c=8f
+xcs1 strb1 vss cparasitic c=8f
+xcsb1 strbb1 vss cparasitic c=8f
+xcs2 strb2 vss cparasitic c=8f
+xcsb2 strbb2 vss cparasitic c=8f
+xcs3 strb3 vss cparasitic c=8f
+xcsb3 strbb3 vss cparasitic c=8f
+xcs4 strb4 vss cparasitic c=8f
+xcsb4 strbb4 vss cparasitic c=8f
+xcs5 strb5 vss cparasitic c=8f
+xcsb5 strbb5 vss cparasitic c=8f
+xcs6 strb6 vss cparasitic c=8f
+xcsb6 strbb6 vss cparasitic c=8f
+xcs7 strb7 vss cparasitic c=8f
+xcsb7 strbb7 vss cparasitic c=8f
+xcs8 strb8 vss cparasitic c=8f
+xcsb8 strbb8 vss cparasitic c=8f
+xcs9 strb9 vss cparasitic c=8f
+xcsb9 strbb9 vss cparasitic c=8f
+xcs10 strb10 vss cparasitic c=8f
+xcsb10 strbb10 vss cparasitic c=8f
+xcs11 strb11 vss cparasitic c=8f
+xcsb11 strbb11 vss cparasitic c=8f
+xcs12 strb12 vss cparasitic c=8f
+xcsb12 strbb12 vss cparasitic c=8f
+xcs13 strb13 vss cparasitic c=8f
+xcsb13 strbb13 vss cparasitic c=8f
+xcs14 strb14 vss cparasitic c=8f
+xcsb14 strbb14 vss cparasitic c=8f
+xcs15 strb15 vss cparasitic c=8f
+xcsb15 strbb15 vss cparasitic c=8f
+
+.ends lwb_array

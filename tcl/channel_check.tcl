@@ -1,0 +1,301 @@
+#!/usr/bin/env tclsh
+# cells_ok of the channel bench, from the waves that benches/channel.sp writes
+
+source [file join [file dirname [info script]] channel_plan.tcl]
+
+namespace eval channel {
+    variable signals {out pos0 pos1 pos2 pos3 run rstb
+        strb0 strb1 strb2 strb3 strb4 strb5 strb6 strb7
+        strb8 strb9 strb10 strb11 strb12 strb13 strb14 strb15}
+}
+
+# wrdata file: time and value for every signal on each line
+proc channel::read_waves {path} {
+    variable signals
+    set width [expr {2 * [llength $signals]}]
+    set file [open $path]
+    set time {}
+    set columns [lrepeat [llength $signals] {}]
+    set number 0
+    while {[gets $file line] >= 0} {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != $width} {
+            close $file
+            error "$path line $number: [llength $words] fields, expected $width"
+        }
+        foreach word $words {
+            if {![string is double -strict $word]} {
+                close $file
+                error "$path line $number: '$word' is not a number"
+            }
+        }
+        lappend time [lindex $words 0]
+        set index 0
+        foreach {stamp value} $words {
+            lset columns $index end+1 $value
+            incr index
+        }
+    }
+    close $file
+    if {[llength $time] < 2} {
+        error "$path holds no waves"
+    }
+    set waves [dict create time $time]
+    foreach name $signals column $columns {
+        dict set waves $name $column
+    }
+    return $waves
+}
+
+# index of the last time point at or before t
+proc channel::locate {times t} {
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    if {$t < [lindex $times 0] || $t > [lindex $times end]} {
+        error "time $t lies outside the waves"
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $t} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $low
+}
+
+proc channel::value_at {waves name t} {
+    set times [dict get $waves time]
+    set values [dict get $waves $name]
+    set i [locate $times $t]
+    if {$i == [llength $times] - 1} {
+        return [lindex $values $i]
+    }
+    set t0 [lindex $times $i]
+    set t1 [lindex $times $i+1]
+    set v0 [lindex $values $i]
+    set v1 [lindex $values $i+1]
+    if {$t1 == $t0} {
+        return $v1
+    }
+    expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}
+}
+
+# spread of a signal over a window, end points included
+proc channel::spread {waves name from to} {
+    set times [dict get $waves time]
+    set values [dict get $waves $name]
+    set low [value_at $waves $name $from]
+    set high $low
+    set last [value_at $waves $name $to]
+    foreach v [list $last] {
+        set low [expr {min($low, $v)}]
+        set high [expr {max($high, $v)}]
+    }
+    for {set i [expr {[locate $times $from] + 1}]} {$i < [llength $times] && [lindex $times $i] < $to} {incr i} {
+        set v [lindex $values $i]
+        set low [expr {min($low, $v)}]
+        set high [expr {max($high, $v)}]
+    }
+    expr {$high - $low}
+}
+
+# rising and falling crossings of half supply within a window
+proc channel::crossings {waves name from to threshold} {
+    set times [dict get $waves time]
+    set values [dict get $waves $name]
+    set found {}
+    set i [locate $times $from]
+    set above [expr {[lindex $values $i] > $threshold}]
+    for {incr i} {$i < [llength $times] && [lindex $times $i] <= $to} {incr i} {
+        set now [expr {[lindex $values $i] > $threshold}]
+        if {$now != $above} {
+            lappend found [list [lindex $times $i] [expr {$now ? "rise" : "fall"}]]
+            set above $now
+        }
+    }
+    return $found
+}
+
+proc channel::median {values} {
+    set sorted [lsort -real $values]
+    set n [llength $sorted]
+    if {$n % 2} {
+        return [lindex $sorted [expr {$n / 2}]]
+    }
+    expr {([lindex $sorted [expr {$n / 2 - 1}]] + [lindex $sorted [expr {$n / 2}]]) / 2.0}
+}
+
+# pointer facts of one pass: pos register, first strobe after run, last to fall, strays
+proc channel::pointer {waves times threshold} {
+    dict with times {}
+    set pos 0
+    for {set bit 0} {$bit < 4} {incr bit} {
+        if {[value_at $waves pos$bit $read] > $threshold} {
+            incr pos [expr {1 << $bit}]
+        }
+    }
+    set end [expr {$read + $channel::slots * $channel::slot}]
+    set stray 0
+    set first {}
+    set last {}
+    for {set cell 0} {$cell < 16} {incr cell} {
+        if {[value_at $waves strb$cell $reset_fall] > $threshold} {
+            incr stray
+        }
+        foreach crossing [crossings $waves strb$cell $reset_fall $end $threshold] {
+            lassign $crossing t kind
+            if {$t < $run_rise || $t > $last_edge + 3e-9} {
+                incr stray
+            }
+            if {$kind eq "rise" && $t > $run_rise && ($first eq "" || $t < [lindex $first 0])} {
+                set first [list $t $cell]
+            }
+            if {$kind eq "fall" && ($last eq "" || $t > [lindex $last 0])} {
+                set last [list $t $cell]
+            }
+        }
+    }
+    dict create pos $pos stray $stray \
+        first [expr {$first eq "" ? -1 : [lindex $first 1]}] \
+        last [expr {$last eq "" ? -1 : [lindex $last 1]}]
+}
+
+# cells from oldest to newest: the oldest sits at pos + 1
+proc channel::age_order {pos} {
+    if {![string is integer -strict $pos] || $pos < 0 || $pos > 15} {
+        error "pos '$pos' is not a cell index"
+    }
+    lmap age {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {expr {($pos + 1 + $age) % 16}}
+}
+
+# reads of one pass in address order
+proc channel::reads {waves times} {
+    lmap cell {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {value_at $waves out [read_time $times $cell]}
+}
+
+proc channel::judge {waves vdd} {
+    variable passes
+    set threshold [expr {$vdd / 2}]
+    set ok [lrepeat 16 1]
+    set report [dict create]
+    set reads [dict create]
+    set pointer_ok 1
+
+    for {set index 0} {$index < [count]} {incr index} {
+        set times [times $index]
+        set name [dict get $times name]
+        set facts [pointer $waves $times $threshold]
+        dict set report $name pointer $facts
+        if {[dict get $facts stray] || [dict get $facts first] != 0 || [dict get $facts last] != [dict get $facts pos]} {
+            set pointer_ok 0
+        }
+        for {set cell 0} {$cell < 16} {incr cell} {
+            set t [read_time $times $cell]
+            if {[spread $waves out $t [expr {$t + 5e-9}]] > 1e-3} {
+                lset ok $cell 0
+            }
+        }
+        dict set reads $name [reads $waves $times]
+    }
+    if {!$pointer_ok} {
+        set ok [lrepeat 16 0]
+    }
+
+    # dc levels: median, level step, normal against test
+    foreach name {normal_low normal_high test_low test_high} {
+        set values [dict get $reads $name]
+        set middle [median $values]
+        for {set cell 0} {$cell < 16} {incr cell} {
+            if {abs([lindex $values $cell] - $middle) > 10e-3} {
+                lset ok $cell 0
+            }
+        }
+    }
+    set gains {}
+    for {set cell 0} {$cell < 16} {incr cell} {
+        foreach mode {normal test} {
+            set step [expr {[lindex [dict get $reads ${mode}_high] $cell] - [lindex [dict get $reads ${mode}_low] $cell]}]
+            if {$step < 0.80 * $channel::step || $step > 1.05 * $channel::step} {
+                lset ok $cell 0
+            }
+        }
+        foreach level {low high} {
+            if {abs([lindex [dict get $reads normal_$level] $cell] - [lindex [dict get $reads test_$level] $cell]) > 10e-3} {
+                lset ok $cell 0
+            }
+        }
+        lappend gains [expr {([lindex [dict get $reads normal_high] $cell] - [lindex [dict get $reads normal_low] $cell]) / ($channel::high - $channel::low)}]
+    }
+
+    # ramp, input-referred by each cell's own fit, in age order from pos
+    set pos [dict get $report ramp pointer pos]
+    set inputs {}
+    for {set cell 0} {$cell < 16} {incr cell} {
+        set gain [lindex $gains $cell]
+        if {$gain <= 0} {
+            lappend inputs nan
+            lset ok $cell 0
+            continue
+        }
+        lappend inputs [expr {$channel::low + ([lindex [dict get $reads ramp] $cell] - [lindex [dict get $reads normal_low] $cell]) / $gain}]
+    }
+    set expected [expr {$channel::step / 16.0}]
+    set steps {}
+    set order [age_order $pos]
+    for {set age 1} {$age < 16} {incr age} {
+        set cell [lindex $order $age]
+        set before [lindex $order $age-1]
+        if {"nan" in [list [lindex $inputs $cell] [lindex $inputs $before]]} {
+            lappend steps nan
+            continue
+        }
+        set rise [expr {[lindex $inputs $cell] - [lindex $inputs $before]}]
+        lappend steps $rise
+        if {abs($rise - $expected) > 5e-3} {
+            lset ok $cell 0
+            if {$age == 1} {
+                lset ok $before 0
+            }
+        }
+    }
+    dict create cells_ok [tcl::mathop::+ {*}$ok] ok $ok pointer_ok $pointer_ok reads $reads gains $gains steps $steps report $report
+}
+
+# readback table: one row a cell in address order, volts per pass, then ok
+proc channel::write_reads {result path} {
+    set reads [dict get $result reads]
+    set file [open $path w]
+    puts $file [format "%-5s %s %s" cell [join [lmap name [dict keys $reads] {format %-11s $name}]] ok]
+    for {set cell 0} {$cell < 16} {incr cell} {
+        puts $file [format "%-5d %s %d" $cell [join [lmap name [dict keys $reads] {format %-11.4f [lindex [dict get $reads $name] $cell]}]] [lindex [dict get $result ok] $cell]]
+    }
+    close $file
+}
+
+proc channel::summary {result} {
+    set lines [list "cells_ok = [dict get $result cells_ok]" "pointer_ok = [dict get $result pointer_ok]"]
+    dict for {name facts} [dict get $result report] {
+        lappend lines "pos_$name = [dict get $facts pointer pos]"
+    }
+    set gains [dict get $result gains]
+    lappend lines [format "gain_min = %.4f" [tcl::mathfunc::min {*}$gains]] [format "gain_max = %.4f" [tcl::mathfunc::max {*}$gains]]
+    set steps [lsearch -all -inline -not [dict get $result steps] nan]
+    if {[llength $steps]} {
+        lappend lines [format "ramp_step_min_mv = %.2f" [expr {1e3 * [tcl::mathfunc::min {*}$steps]}]]
+        lappend lines [format "ramp_step_max_mv = %.2f" [expr {1e3 * [tcl::mathfunc::max {*}$steps]}]]
+    }
+    join $lines \n
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {![info exists env(SIGNOFF_DIR)] || ![info exists env(SIGNOFF_VDD)]} {
+        puts stderr "SIGNOFF_DIR and SIGNOFF_VDD must be set"
+        exit 1
+    }
+    set result [channel::judge [channel::read_waves [file join $env(SIGNOFF_DIR) channel.txt]] $env(SIGNOFF_VDD)]
+    channel::write_reads $result [file join $env(SIGNOFF_DIR) channel_reads.txt]
+    puts [channel::summary $result]
+}

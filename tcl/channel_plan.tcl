@@ -1,0 +1,93 @@
+# channel bench timeline, shared by the stimulus generator and the check
+
+namespace eval channel {
+    variable period 2e-9
+    variable slot 50e-9
+    variable slots 16
+    variable pass_length 880e-9
+    variable step 0.25
+    variable low 0.70
+    variable high 0.95
+
+    # name mode level stop_count; the ramp pass runs from low to high over 16 ns
+    variable plans {
+        channel {
+            {normal_low  normal low   37}
+            {normal_high normal high  42}
+            {test_low    test   low   48}
+            {test_high   test   high  49}
+            {ramp        normal ramp  29}
+        }
+        pulse {
+            {pulse       normal pulse 29}
+        }
+        power {
+            {power       normal low   60}
+        }
+    }
+    variable passes [dict get $plans channel]
+}
+
+proc channel::use {plan} {
+    variable plans
+    variable passes
+    if {![dict exists $plans $plan]} {
+        error "no bench plan '$plan'"
+    }
+    set passes [dict get $plans $plan]
+}
+
+# sipm-like pulse: 1 ns rise from low to high, 4 ns fall time constant, onset 10 ns before the last edge
+proc channel::pulse_shape {times} {
+    variable low
+    variable high
+    set onset [expr {[dict get $times last_edge] - 10e-9}]
+    set corners [list [list [dict get $times start] $low] [list $onset $low ramp] [list [expr {$onset + 1e-9}] $high ramp]]
+    for {set k 1} {$k <= 12} {incr k} {
+        set t [expr {$onset + 1e-9 + $k * 1e-9}]
+        lappend corners [list $t [expr {$low + ($high - $low) * exp(-$k / 4.0)}] ramp]
+    }
+    return $corners
+}
+
+proc channel::level {name} {
+    variable low
+    variable high
+    return [set $name]
+}
+
+# times of one pass, in seconds from the start of the run
+proc channel::times {index} {
+    variable pass_length
+    variable passes
+    lassign [lindex $passes $index] name mode level count
+    set start [expr {$index * $pass_length}]
+
+    # clock edges fall on whole ns from start + 1 ns; run moves 0.5 ns off an edge
+    set run_rise [expr {$start + 8.5e-9}]
+    set run_fall [expr {$run_rise + $count * 1e-9}]
+    set last_edge [expr {$run_fall + 0.5e-9}]
+    set read [expr {$start + round(($run_fall - $start) * 1e9 + 10.5) * 1e-9}]
+    dict create name $name mode $mode level $level count $count start $start \
+        clock_start [expr {$start + 0.5e-9}] clock_stop [expr {$run_fall + 7.5e-9}] \
+        reset_fall [expr {$start + 2e-9}] reset_rise [expr {$start + 5e-9}] \
+        run_rise $run_rise run_fall $run_fall last_edge $last_edge \
+        ramp_start [expr {$last_edge - 13.5e-9}] ramp_end [expr {$last_edge + 2.5e-9}] \
+        input_step [expr {$last_edge + 3.5e-9}] read $read
+}
+
+proc channel::count {} {
+    variable passes
+    return [llength $passes]
+}
+
+proc channel::stop_time {} {
+    variable pass_length
+    expr {[count] * $pass_length}
+}
+
+# read window of cell i: value at 45 ns, settling judged from 45 to 50 ns
+proc channel::read_time {times cell} {
+    variable slot
+    expr {[dict get $times read] + $cell * $slot + 45e-9}
+}

@@ -1,0 +1,192 @@
+package require tcltest 2
+namespace import ::tcltest::*
+
+source [file join [file dirname [file normalize [info script]]] .. tcl channel_check.tcl]
+
+# an ideal channel's waves, with one slip applied where asked
+proc ideal_waves {args} {
+    array set slip {swap {} track -1 pos_offset 0 reset_strobe -1 gain 0.9 unsettled -1 first 0 invert 0}
+    array set slip $args
+    set vdd 1.2
+    set corners [dict create]
+    foreach name $channel::signals {
+        dict set corners $name {}
+    }
+    set edge 50e-12
+
+    for {set index 0} {$index < [channel::count]} {incr index} {
+        set times [channel::times $index]
+        dict with times {}
+        set stop [expr {$read + 16 * $channel::slot}]
+
+        # input seen by the cells
+        if {$level eq "ramp"} {
+            set input [list [list $start $channel::low] [list $ramp_start $channel::low] [list $ramp_end $channel::high] \
+                           [list $input_step $channel::high] [list [expr {$input_step + $edge}] $channel::low]]
+        } else {
+            set before [channel::level $level]
+            set after [expr {$level eq "low" ? $before + $channel::step : $before - $channel::step}]
+            set input [list [list $start $before] [list $input_step $before] [list [expr {$input_step + $edge}] $after]]
+        }
+
+        # strobes: cell 0 first, one a ns, each high 2 ns
+        set rises {}
+        for {set t [expr {$run_rise + 1.5e-9}]; set n $slip(first)} {$t <= $last_edge + 1e-12} {set t [expr {$t + 1e-9}]; incr n} {
+            lappend rises [list [expr {$n % 16}] $t]
+        }
+        set newest [lindex $rises end 0]
+        set held [lrepeat 16 {}]
+        foreach rise $rises {
+            lassign $rise cell t
+            set strobe $cell
+            foreach {a b} $slip(swap) {
+                if {$cell == $a} {set strobe $b} elseif {$cell == $b} {set strobe $a}
+            }
+            dict lappend corners strb$strobe [list [expr {$t - $edge}] 0] [list $t $vdd] [list [expr {$t + 2e-9}] $vdd] [list [expr {$t + 2e-9 + $edge}] 0]
+            lset held $strobe [expr {$t + 2e-9}]
+        }
+        if {$slip(reset_strobe) >= 0} {
+            dict lappend corners strb$slip(reset_strobe) [list $reset_fall 0] [list [expr {$reset_fall + $edge}] $vdd] [list $reset_rise $vdd] [list [expr {$reset_rise + $edge}] 0]
+        }
+
+        # pos register
+        set pos [expr {($newest + $slip(pos_offset)) % 16}]
+        for {set bit 0} {$bit < 4} {incr bit} {
+            set level_bit [expr {(($pos >> $bit) & 1) ? $vdd : 0}]
+            dict lappend corners pos$bit [list [expr {$last_edge + 1e-9}] $level_bit] [list $stop $level_bit]
+        }
+        dict lappend corners run [list $run_rise 0] [list [expr {$run_rise + $edge}] $vdd] [list $run_fall $vdd] [list [expr {$run_fall + $edge}] 0]
+        dict lappend corners rstb [list $reset_fall $vdd] [list [expr {$reset_fall + $edge}] 0] [list $reset_rise 0] [list [expr {$reset_rise + $edge}] $vdd]
+
+        # reads: settle within 10 ns of the slot start
+        for {set cell 0} {$cell < 16} {incr cell} {
+            set sampled [expr {$cell == $slip(track) ? [lindex $input end end] : [pwl $input [lindex $held $cell]]}]
+            set level [expr {0.9 + ($slip(invert) ? -1 : 1) * $slip(gain) * $sampled}]
+            set slot [expr {$read + $cell * $channel::slot}]
+            set settled [expr {$slot + ($cell == $slip(unsettled) ? 48e-9 : 10e-9)}]
+            dict lappend corners out [list [expr {$slot + 8e-9}] 1.6] [list $settled $level] [list [expr {$slot + $channel::slot - $edge}] $level]
+        }
+    }
+    grid $corners
+}
+
+proc pwl {corners t} {
+    set last [lindex $corners 0 1]
+    foreach corner $corners {
+        lassign $corner time value
+        if {$time > $t} {
+            lassign $previous t0 v0
+            return [expr {$v0 + ($value - $v0) * ($t - $t0) / ($time - $t0)}]
+        }
+        set previous $corner
+        set last $value
+    }
+    return $last
+}
+
+# every signal on one common time axis
+proc grid {corners} {
+    set times [list 0.0 [channel::stop_time]]
+    dict for {name list} $corners {
+        foreach corner $list {
+            lappend times [lindex $corner 0]
+        }
+    }
+    set times [lsort -real -unique $times]
+    set waves [dict create time $times]
+    dict for {name list} $corners {
+        set list [lsort -real -index 0 $list]
+        if {$list eq ""} {
+            set list {{0.0 0.0}}
+        }
+        set first [list [list 0.0 [lindex $list 0 1]]]
+        set values {}
+        set i 0
+        set all [concat $first $list]
+        foreach t $times {
+            while {$i < [llength $all] - 1 && [lindex $all $i+1 0] <= $t} {
+                incr i
+            }
+            if {$i == [llength $all] - 1} {
+                lappend values [lindex $all $i 1]
+            } else {
+                lassign [lindex $all $i] t0 v0
+                lassign [lindex $all $i+1] t1 v1
+                lappend values [expr {$t1 == $t0 ? $v1 : $v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+            }
+        }
+        dict set waves $name $values
+    }
+    return $waves
+}
+
+proc cells {args} {
+    dict get [channel::judge [ideal_waves {*}$args] 1.2] cells_ok
+}
+
+test channel-ideal {an ideal channel passes every cell} -body {
+    cells
+} -result 16
+
+test channel-ideal-steps {ramp steps are 15.6 mV} -body {
+    set steps [dict get [channel::judge [ideal_waves] 1.2] steps]
+    list [llength $steps] [format %.1f [expr {1e3 * [tcl::mathfunc::min {*}$steps]}]] [format %.1f [expr {1e3 * [tcl::mathfunc::max {*}$steps]}]]
+} -result {15 15.6 15.6}
+
+test channel-swapped-strobes {swapped strobes fail the cells around them} -body {
+    expr {[cells swap {5 6}] <= 14}
+} -result 1
+
+test channel-swapped-strobes-reverse {the same pair named the other way fails alike} -body {
+    expr {[cells swap {6 5}] == [cells swap {5 6}]}
+} -result 1
+
+test channel-still-tracking {a cell still tracking after the stop fails} -body {
+    expr {[cells track 9] < 16}
+} -result 1
+
+test channel-wrong-pos {a pos one off fails every cell} -body {
+    list [cells pos_offset 1] [cells pos_offset 15]
+} -result {0 0}
+
+test channel-reset-strobe {a strobe raised by rstb fails every cell} -body {
+    cells reset_strobe 3
+} -result 0
+
+test channel-first-strobe {a start on another cell than 0 fails} -body {
+    cells first 1
+} -result 0
+
+test channel-half-gain {a gain of half fails the level window} -body {
+    cells gain 0.45
+} -result 0
+
+test channel-inverted {an inverting read path fails} -body {
+    cells invert 1
+} -result 0
+
+test channel-unsettled {a read still moving in the last 5 ns fails that cell} -body {
+    cells unsettled 4
+} -result 15
+
+test channel-missing-file {a missing wave file is an error} -body {
+    channel::read_waves [file join [file dirname [info script]] cases no_such_file.txt]
+} -returnCodes error -match glob -result *
+
+test channel-garbled-file {a garbled wave file is an error} -body {
+    channel::read_waves [file join [file dirname [info script]] cases channel_garbled.txt]
+} -returnCodes error -match glob -result {*not a number*}
+
+test channel-short-line {a line with fields missing is an error} -body {
+    channel::read_waves [file join [file dirname [info script]] cases channel_short.txt]
+} -returnCodes error -match glob -result {*fields*}
+
+test channel-age-order {the oldest cell follows pos} -body {
+    list [lrange [channel::age_order 5] 0 1] [lindex [channel::age_order 5] end] [lindex [channel::age_order 15] 0]
+} -result {{6 7} 5 0}
+
+test channel-age-order-range {a pos outside 0 to 15 is refused} -body {
+    channel::age_order 16
+} -returnCodes error -match glob -result {*not a cell index*}
+
+cleanupTests

@@ -1,0 +1,3 @@
+# Design failures
+
+Each entry gives what failed, where it was seen, the cause and the fix.
