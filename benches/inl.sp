@@ -48,16 +48,16 @@ xarr inbus
 + rselb0 rselb1 rselb2 rselb3 rselb4 rselb5 rselb6 rselb7 rselb8 rselb9 rselb10 rselb11 rselb12 rselb13 rselb14 rselb15
 + rbus vdd vddhv 0 lwb_array
 
-* read side, address 15 held
+* read side, address 15 held; pre stays high while idle so that rbus waits at vpre
 vpre pre_source 0 pwl(
-+ 0 0 16.975n 0 17.025n {vdd} 21.975n {vdd}
-+ 22.025n 0 91.975n 0 92.025n {vdd} 96.975n {vdd}
-+ 97.025n 0 456.975n 0 457.025n {vdd} 461.975n {vdd}
-+ 462.025n 0 551.975n 0 552.025n {vdd} 556.975n {vdd}
-+ 557.025n 0 716.975n 0 717.025n {vdd} 721.975n {vdd}
-+ 722.025n 0 801.975n 0 802.025n {vdd} 806.975n {vdd}
-+ 807.025n 0 1066.975n 0 1067.025n {vdd} 1071.975n {vdd}
-+ 1072.025n 0 )
++ 0 {vdd} 21.975n {vdd} 22.025n 0 64.975n 0
++ 65.025n {vdd} 96.975n {vdd} 97.025n 0 139.975n 0
++ 140.025n {vdd} 461.975n {vdd} 462.025n 0 504.975n 0
++ 505.025n {vdd} 556.975n {vdd} 557.025n 0 599.975n 0
++ 600.025n {vdd} 721.975n {vdd} 722.025n 0 764.975n 0
++ 765.025n {vdd} 806.975n {vdd} 807.025n 0 849.975n 0
++ 850.025n {vdd} 1071.975n {vdd} 1072.025n 0 1114.975n 0
++ 1115.025n {vdd} )
 vren ren_source 0 pwl(
 + 0 0 22.975n 0 23.025n {vdd} 64.975n {vdd}
 + 65.025n 0 97.975n 0 98.025n {vdd} 139.975n {vdd}
@@ -80,24 +80,25 @@ xpad out 0 cparasitic c=2p
 .save v(out) v(in)
 .tran 10p 1120.000n 0 200p
 
-* read at 45 ns into each slot; settling over its last 5 ns
-.meas tran read0 find v(out) at=60.000n
-.meas tran read1 find v(out) at=135.000n
-.meas tran read2 find v(out) at=500.000n
-.meas tran read3 find v(out) at=595.000n
-.meas tran read4 find v(out) at=760.000n
-.meas tran read5 find v(out) at=845.000n
-.meas tran read6 find v(out) at=1110.000n
-.meas tran moving0 pp v(out) from=60.000n to=65.000n
-.meas tran moving1 pp v(out) from=135.000n to=140.000n
-.meas tran moving2 pp v(out) from=500.000n to=505.000n
-.meas tran moving3 pp v(out) from=595.000n to=600.000n
-.meas tran moving4 pp v(out) from=760.000n to=765.000n
-.meas tran moving5 pp v(out) from=845.000n to=850.000n
-.meas tran moving6 pp v(out) from=1110.000n to=1115.000n
-
 .control
 run
+
+* read at 45 ns into each slot; settling over its last 5 ns
+meas tran read0 find v(out) at=60.000n
+meas tran read1 find v(out) at=135.000n
+meas tran read2 find v(out) at=500.000n
+meas tran read3 find v(out) at=595.000n
+meas tran read4 find v(out) at=760.000n
+meas tran read5 find v(out) at=845.000n
+meas tran read6 find v(out) at=1110.000n
+meas tran moving0 pp v(out) from=60.000n to=65.000n
+meas tran moving1 pp v(out) from=135.000n to=140.000n
+meas tran moving2 pp v(out) from=500.000n to=505.000n
+meas tran moving3 pp v(out) from=595.000n to=600.000n
+meas tran moving4 pp v(out) from=760.000n to=765.000n
+meas tran moving5 pp v(out) from=845.000n to=850.000n
+meas tran moving6 pp v(out) from=1110.000n to=1115.000n
+
 let levels = vector(7)
 let reads = vector(7)
 let moving = vector(7)

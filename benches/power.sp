@@ -7,18 +7,17 @@ lynwavebuffer sampling power, both supplies, at 1 GS/s
 .tran 5p 62n 0 20p
 
 * two whole turns after the first, 16 clock periods
-.meas tran vdd_mw avg par('-1e3 * {vdd} * i(vdd)') from=28n to=60n
-.meas tran vddhv_mw avg par('-1e3 * {vddhv} * i(vddhv)') from=28n to=60n
+.meas tran idd avg i(vdd) from=28n to=60n
+.meas tran iddhv avg i(vddhv) from=28n to=60n
 
 * one turn of strb0 proves the ring runs; the power figure is void without it
-.meas tran turn_ns trig v(xdut.strb0) val={vdd/2} rise=1 targ v(xdut.strb0) val={vdd/2} rise=2
+.meas tran turn trig v(xdut.strb0) val={vdd/2} rise=1 targ v(xdut.strb0) val={vdd/2} rise=2
+.meas tran vdd_mw param='-1e3 * {vdd} * idd'
+.meas tran vddhv_mw param='-1e3 * {vddhv} * iddhv'
+.meas tran sampling_mw param='vdd_mw + vddhv_mw + 0 * turn'
 
 .control
 run
-let sampling_mw = vdd_mw + vddhv_mw + 0 * turn_ns
-print sampling_mw
-let turn_ns = turn_ns * 1e9
-print turn_ns
 let steps = length(time)
 print steps
 .endc

@@ -10,7 +10,7 @@
 xdl inbus vss vdd vddhv rbus vdd vddhv vss lwb_cell
 xdr inbus vss vdd vddhv rbus vdd vddhv vss lwb_cell
 
-* cells
+* cells, cell 0 nearest the input mux
 x0 inbus strb0 strbb0 rselb0 rbus vdd vddhv vss lwb_cell
 x1 inbus strb1 strbb1 rselb1 rbus vdd vddhv vss lwb_cell
 x2 inbus strb2 strbb2 rselb2 rbus vdd vddhv vss lwb_cell
@@ -28,46 +28,12 @@ x13 inbus strb13 strbb13 rselb13 rbus vdd vddhv vss lwb_cell
 x14 inbus strb14 strbb14 rselb14 rbus vdd vddhv vss lwb_cell
 x15 inbus strb15 strbb15 rselb15 rbus vdd vddhv vss lwb_cell
 
-* bus wires, one piece a cell pitch
-* metal resistance is left out because extraction gives capacitance only
-xci0 inbus vss cparasitic c=10f
-xci1 inbus vss cparasitic c=10f
-xci2 inbus vss cparasitic c=10f
-xci3 inbus vss cparasitic c=10f
-xci4 inbus vss cparasitic c=10f
-xci5 inbus vss cparasitic c=10f
-xci6 inbus vss cparasitic c=10f
-xci7 inbus vss cparasitic c=10f
-xci8 inbus vss cparasitic c=10f
-xci9 inbus vss cparasitic c=10f
-xci10 inbus vss cparasitic c=10f
-xci11 inbus vss cparasitic c=10f
-xci12 inbus vss cparasitic c=10f
-xci13 inbus vss cparasitic c=10f
-xci14 inbus vss cparasitic c=10f
-xci15 inbus vss cparasitic c=10f
-xci16 inbus vss cparasitic c=10f
-xci17 inbus vss cparasitic c=10f
-xcr0 rbus vss cparasitic c=10f
-xcr1 rbus vss cparasitic c=10f
-xcr2 rbus vss cparasitic c=10f
-xcr3 rbus vss cparasitic c=10f
-xcr4 rbus vss cparasitic c=10f
-xcr5 rbus vss cparasitic c=10f
-xcr6 rbus vss cparasitic c=10f
-xcr7 rbus vss cparasitic c=10f
-xcr8 rbus vss cparasitic c=10f
-xcr9 rbus vss cparasitic c=10f
-xcr10 rbus vss cparasitic c=10f
-xcr11 rbus vss cparasitic c=10f
-xcr12 rbus vss cparasitic c=10f
-xcr13 rbus vss cparasitic c=10f
-xcr14 rbus vss cparasitic c=10f
-xcr15 rbus vss cparasitic c=10f
-xcr16 rbus vss cparasitic c=10f
-xcr17 rbus vss cparasitic c=10f
+* bus wire loads
+* metal resistance is left out because extraction gives capacitance only, so each bus is one node
+xcin inbus vss cparasitic c=180f
+xcrd rbus vss cparasitic c=180f
 
-* strobe wires
+* strobe wire loads
 xcs0 strb0 vss cparasitic c=8f
 xcsb0 strbb0 vss cparasitic c=8f
 xcs1 strb1 vss cparasitic c=8f

@@ -1,24 +1,44 @@
 .subckt lwb_bias vbn vbp vbpc vpre vddhv vss
 
 * constant-gm core
-xm1 vbn vbn vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm2 vbp vbn src vss sg13_hv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-xr1 src vss vss rppd w=1u l=40u b=0
-xm3 vbn vbp vddhv vddhv sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xm4 vbp vbp vddhv vddhv sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xm1 core core sense vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm2 pgate core src vss sg13_hv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xr1 src vss vss rppd w=1u l=44u b=0
+* small drop in the diode leg, so that its current can be read from a node voltage. the
+* nmos mirrors off core carry the same drop
+xr2 sense vss vss rppd w=1u l=4u b=0
+xm3 core pgate vddhv vddhv sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xm4 pgate pgate vddhv vddhv sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * start-up
 xm5 kick vss vddhv vddhv sg13_hv_pmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm6 kick vbn vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm7 vbp kick vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm6 kick core vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm7 pgate kick vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* outputs
+* vbn and vbp come from their own diodes outside the core loop, so that kicks from the ota
+* and the bus load recover at a diode's gm instead of the slow loop
+xm8 vbnc pgate vddhv vddhv sg13_hv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xm9 vbn vbpc vbnc vddhv sg13_hv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xm10 vbn vbn vss vss sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xm11 vbp quiet deg1 vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xr4 deg1 vss vss rppd w=1u l=4u b=0
+xm12 vbp vbp vddhv vddhv sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* the load copies vbp straight onto rbus, so the core noise reaches it through a 1.3 mhz low-pass
+xr3 core quiet vss rppd w=0.5u l=380u b=0
+xc2 quiet vss cap_cmim w=20u l=20u
+xc3 vbp vddhv cap_cmim w=25u l=25u
 
 * cascode gate
-xm8 vbpc vbn vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm9 vbpc vbpc vddhv vddhv sg13_hv_pmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xm13 vbpc core deg2 vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xr5 deg2 vss vss rppd w=1u l=8u b=0
+xm14 vbpc vbpc vddhv vddhv sg13_hv_pmos w=0.75u l=1u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
 
 * precharge level
-xm10 vpre vbp vddhv vddhv sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xm11 mid mid vpre vpre sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xm12 mid mid vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* cascoded, so that the charge each precharge dumps on vpre stays off the core
+xm15 vprec pgate vddhv vddhv sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm16 vpre vbpc vprec vddhv sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm17 mid mid vpre vpre sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm18 mid mid vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xc1 vpre vss cap_cmim w=30u l=30u
 .ends lwb_bias

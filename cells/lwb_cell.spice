@@ -11,7 +11,8 @@ xdn store strbb store vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0 ps=1.2
 xdp store strb store vdd sg13_lv_pmos w=3.2u l=0.13u ng=1 as=1.088p ad=0 ps=7.08u pd=0
 
 * 97f nominal, so the node stays under 126f at cap wcs
-xcs store vss cap_cmim w=8u l=8u
+* the top plate goes to vss because the model's plate resistance on a floating node stops the operating point
+xcs vss store cap_cmim w=8u l=8u
 
 * follower
 xfol vss store source source sg13_hv_pmos w=3u l=0.4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u

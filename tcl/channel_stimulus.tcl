@@ -108,6 +108,9 @@ for {set index 0} {$index < [channel::count]} {incr index} {
         lappend precharge [list [expr {$slot + 2e-9}] 1] [list [expr {$slot + 7e-9}] 0]
         lappend enable [list [expr {$slot + 8e-9}] 1] [list [expr {$slot + $channel::slot}] 0]
     }
+
+    # precharge held between passes, so that rbus and out wait at vpre and not at vddhv
+    lappend precharge [list [expr {$read + $channel::slots * $channel::slot + 2e-9}] 1]
 }
 if {$tester eq ""} {
     set tester [list [list 0 $middle]]
@@ -123,7 +126,7 @@ puts $out [card vrstb rstb_source 0 [logic_pwl $reset 1]]
 puts $out [card vrun run_source 0 [logic_pwl $run 0]]
 puts $out [card vtest test_source 0 [logic_pwl $test 0]]
 puts $out [card vren ren_source 0 [logic_pwl $enable 0]]
-puts $out [card vpre pre_source 0 [logic_pwl $precharge 0]]
+puts $out [card vpre pre_source 0 [logic_pwl $precharge 1]]
 for {set bit 0} {$bit < 4} {incr bit} {
     puts $out [card vraddr$bit raddr${bit}_source 0 [logic_pwl [lindex $address $bit] 0]]
 }

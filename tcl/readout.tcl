@@ -1,0 +1,170 @@
+#!/usr/bin/env tclsh
+# readout bench check: per-slot read value, settling, select pattern and level steps
+
+namespace eval readout {
+    variable first_slot 10e-9
+    variable slot 50e-9
+    variable cells 16
+    variable read_at 45e-9
+    variable settle_window 5e-9
+    variable settle_tolerance 1e-3
+    variable step_min 0.200
+    variable step_max 0.262
+}
+
+# wrdata table with one time column and a header of vector names
+proc readout::load {path} {
+    set fh [open $path r]
+    set lines [split [string trim [read $fh]] \n]
+    close $fh
+    set names [lindex $lines 0]
+    set columns {}
+    set index 0
+    foreach name $names {
+        dict set columns $name $index
+        incr index
+    }
+    foreach needed [list time v(vddhv) v(out)] {
+        if {![dict exists $columns $needed]} { error "$path: no column $needed" }
+    }
+    variable cells
+    for {set i 0} {$i < $cells} {incr i} {
+        foreach needed [list v(rselb$i) v(xarr.x$i.store)] {
+            if {![dict exists $columns $needed]} { error "$path: no column $needed" }
+        }
+    }
+    set rows {}
+    set last -1
+    foreach line [lrange $lines 1 end] {
+        set row [string trim $line]
+        if {[llength $row] != [llength $names]} { error "$path: short row: $line" }
+        foreach value $row {
+            if {![string is double -strict $value]} { error "$path: not a number: $value" }
+        }
+        set time [lindex $row 0]
+        if {$time < $last} { error "$path: time runs backwards at $time" }
+        set last $time
+        lappend rows $row
+    }
+    if {[llength $rows] < 2} { error "$path: no data" }
+    return [dict create columns $columns rows $rows]
+}
+
+proc readout::column {data name} {
+    return [dict get [dict get $data columns] $name]
+}
+
+# linear interpolation of one column at time t
+proc readout::value_at {data name t} {
+    set column [column $data $name]
+    set previous {}
+    foreach row [dict get $data rows] {
+        set time [lindex $row 0]
+        if {$time >= $t} {
+            if {$previous eq {} || $time == [lindex $previous 0]} {
+                return [lindex $row $column]
+            }
+            set t0 [lindex $previous 0]
+            set v0 [lindex $previous $column]
+            set v1 [lindex $row $column]
+            return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($time - $t0)}]
+        }
+        set previous $row
+    }
+    error "no data at [format %.3g $t] s"
+}
+
+# rows with from <= time <= to
+proc readout::window {data from to} {
+    set out {}
+    foreach row [dict get $data rows] {
+        set time [lindex $row 0]
+        if {$time >= $from && $time <= $to} { lappend out $row }
+    }
+    return $out
+}
+
+proc readout::check {data} {
+    variable first_slot
+    variable slot
+    variable cells
+    variable read_at
+    variable settle_window
+    variable settle_tolerance
+    variable step_min
+    variable step_max
+
+    set end [lindex [dict get $data rows] end 0]
+    set last_slot_end [expr {$first_slot + $cells * $slot}]
+    if {$end < $last_slot_end - 1e-12} {
+        error "trace ends at [format %.4g $end] s, before the last slot"
+    }
+    set out [column $data v(out)]
+    set supply [value_at $data v(vddhv) 0]
+
+    set reads {}
+    set good {}
+    set offsets {}
+    for {set k 0} {$k < $cells} {incr k} {
+        set start [expr {$first_slot + $k * $slot}]
+        set read [value_at $data v(out) [expr {$start + $read_at}]]
+        lappend reads $read
+        lappend offsets [expr {1000.0 * ($read - [value_at $data v(xarr.x$k.store) 0])}]
+
+        # settled over the last part of the slot
+        set rows [window $data [expr {$start + $read_at}] [expr {$start + $read_at + $settle_window}]]
+        if {[llength $rows] < 2} { error "slot $k: too few points to judge settling" }
+        set ok 1
+        foreach row $rows {
+            if {abs([lindex $row $out] - $read) > $settle_tolerance} { set ok 0 }
+        }
+
+        # no select while ren is low, then only the addressed one
+        set idle [window $data [expr {$start + 4e-9}] [expr {$start + 8e-9}]]
+        set active [window $data [expr {$start + 15e-9}] [expr {$start + $slot}]]
+        if {[llength $idle] < 1 || [llength $active] < 2} { error "slot $k: too few points to judge selects" }
+        for {set i 0} {$i < $cells} {incr i} {
+            set column [column $data v(rselb$i)]
+            foreach row $idle {
+                if {[lindex $row $column] < 0.9 * $supply} { set ok 0 }
+            }
+            foreach row $active {
+                set level [lindex $row $column]
+                if {$i == $k && $level > 0.1 * $supply} { set ok 0 }
+                if {$i != $k && $level < 0.9 * $supply} { set ok 0 }
+            }
+        }
+        lappend good $ok
+    }
+
+    # each read must step by the alternating pattern against its neighbours
+    set count 0
+    for {set k 0} {$k < $cells} {incr k} {
+        set ok [lindex $good $k]
+        foreach j [list [expr {$k - 1}] [expr {$k + 1}]] {
+            if {$j < 0 || $j >= $cells} continue
+            set step [expr {abs([lindex $reads $k] - [lindex $reads $j])}]
+            if {$step < $step_min || $step > $step_max} { set ok 0 }
+        }
+        incr count $ok
+    }
+
+    set sorted [lsort -real $offsets]
+    return [dict create cells_ok $count \
+        offset_mv_min [lindex $sorted 0] offset_mv_max [lindex $sorted end]]
+}
+
+proc readout::main {} {
+    if {![info exists ::env(SIGNOFF_DIR)]} { error "SIGNOFF_DIR is not set" }
+    set figures [check [load [file join $::env(SIGNOFF_DIR) readout.txt]]]
+    puts "cells_ok = [dict get $figures cells_ok]"
+    puts [format "offset_mv_min = %.3f" [dict get $figures offset_mv_min]]
+    puts [format "offset_mv_max = %.3f" [dict get $figures offset_mv_max]]
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch readout::main message]} {
+        puts stderr "readout check: $message"
+        exit 1
+    }
+}
