@@ -99,6 +99,8 @@ meas tran moving4 pp v(out) from=760.000n to=765.000n
 meas tran moving5 pp v(out) from=845.000n to=850.000n
 meas tran moving6 pp v(out) from=1110.000n to=1115.000n
 
+* a plot of its own, so that wrdata writes seven rows and not the time axis
+setplot new
 let levels = vector(7)
 let reads = vector(7)
 let moving = vector(7)
@@ -109,22 +111,22 @@ let levels[3] = 0.783333
 let levels[4] = 0.908333
 let levels[5] = 0.741667
 let levels[6] = 0.866667
-let reads[0] = read0
-let reads[1] = read1
-let reads[2] = read2
-let reads[3] = read3
-let reads[4] = read4
-let reads[5] = read5
-let reads[6] = read6
-let moving[0] = moving0
-let moving[1] = moving1
-let moving[2] = moving2
-let moving[3] = moving3
-let moving[4] = moving4
-let moving[5] = moving5
-let moving[6] = moving6
+let reads[0] = tran1.read0
+let reads[1] = tran1.read1
+let reads[2] = tran1.read2
+let reads[3] = tran1.read3
+let reads[4] = tran1.read4
+let reads[5] = tran1.read5
+let reads[6] = tran1.read6
+let moving[0] = tran1.moving0
+let moving[1] = tran1.moving1
+let moving[2] = tran1.moving2
+let moving[3] = tran1.moving3
+let moving[4] = tran1.moving4
+let moving[5] = tran1.moving5
+let moving[6] = tran1.moving6
 wrdata inl.txt levels reads moving
-let steps = length(time)
+let steps = length(tran1.time)
 print steps
 .endc
 .end

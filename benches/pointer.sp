@@ -12,8 +12,9 @@ rclkp clkp_source clkp 50
 rclkn clkn_source clkn 50
 
 * controls through kit buffers, which add about 50 ps, so run moves 0.5 ns off the clock edges
-vrstb rstb_source 0 pwl(0 {vdd} 3.4n {vdd} 3.45n 0 5.4n 0 5.45n {vdd} 30.4n {vdd} 30.45n 0 31.4n 0 31.45n {vdd})
-vrun run_source 0 pwl(0 0 6.4n 0 6.45n {vdd} 24.4n {vdd} 24.45n 0 32.4n 0 32.45n {vdd} 35.4n {vdd} 35.45n 0)
+* the first run stops on master 0 after a full turn, the second on slave 1 after four strobes
+vrstb rstb_source 0 pwl(0 {vdd} 3.4n {vdd} 3.45n 0 5.4n 0 5.45n {vdd} 29.4n {vdd} 29.45n 0 30.4n 0 30.45n {vdd})
+vrun run_source 0 pwl(0 0 6.4n 0 6.45n {vdd} 23.4n {vdd} 23.45n 0 30.4n 0 30.45n {vdd} 34.4n {vdd} 34.45n 0)
 xbrstb rstb rstb_source vdd_drive 0 sg13g2_buf_4
 xbrun run run_source vdd_drive 0 sg13g2_buf_4
 
@@ -41,8 +42,13 @@ xcpos3 pos3 0 cparasitic c=20f
 
 .save v(vdd) v(run) v(strb0) v(strb1) v(strb2) v(strb3) v(strb4) v(strb5) v(strb6) v(strb7) v(strb8) v(strb9) v(strb10) v(strb11) v(strb12) v(strb13) v(strb14) v(strb15) v(pos0) v(pos1) v(pos2) v(pos3) v(ph1) v(ph2) i(vring)
 
+* trapezoidal steps at reltol 2e-4 move no printed figure by 1 ps against the header's gear
+* at 1e-4, at half the cost. gear at 3e-4 moved the ss_cold gap by 1.2 ps, and trap at 3e-4
+* the tt spacing by 1.6 ps.
+.option method=trap reltol=2e-4 klu
+
 .control
-tran 5p 42.5n 0 50p uic
+tran 5p 41n 0 200p uic
 let steps = length(time)
 print steps
 

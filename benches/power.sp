@@ -3,21 +3,30 @@ lynwavebuffer sampling power, both supplies, at 1 GS/s
 .include channel_rig.inc
 .include power_stimulus.inc
 
-.save i(vdd) i(vddhv) v(xdut.strb0)
-.tran 5p 62n 0 20p
-
-* two whole turns after the first, 16 clock periods
-.meas tran idd avg i(vdd) from=28n to=60n
-.meas tran iddhv avg i(vddhv) from=28n to=60n
-
-* one turn of strb0 proves the ring runs; the power figure is void without it
-.meas tran turn trig v(xdut.strb0) val={vdd/2} rise=1 targ v(xdut.strb0) val={vdd/2} rise=2
-.meas tran vdd_mw param='-1e3 * {vdd} * idd'
-.meas tran vddhv_mw param='-1e3 * {vddhv} * iddhv'
-.meas tran sampling_mw param='vdd_mw + vddhv_mw + 0 * turn'
+.save i(vdd) i(vddhv) v(vdd) v(vddhv) v(xdut.strb0)
+.option reltol=1e-3 klu
+.tran 5p 62n 0 50p
 
 .control
 run
+
+* two whole turns after the first, 16 clock periods
+meas tran idd avg i(vdd) from=28n to=60n
+meas tran iddhv avg i(vddhv) from=28n to=60n
+meas tran vdd_level avg v(vdd) from=28n to=60n
+meas tran vddhv_level avg v(vddhv) from=28n to=60n
+
+* one turn of strb0 proves the ring runs; the power figure is void without it
+let half = vdd_level / 2
+meas tran turn trig v(xdut.strb0) val=$&half rise=1 targ v(xdut.strb0) val=$&half rise=2
+let vdd_mw = -1e3 * vdd_level * idd
+let vddhv_mw = -1e3 * vddhv_level * iddhv
+let sampling_mw = vdd_mw + vddhv_mw + 0 * turn
+print vdd_mw
+print vddhv_mw
+print sampling_mw
+let turn_ns = 1e9 * turn
+print turn_ns
 let steps = length(time)
 print steps
 .endc

@@ -4,6 +4,11 @@ read path, sixteen preset cells read in turn
 * The bus idles precharged (pre high until the first slot). With pre low while idle, rbus and
 * out sit near vddhv and the first read needs about 35 ns of slewing.
 
+* loose tolerance and klu
+* together they cut the cpu time to about 40% of a reltol=1e-4 run, and no read value
+* moves by more than 0.08 mv at tt or ss_cold. this line overrides the header's reltol.
+.option reltol=1e-3 klu
+
 vhv vddhv 0 {vddhv}
 vlv vdd 0 {vdd}
 
@@ -159,7 +164,7 @@ cpad out 0 2p
 .ic v(xarr.x14.store)=0.70
 .ic v(xarr.x15.store)=0.95
 
-.save v(vddhv) v(out) v(rbus) v(preb) i(vhv)
+.save v(vddhv) v(out) i(vhv)
 .save v(rselb0) v(rselb1) v(rselb2) v(rselb3) v(rselb4) v(rselb5) v(rselb6) v(rselb7)
 .save v(rselb8) v(rselb9) v(rselb10) v(rselb11) v(rselb12) v(rselb13) v(rselb14) v(rselb15)
 .save v(xarr.x0.store) v(xarr.x1.store) v(xarr.x2.store) v(xarr.x3.store)
@@ -168,6 +173,7 @@ cpad out 0 2p
 .save v(xarr.x12.store) v(xarr.x13.store) v(xarr.x14.store) v(xarr.x15.store)
 
 .control
+* keep the 1 ns maximum step. at 2.5 ns the slow tail of the first read comes out 0.8 to 1 mv off
 tran 0.1n 810n 0 1n
 let steps = length(time)
 print steps

@@ -35,10 +35,18 @@ xr5 deg2 vss vss rppd w=1u l=8u b=0
 xm14 vbpc vbpc vddhv vddhv sg13_hv_pmos w=0.75u l=1u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
 
 * precharge level
-* cascoded, so that the charge each precharge dumps on vpre stays off the core
-xm15 vprec pgate vddhv vddhv sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm16 vpre vbpc vprec vddhv sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm17 mid mid vpre vpre sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm18 mid mid vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xc1 vpre vss cap_cmim w=30u l=30u
+* vpre is a copy of the cell follower, so the load current that flows in while preb is low leaves
+* through its drain to vss. with the precharge switch standing in for the select device, rbus then
+* waits where a mid-span cell would put it, at every corner
+xm15 vprec pgate vddhv vddhv sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm16 vpre vbpc vprec vddhv sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm17 vss mid vpre vpre sg13_hv_pmos w=3u l=0.4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xc1 vpre vss cap_cmim w=10u l=10u
+
+* mid-span gate level
+* an nmos diode at the density of the vbn diode, 0.79 to 0.84 v over the corners
+xm18 midc pgate vddhv vddhv sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm19 mid vbpc midc vddhv sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm20 mid mid vss vss sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xc4 mid vss cap_cmim w=15u l=15u
 .ends lwb_bias

@@ -8,6 +8,12 @@ xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.
 xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends dec_inv
 
+* predecode driver, four stacks a line
+.subckt dec_drive y a vdd vss
+xn y a vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xp y a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+.ends dec_drive
+
 .subckt dec_nand2 y a b vdd vss
 xna y a mid vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 xnb mid b vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
@@ -24,13 +30,6 @@ xpb y b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.6
 xpc y c vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends dec_nand3
 
-.subckt dec_nor2 y a b vdd vss
-xna y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xpa mid a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpb y b mid vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-.ends dec_nor2
-
 * level shifter, yb low while a is high
 * pull-downs carry 3.5x the cross-coupled pmos current at sf_cold (1.08 v gate against 3.6 v)
 .subckt dec_shift yb a ab vddhv vss
@@ -42,13 +41,28 @@ xn1 yb na vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 xp1 yb na vddhv vddhv sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends dec_shift
 
+* row shifter with the row and gate folded in, yb low while lo and hi are both high
+* at sf_cold the 5u stack carries 3.5x the current of xpa and each 2u pull-down 2.8x that of
+* xpb. xpb is wider than in dec_shift because na carries two pull-downs and its slow rise sets
+* the select delay.
+.subckt dec_select yb lo hi lob hib vddhv vss
+xna nb lo stack vss sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xnb stack hi vss vss sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xnc na lob vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnd na hib vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpa nb na vddhv vddhv sg13_hv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpb na nb vddhv vddhv sg13_hv_pmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xn1 yb na vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp1 yb na vddhv vddhv sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends dec_select
+
 * address complements
 xa0 a0b raddr0 vdd vss dec_inv
 xa1 a1b raddr1 vdd vss dec_inv
 xa2 a2b raddr2 vdd vss dec_inv
 xa3 a3b raddr3 vdd vss dec_inv
 
-* predecode, low pair gated by ren
+* predecode in both polarities, low pair gated by ren
 xlo0 lob0 ren a1b a0b vdd vss dec_nand3
 xlo1 lob1 ren a1b raddr0 vdd vss dec_nand3
 xlo2 lob2 ren raddr1 a0b vdd vss dec_nand3
@@ -57,56 +71,32 @@ xhi0 hib0 a3b a2b vdd vss dec_nand2
 xhi1 hib1 a3b raddr2 vdd vss dec_nand2
 xhi2 hib2 raddr3 a2b vdd vss dec_nand2
 xhi3 hib3 raddr3 raddr2 vdd vss dec_nand2
+xlt0 lo0 lob0 vdd vss dec_drive
+xlt1 lo1 lob1 vdd vss dec_drive
+xlt2 lo2 lob2 vdd vss dec_drive
+xlt3 lo3 lob3 vdd vss dec_drive
+xht0 hi0 hib0 vdd vss dec_drive
+xht1 hi1 hib1 vdd vss dec_drive
+xht2 hi2 hib2 vdd vss dec_drive
+xht3 hi3 hib3 vdd vss dec_drive
 
 * row selects
-xs0 sel0 lob0 hib0 vdd vss dec_nor2
-xsb0 selb0 sel0 vdd vss dec_inv
-xls0 rselb0 sel0 selb0 vddhv vss dec_shift
-xs1 sel1 lob1 hib0 vdd vss dec_nor2
-xsb1 selb1 sel1 vdd vss dec_inv
-xls1 rselb1 sel1 selb1 vddhv vss dec_shift
-xs2 sel2 lob2 hib0 vdd vss dec_nor2
-xsb2 selb2 sel2 vdd vss dec_inv
-xls2 rselb2 sel2 selb2 vddhv vss dec_shift
-xs3 sel3 lob3 hib0 vdd vss dec_nor2
-xsb3 selb3 sel3 vdd vss dec_inv
-xls3 rselb3 sel3 selb3 vddhv vss dec_shift
-xs4 sel4 lob0 hib1 vdd vss dec_nor2
-xsb4 selb4 sel4 vdd vss dec_inv
-xls4 rselb4 sel4 selb4 vddhv vss dec_shift
-xs5 sel5 lob1 hib1 vdd vss dec_nor2
-xsb5 selb5 sel5 vdd vss dec_inv
-xls5 rselb5 sel5 selb5 vddhv vss dec_shift
-xs6 sel6 lob2 hib1 vdd vss dec_nor2
-xsb6 selb6 sel6 vdd vss dec_inv
-xls6 rselb6 sel6 selb6 vddhv vss dec_shift
-xs7 sel7 lob3 hib1 vdd vss dec_nor2
-xsb7 selb7 sel7 vdd vss dec_inv
-xls7 rselb7 sel7 selb7 vddhv vss dec_shift
-xs8 sel8 lob0 hib2 vdd vss dec_nor2
-xsb8 selb8 sel8 vdd vss dec_inv
-xls8 rselb8 sel8 selb8 vddhv vss dec_shift
-xs9 sel9 lob1 hib2 vdd vss dec_nor2
-xsb9 selb9 sel9 vdd vss dec_inv
-xls9 rselb9 sel9 selb9 vddhv vss dec_shift
-xs10 sel10 lob2 hib2 vdd vss dec_nor2
-xsb10 selb10 sel10 vdd vss dec_inv
-xls10 rselb10 sel10 selb10 vddhv vss dec_shift
-xs11 sel11 lob3 hib2 vdd vss dec_nor2
-xsb11 selb11 sel11 vdd vss dec_inv
-xls11 rselb11 sel11 selb11 vddhv vss dec_shift
-xs12 sel12 lob0 hib3 vdd vss dec_nor2
-xsb12 selb12 sel12 vdd vss dec_inv
-xls12 rselb12 sel12 selb12 vddhv vss dec_shift
-xs13 sel13 lob1 hib3 vdd vss dec_nor2
-xsb13 selb13 sel13 vdd vss dec_inv
-xls13 rselb13 sel13 selb13 vddhv vss dec_shift
-xs14 sel14 lob2 hib3 vdd vss dec_nor2
-xsb14 selb14 sel14 vdd vss dec_inv
-xls14 rselb14 sel14 selb14 vddhv vss dec_shift
-xs15 sel15 lob3 hib3 vdd vss dec_nor2
-xsb15 selb15 sel15 vdd vss dec_inv
-xls15 rselb15 sel15 selb15 vddhv vss dec_shift
+xls0 rselb0 lo0 hi0 lob0 hib0 vddhv vss dec_select
+xls1 rselb1 lo1 hi0 lob1 hib0 vddhv vss dec_select
+xls2 rselb2 lo2 hi0 lob2 hib0 vddhv vss dec_select
+xls3 rselb3 lo3 hi0 lob3 hib0 vddhv vss dec_select
+xls4 rselb4 lo0 hi1 lob0 hib1 vddhv vss dec_select
+xls5 rselb5 lo1 hi1 lob1 hib1 vddhv vss dec_select
+xls6 rselb6 lo2 hi1 lob2 hib1 vddhv vss dec_select
+xls7 rselb7 lo3 hi1 lob3 hib1 vddhv vss dec_select
+xls8 rselb8 lo0 hi2 lob0 hib2 vddhv vss dec_select
+xls9 rselb9 lo1 hi2 lob1 hib2 vddhv vss dec_select
+xls10 rselb10 lo2 hi2 lob2 hib2 vddhv vss dec_select
+xls11 rselb11 lo3 hi2 lob3 hib2 vddhv vss dec_select
+xls12 rselb12 lo0 hi3 lob0 hib3 vddhv vss dec_select
+xls13 rselb13 lo1 hi3 lob1 hib3 vddhv vss dec_select
+xls14 rselb14 lo2 hi3 lob2 hib3 vddhv vss dec_select
+xls15 rselb15 lo3 hi3 lob3 hib3 vddhv vss dec_select
 
 * precharge
 xpi preb_lv pre vdd vss dec_inv

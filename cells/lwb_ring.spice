@@ -1,13 +1,15 @@
 .subckt lwb_ring_latch en d aux c cb x q vdd vss
 * input gate, nd = not(en and (d or aux))
-* keep the enable pmos minimal, because it adds pull-up only when a stop gates the data
-* and so moves the last two sampling instants of a stop early (40 ps at 0.6u)
+* the enable pull-up is split into one pmos across each series pull-up, because a single enable
+* pmos from vdd to nd added drive while a stop gated the data. that moved the last two sampling
+* instants of a stop 10 ps early at tt, and the split leaves 7 ps.
 xmnen nd en m1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmnd m1 d vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmnaux m1 aux vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmpen nd en vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmpd nd d m2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpend nd en m2 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmpaux m2 aux vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpenaux m2 en vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * pass gate and output
 xmntg nd c x vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -33,43 +35,58 @@ xmnstrbb strbb q vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3
 xmpstrbb strbb q vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 .ends lwb_ring_driver
 
-.subckt lwb_ring_flag strb next nextb clr flag flagb vdd vss
-* set while strb is high and the next strobe low
-xmnsa flagb strb k1 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-xmnsb k1 nextb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-xmnsf flagb flag vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmpsa k2 strb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmpsb k2 nextb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmpsf flagb flag k2 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+.subckt lwb_ring_bit
++ set0 setnextb0 set1 setnextb1 set2 setnextb2 set3 setnextb3 set4 setnextb4 set5 setnextb5 set6 setnextb6 set7 setnextb7
++ reset0 resetnextb0 reset1 resetnextb1 reset2 resetnextb2 reset3 resetnextb3 reset4 resetnextb4 reset5 resetnextb5 reset6 resetnextb6 reset7 resetnextb7
++ clr pos vdd vss
 
-* reset by the next strobe or by clr
-xmnra flag next vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmnrb flag flagb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmnrc flag clr vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmpra k3 next vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
-xmprb k4 flagb k3 vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
-xmprc flag clr k4 vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
-.ends lwb_ring_flag
+* set while a strobe with the bit is high and the next strobe low
+xmns0 qb set0 ks0 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmnsn0 ks0 setnextb0 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmns1 qb set1 ks1 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmnsn1 ks1 setnextb1 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmns2 qb set2 ks2 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmnsn2 ks2 setnextb2 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmns3 qb set3 ks3 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmnsn3 ks3 setnextb3 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmns4 qb set4 ks4 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmnsn4 ks4 setnextb4 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmns5 qb set5 ks5 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmnsn5 ks5 setnextb5 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmns6 qb set6 ks6 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmnsn6 ks6 setnextb6 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmns7 qb set7 ks7 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmnsn7 ks7 setnextb7 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 
-.subckt lwb_ring_nand8 a b c d e f g h y vdd vss
-* the flags are one-hot and static, so a slow eight-high stack is fine
-xmna y a k1 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xmnb k1 b k2 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xmnc k2 c k3 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xmnd k3 d k4 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xmne k4 e k5 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xmnf k5 f k6 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xmng k6 g k7 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xmnh k7 h vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xmpa y a vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmpb y b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmpc y c vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmpd y d vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmpe y e vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmpf y f vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmpg y g vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmph y h vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-.ends lwb_ring_nand8
+* reset likewise by the strobes without the bit, or cleared
+xmnr0 q reset0 kr0 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmnrn0 kr0 resetnextb0 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmnr1 q reset1 kr1 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmnrn1 kr1 resetnextb1 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmnr2 q reset2 kr2 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmnrn2 kr2 resetnextb2 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmnr3 q reset3 kr3 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmnrn3 kr3 resetnextb3 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmnr4 q reset4 kr4 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmnrn4 kr4 resetnextb4 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmnr5 q reset5 kr5 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmnrn5 kr5 resetnextb5 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmnr6 q reset6 kr6 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmnrn6 kr6 resetnextb6 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmnr7 q reset7 kr7 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmnrn7 kr7 resetnextb7 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmnclr q clr vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+
+* keeper
+* the minimum pmos lets a two-high stack flip the bit at ss_cold with margin
+xmnkq q qb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmpkq q qb vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmnkqb qb q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmpkqb qb q vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+xmnout pos qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmpout pos qb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends lwb_ring_bit
 
 .subckt lwb_ring ph1 ph1b ph2 ph2b run rstb
 + strb0 strb1 strb2 strb3 strb4 strb5 strb6 strb7 strb8 strb9 strb10 strb11 strb12 strb13 strb14 strb15
@@ -147,29 +164,11 @@ xds6 sx6 s6 strb13 strbb13 vdd vss lwb_ring_driver
 xdm7 mx7 m7 strb14 strbb14 vdd vss lwb_ring_driver
 xds7 sx7 s7 strb15 strbb15 vdd vss lwb_ring_driver
 
-* newest sample flags, cleared by rstb low
+* position register, cleared by rstb low
 xmnclr clr rstb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmpclr clr rstb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xf0 strb0 strb1 strbb1 clr f0 fb0 vdd vss lwb_ring_flag
-xf1 strb1 strb2 strbb2 clr f1 fb1 vdd vss lwb_ring_flag
-xf2 strb2 strb3 strbb3 clr f2 fb2 vdd vss lwb_ring_flag
-xf3 strb3 strb4 strbb4 clr f3 fb3 vdd vss lwb_ring_flag
-xf4 strb4 strb5 strbb5 clr f4 fb4 vdd vss lwb_ring_flag
-xf5 strb5 strb6 strbb6 clr f5 fb5 vdd vss lwb_ring_flag
-xf6 strb6 strb7 strbb7 clr f6 fb6 vdd vss lwb_ring_flag
-xf7 strb7 strb8 strbb8 clr f7 fb7 vdd vss lwb_ring_flag
-xf8 strb8 strb9 strbb9 clr f8 fb8 vdd vss lwb_ring_flag
-xf9 strb9 strb10 strbb10 clr f9 fb9 vdd vss lwb_ring_flag
-xf10 strb10 strb11 strbb11 clr f10 fb10 vdd vss lwb_ring_flag
-xf11 strb11 strb12 strbb12 clr f11 fb11 vdd vss lwb_ring_flag
-xf12 strb12 strb13 strbb13 clr f12 fb12 vdd vss lwb_ring_flag
-xf13 strb13 strb14 strbb14 clr f13 fb13 vdd vss lwb_ring_flag
-xf14 strb14 strb15 strbb15 clr f14 fb14 vdd vss lwb_ring_flag
-xf15 strb15 strb0 strbb0 clr f15 fb15 vdd vss lwb_ring_flag
-
-* position encoder
-xe0 fb1 fb3 fb5 fb7 fb9 fb11 fb13 fb15 pos0 vdd vss lwb_ring_nand8
-xe1 fb2 fb3 fb6 fb7 fb10 fb11 fb14 fb15 pos1 vdd vss lwb_ring_nand8
-xe2 fb4 fb5 fb6 fb7 fb12 fb13 fb14 fb15 pos2 vdd vss lwb_ring_nand8
-xe3 fb8 fb9 fb10 fb11 fb12 fb13 fb14 fb15 pos3 vdd vss lwb_ring_nand8
+xpos0 strb1 strbb2 strb3 strbb4 strb5 strbb6 strb7 strbb8 strb9 strbb10 strb11 strbb12 strb13 strbb14 strb15 strbb0 strb0 strbb1 strb2 strbb3 strb4 strbb5 strb6 strbb7 strb8 strbb9 strb10 strbb11 strb12 strbb13 strb14 strbb15 clr pos0 vdd vss lwb_ring_bit
+xpos1 strb2 strbb3 strb3 strbb4 strb6 strbb7 strb7 strbb8 strb10 strbb11 strb11 strbb12 strb14 strbb15 strb15 strbb0 strb0 strbb1 strb1 strbb2 strb4 strbb5 strb5 strbb6 strb8 strbb9 strb9 strbb10 strb12 strbb13 strb13 strbb14 clr pos1 vdd vss lwb_ring_bit
+xpos2 strb4 strbb5 strb5 strbb6 strb6 strbb7 strb7 strbb8 strb12 strbb13 strb13 strbb14 strb14 strbb15 strb15 strbb0 strb0 strbb1 strb1 strbb2 strb2 strbb3 strb3 strbb4 strb8 strbb9 strb9 strbb10 strb10 strbb11 strb11 strbb12 clr pos2 vdd vss lwb_ring_bit
+xpos3 strb8 strbb9 strb9 strbb10 strb10 strbb11 strb11 strbb12 strb12 strbb13 strb13 strbb14 strb14 strbb15 strb15 strbb0 strb0 strbb1 strb1 strbb2 strb2 strbb3 strb3 strbb4 strb4 strbb5 strb5 strbb6 strb6 strbb7 strb7 strbb8 clr pos3 vdd vss lwb_ring_bit
 .ends lwb_ring

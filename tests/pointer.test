@@ -18,7 +18,7 @@ test pointer-good "correct pattern passes every strobe" -body {
         [near [dict get $result spacing_min_ps] 1000 0.5] \
         [near [dict get $result spacing_max_ps] 1000 0.5] \
         [dict get $result positions]
-} -result {16 1 1 {1 2}}
+} -result {16 1 1 {0 3}}
 
 test pointer-swapped "a swapped pair fails both strobes" -body {
     dict get [pointer::check [case swapped]] strobes_ok
@@ -26,7 +26,7 @@ test pointer-swapped "a swapped pair fails both strobes" -body {
 
 test pointer-missing "a missing strobe fails it and every later one" -body {
     dict get [pointer::check [case missing]] strobes_ok
-} -result 7
+} -result 8
 
 test pointer-position "a wrong stop position fails all" -body {
     dict get [pointer::check [case wrong_position]] strobes_ok

@@ -1,11 +1,11 @@
 # writes the synthetic pointer bench outputs beside this file: tclsh tests/cases/pointer_cases.tcl
 #
-# The timeline follows the bench: clock edges on whole ns, run high from 6.5 to 24.5 ns and
-# from 32.5 to 35.5 ns, cell k of the first run rising at 8 + k ns and of the second at 34 + k ns.
+# The timeline follows the bench: clock edges on whole ns, run high from 6.5 to 23.5 ns and
+# from 30.5 to 34.5 ns, cell k of the first run rising at 8 + k ns and of the second at 32 + k ns.
 
 set vdd 1.2
 set edge 50e-12
-set end 41.5e-9
+set end 41e-9
 
 proc ns {value} {
     expr {$value * 1e-9}
@@ -42,11 +42,11 @@ proc run_pulses {first_rise count} {
     return $result
 }
 
-proc good {{first_count 18}} {
+proc good {{first_count 17}} {
     global vdd
-    set pulses [concat [run_pulses 8 $first_count] [run_pulses 34 3]]
+    set pulses [concat [run_pulses 8 $first_count] [run_pulses 32 4]]
     set stop [expr {$first_count + 6.5}]
-    dict set signals run [waveform 0 [list [list [ns 6.5] $vdd] [list [ns $stop] 0] [list [ns 32.5] $vdd] [list [ns 35.5] 0]]]
+    dict set signals run [waveform 0 [list [list [ns 6.5] $vdd] [list [ns $stop] 0] [list [ns 30.5] $vdd] [list [ns 34.5] 0]]]
     for {set i 0} {$i < 16} {incr i} {
         set edges($i) {}
     }
@@ -58,13 +58,13 @@ proc good {{first_count 18}} {
         dict set signals strb$i [waveform 0 $edges($i)]
     }
 
-    # position follows the newest rise and is cleared by rstb at 30.5 ns
+    # position follows the newest rise and is cleared by rstb at 29.5 ns
     set changes {}
     foreach pulse $pulses {
         lassign $pulse cell rise
         lappend changes [list $rise $cell]
     }
-    lappend changes [list [ns 30.5] 0]
+    lappend changes [list [ns 29.5] 0]
     dict set signals position [lsort -real -index 0 $changes]
     return $signals
 }
@@ -156,9 +156,9 @@ set signals [good]
 dict set signals strb9 [waveform 0 {}]
 write_case missing $signals
 
-# position reads 3 after the second stop, where cell 2 is newest
+# position reads 2 after the second stop, where cell 3 is newest
 set signals [good]
-dict set signals position [concat [dict get $signals position] [list [list [ns 37.5] 3]]]
+dict set signals position [concat [dict get $signals position] [list [list [ns 37.5] 2]]]
 dict set signals position [lsort -real -index 0 [dict get $signals position]]
 write_case wrong_position $signals
 
@@ -173,5 +173,5 @@ write_case after_stop $signals
 write_case early [move_fall [good] 5 [ns 15] [ns 14.98]]
 write_case late [move_fall [good] 5 [ns 15] [ns 15.02]]
 
-# both stops on a master: the first run stops one cell earlier
-write_case one_phase [good 17]
+# both stops on a slave: the first run stops one cell later
+write_case one_phase [good 18]

@@ -21,3 +21,56 @@ cut to 97 fF nominal (8 um x 8 um) and the dummies' shared diffusion is counted 
 
 A 2 um select PMOS dropped enough of the follower output to bring the read gain to 0.82, at the edge
 of the 0.80 window. An 8 um select device gives 0.94 to 0.97 from a real stored step.
+
+## Non-overlap gap too wide
+
+The first clock generator gave a 295 ps non-overlap gap at tt, which eats into the 1 ns half period at
+1 GHz. Two extra inverters sat in the feedback and the NOR outputs were heavily loaded. The feedback now
+comes from the phase outputs, the NOR gates and drivers are larger and the phase keepers are gone, giving
+162 ps at tt and 113 ps at ff_hot (pointer bench).
+
+## Last two sampling instants of a stop early
+
+The pointer bench showed the spacing before the last two sampling instants of every stop short by 10 ps
+at tt and 18 ps at ss_cold. Each latch's enable PMOS pulled its input gate up only while a stop held the
+enable low, so the last two latches to clear switched faster. The enable PMOS is now split into one small
+device across each series pull-up, which leaves 7 ps at tt and 12 ps at ss_cold. The remainder is thought
+to come from the next latch's input gate, which stops switching once its enable is low. It is still open.
+
+## OTA settling tail
+
+The OTA still moved 0.4 mV at 40 ns into a slot. The output swing coupled through the gate-drain
+capacitance of the tail and sink into VBN, which recovered slowly inside the constant-gm loop. VBN now
+comes from its own diode branch outside the loop.
+
+## Precharge kicked the load bias
+
+Every precharge pushed VBP down by 30 mV, so the load current drifted and RBUS crept by 2 mV. The bias
+outputs are now cascoded branches with a separate VBP diode.
+
+## First read slow from idle
+
+With PRE low while idle, RBUS and OUT rose to VDDHV and the load went into triode, so the first read
+needed about 35 ns of OTA slewing. PRE is now held high between reads, in every bench and in the operating
+rules.
+
+## Read noise over budget
+
+The first noise estimate was 0.98 mV at tt, dominated by bias-core noise copied onto the load current
+(146 nV/rtHz flat up to about 50 MHz). A low-pass on the VBP branch and a capacitor on VBP bring it to
+0.47 mV.
+
+## Branch currents invisible in transient
+
+ngspice keeps the operating-point value of @dev[ids] through a transient for these models, and cannot
+probe devices inside subcircuits. A 1 kohm sense resistor in the bias diode leg, matched in the NMOS
+mirrors, makes the branch current a node voltage for the start-up check.
+
+## Benches too slow for the mismatch rows
+
+At the header's gear integration and reltol 1e-4 the pointer bench took 250 s a run and the readout bench
+170 s, against 30 samples each in CI. The pointer bench now runs trapezoidal at reltol 2e-4 with KLU
+(every timing figure within 1 ps of gear at 1e-4), and the ring's POS logic shrank from 258 to 158
+devices. The readout bench runs at reltol 1e-3 with KLU (every read within 0.1 mV of reltol 1e-4), and
+each decoder row merges its gate into its level shifter. Gear at reltol 1e-3 was refused for the pointer
+because it moved timing figures by 3 to 4 ps.
