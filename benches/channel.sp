@@ -5,8 +5,9 @@ lynwavebuffer channel at one corner: four dc passes and a ramp, each read back
 
 .save v(out) v(pos0) v(pos1) v(pos2) v(pos3) v(run) v(rstb)
 + v(xdut.strb0) v(xdut.strb1) v(xdut.strb2) v(xdut.strb3) v(xdut.strb4) v(xdut.strb5) v(xdut.strb6) v(xdut.strb7) v(xdut.strb8) v(xdut.strb9) v(xdut.strb10) v(xdut.strb11) v(xdut.strb12) v(xdut.strb13) v(xdut.strb14) v(xdut.strb15)
-* a looser tolerance halves the run; reads moved under 0.1 mV against reltol 1e-4 in the readout bench
-.option reltol=1e-3 klu
+* trapezoidal at reltol 2e-4 costs about half of the header's gear at 1e-4; gear at 1e-3 scattered
+* the ramp steps by up to 3.5 mV
+.option method=trap reltol=2e-4 klu
 .tran 10p 4400n 0 500p
 
 .control

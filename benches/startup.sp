@@ -7,8 +7,8 @@ bias start-up from a cold read supply
 vhv vddhv 0 dc {vddhv} pwl(0 0 {ramp} {vddhv})
 xbias vbn vbp vbpc vpre vddhv 0 lwb_bias
 
-* real loads; the core supply is up and pre is low, so the bus waits for a read
-vlv vdd 0 {vdd}
+* real loads; the core supply ramps with the read supply, and pre is low
+vlv vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 xdec 0 0 0 0 0 0
 + rselb0 rselb1 rselb2 rselb3 rselb4 rselb5 rselb6 rselb7 rselb8 rselb9 rselb10 rselb11 rselb12 rselb13 rselb14 rselb15
 + preb vdd vddhv 0 lwb_decoder

@@ -12,11 +12,11 @@ namespace eval channel {
     # name mode level stop_count; the ramp pass runs from low to high over 16 ns
     variable plans {
         channel {
-            {normal_low  normal low   37}
-            {normal_high normal high  42}
+            {normal_low  normal low   21}
+            {normal_high normal high  24}
             {test_low    test   low   48}
             {test_high   test   high  49}
-            {ramp        normal ramp  29}
+            {ramp        normal ramp  27}
         }
         pulse {
             {pulse       normal pulse 29}
@@ -63,14 +63,15 @@ proc channel::times {index} {
     lassign [lindex $passes $index] name mode level count
     set start [expr {$index * $pass_length}]
 
-    # clock edges fall on whole ns from start + 1 ns; run moves 0.5 ns off an edge
-    set run_rise [expr {$start + 8.5e-9}]
+    # clock edges fall on whole ns from start + 1 ns; run moves 0.5 ns off an edge. Reset waits four
+    # edges, the time the ring has to clear whatever state it powered up in.
+    set run_rise [expr {$start + 11.5e-9}]
     set run_fall [expr {$run_rise + $count * 1e-9}]
     set last_edge [expr {$run_fall + 0.5e-9}]
     set read [expr {$start + round(($run_fall - $start) * 1e9 + 10.5) * 1e-9}]
     dict create name $name mode $mode level $level count $count start $start \
         clock_start [expr {$start + 0.5e-9}] clock_stop [expr {$run_fall + 7.5e-9}] \
-        reset_fall [expr {$start + 2e-9}] reset_rise [expr {$start + 5e-9}] \
+        reset_fall [expr {$start + 5e-9}] reset_rise [expr {$start + 8e-9}] \
         run_rise $run_rise run_fall $run_fall last_edge $last_edge \
         ramp_start [expr {$last_edge - 13.5e-9}] ramp_end [expr {$last_edge + 2.5e-9}] \
         input_step [expr {$last_edge + 3.5e-9}] read $read
