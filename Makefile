@@ -22,12 +22,16 @@ pulse: $(STIMULI)
 	$(SIGNOFF) sim $(CONFIG) pulse --corner $(CORNER)
 	@cat build/signoff/lynwavebuffer.sim.pulse/spec/pulse/$(CORNER)/pulse_readback.txt
 
-# unit tests of the measurements, and the committed stimuli against their generator
+# unit tests of the measurements, and the committed stimuli and test cases against their generators
 test:
 	@for plan in $(PLANS); do \
 	  tclsh tcl/channel_stimulus.tcl $$plan build/stimulus_check.inc >/dev/null && \
 	  cmp -s build/stimulus_check.inc benches/$${plan}_stimulus.inc || \
 	  { echo "benches/$${plan}_stimulus.inc is not what tcl/channel_stimulus.tcl writes"; exit 1; }; \
+	done
+	@rm -rf build/cases && for generator in tests/cases/*_cases.tcl; do tclsh $$generator build/cases >/dev/null; done
+	@for file in $$(cd build/cases && find . -type f); do \
+	  cmp -s build/cases/$$file tests/cases/$$file || { echo "tests/cases/$$file is not what its generator writes"; exit 1; }; \
 	done
 	tclsh tests/all.tcl
 

@@ -61,6 +61,7 @@ let f3db_mhz = f3db / 1e6
 let lf_gain = mag(v(xarr.x15.store)[0])
 print f3db_mhz
 print lf_gain
+rusage time
 .endc
 
 .end

@@ -91,6 +91,7 @@ print low_start high_start
 print change_low_mv change_high_mv
 print droop_low_mv droop_high_mv droop_mv
 print steps
+rusage time
 .endc
 
 .end

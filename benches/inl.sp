@@ -128,5 +128,6 @@ let moving[6] = tran1.moving6
 wrdata inl.txt levels reads moving
 let steps = length(tran1.time)
 print steps
+rusage time
 .endc
 .end

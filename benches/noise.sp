@@ -60,5 +60,6 @@ let storage_ff = $storage_ff
 let spectrum_min = $spectrum_min
 let input_noise_mv = sqrt(ktc_mv^2 + (vn_out_mv/gain)^2)
 print gain storage_ff ktc_mv vn_out_mv spectrum_min input_noise_mv
+rusage time
 .endc
 .end

@@ -37,5 +37,6 @@ print dc_gain_db
 print unity_mhz
 print phase_margin_deg
 
+rusage time
 .endc
 .end

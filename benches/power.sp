@@ -29,5 +29,6 @@ let turn_ns = 1e9 * turn
 print turn_ns
 let steps = length(time)
 print steps
+rusage time
 .endc
 .end

@@ -190,5 +190,6 @@ wrdata readout.txt v(vddhv) v(out)
 + v(xarr.x4.store) v(xarr.x5.store) v(xarr.x6.store) v(xarr.x7.store)
 + v(xarr.x8.store) v(xarr.x9.store) v(xarr.x10.store) v(xarr.x11.store)
 + v(xarr.x12.store) v(xarr.x13.store) v(xarr.x14.store) v(xarr.x15.store)
+rusage time
 .endc
 .end

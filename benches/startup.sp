@@ -58,5 +58,6 @@ print steps
 let i_diode = v(xbias.sense)/r_diode
 let i_source = v(xbias.src)/r_source
 wrdata startup_slow.txt v(vddhv) v(vbn) v(vbp) i_diode i_source
+rusage time
 .endc
 .end

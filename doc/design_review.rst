@@ -38,8 +38,9 @@ First review
      - PRE is a VDD signal, but a read-side PMOS held off by a 1.08 V gate sees 0.92 V of Vsg at
        ss_cold and fights the load.
      - high
-     - PRE has its own level shifter to PREB on VDDHV, and VPRE comes from the bias block inside the
-       OTA input range.
+     - PRE has its own level shifter to PREB on VDDHV. VPRE comes from the bias block through a copy of
+       the cell follower, which sinks the bus load current while PRE is held and keeps VPRE near the
+       middle of the read levels, inside the OTA input range.
      - readout and inl benches at every corner
    * - 4
      - A deselected follower source floats and drifts with idle time, and its gate couples 8 to 11% of

@@ -142,12 +142,16 @@ proc channel::pointer {waves times threshold} {
     set first {}
     set last {}
     for {set cell 0} {$cell < 16} {incr cell} {
-        if {[value_at $waves strb$cell $reset_fall] > $threshold} {
-            incr stray
+        foreach t [list $reset_fall $read $end] {
+            if {[value_at $waves strb$cell $t] > $threshold} {
+                incr stray
+            }
         }
+
+        # the two newest strobes fall 1 and 2 ns after the last edge, plus the driver delay
         foreach crossing [crossings $waves strb$cell $reset_fall $end $threshold] {
             lassign $crossing t kind
-            if {$t < $run_rise || $t > $last_edge + 3e-9} {
+            if {$t < $run_rise || $t > $last_edge + 3.5e-9} {
                 incr stray
             }
             if {$kind eq "rise" && $t > $run_rise && ($first eq "" || $t < [lindex $first 0])} {

@@ -42,7 +42,8 @@ set terminal pngcairo size 640,400 font ",10"
 set grid
 
 set output "@doc@/pulse_readback.png"
-set xlabel "time from the last clock edge before the stop (ns)"
+set xlabel "time from the last clock edge before the stop (ns); reads at their nominal sampling instants"
+set xrange [-20:4]
 set ylabel "input (V)"
 set y2label "read out (V)"
 set ytics nomirror
@@ -52,6 +53,7 @@ plot "@work@/input.txt" using 1:2 with lines title "input pulse", \
      "@run@/pulse_readback.txt" using 1:3 axes x1y2 with linespoints pt 7 title "16 cells read back, oldest first"
 
 set output "@doc@/readout_slots.png"
+set autoscale x
 unset y2label
 unset y2tics
 set ytics mirror

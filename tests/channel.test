@@ -5,7 +5,7 @@ source [file join [file dirname [file normalize [info script]]] .. tcl channel_c
 
 # an ideal channel's waves, with one slip applied where asked
 proc ideal_waves {args} {
-    array set slip {swap {} track -1 pos_offset 0 reset_strobe -1 gain 0.9 unsettled -1 first 0 invert 0}
+    array set slip {swap {} track -1 pos_offset 0 reset_strobe -1 gain 0.9 unsettled -1 first 0 invert 0 stuck -1}
     array set slip $args
     set vdd 1.2
     set corners [dict create]
@@ -44,6 +44,9 @@ proc ideal_waves {args} {
             }
             dict lappend corners strb$strobe [list [expr {$t - $edge}] 0] [list $t $vdd] [list [expr {$t + 2e-9}] $vdd] [list [expr {$t + 2e-9 + $edge}] 0]
             lset held $strobe [expr {$t + 2e-9}]
+        }
+        if {$slip(stuck) >= 0} {
+            dict lappend corners strb$slip(stuck) [list [expr {$last_edge + 2e-9}] $vdd] [list $stop $vdd]
         }
         if {$slip(reset_strobe) >= 0} {
             dict lappend corners strb$slip(reset_strobe) [list $reset_fall 0] [list [expr {$reset_fall + $edge}] $vdd] [list $reset_rise $vdd] [list [expr {$reset_rise + $edge}] 0]
@@ -153,6 +156,10 @@ test channel-reset-strobe {a strobe raised by rstb fails every cell} -body {
     cells reset_strobe 3
 } -result 0
 
+test channel-stuck-strobe {a strobe left high through the readout fails every cell} -body {
+    cells stuck 7
+} -result 0
+
 test channel-first-strobe {a start on another cell than 0 fails} -body {
     cells first 1
 } -result 0
@@ -173,12 +180,26 @@ test channel-missing-file {a missing wave file is an error} -body {
     channel::read_waves [file join [file dirname [info script]] cases no_such_file.txt]
 } -returnCodes error -match glob -result *
 
-test channel-garbled-file {a garbled wave file is an error} -body {
-    channel::read_waves [file join [file dirname [info script]] cases channel_garbled.txt]
+proc wave_line {time value count} {
+    join [lrepeat $count "$time $value"]
+}
+
+test channel-garbled-file {a garbled wave file is an error} -setup {
+    set count [llength $channel::signals]
+    set path [makeFile "[wave_line 0.0 0.5 $count]\n[wave_line 1e-9 0.5 [expr {$count - 1}]] 1e-9 0.5x" channel_garbled.txt]
+} -body {
+    channel::read_waves $path
+} -cleanup {
+    removeFile channel_garbled.txt
 } -returnCodes error -match glob -result {*not a number*}
 
-test channel-short-line {a line with fields missing is an error} -body {
-    channel::read_waves [file join [file dirname [info script]] cases channel_short.txt]
+test channel-short-line {a line with fields missing is an error} -setup {
+    set count [llength $channel::signals]
+    set path [makeFile "[wave_line 0.0 0.5 $count]\n[wave_line 1e-9 0.5 [expr {$count - 1}]]" channel_short.txt]
+} -body {
+    channel::read_waves $path
+} -cleanup {
+    removeFile channel_short.txt
 } -returnCodes error -match glob -result {*fields*}
 
 test channel-age-order {the oldest cell follows pos} -body {

@@ -55,12 +55,29 @@ test inl-missing-file {a missing table is an error} -body {
     inl::read_table [file join [file dirname [info script]] cases no_such_file.txt]
 } -returnCodes error -match glob -result *
 
-test inl-garbled-file {a garbled table is an error} -body {
-    inl::read_table [file join [file dirname [info script]] cases inl_garbled.txt]
+# seven rows as wrdata writes them: each vector behind a copy of the first
+proc table {rows} {
+    join [lmap row $rows {
+        lassign $row x y settle
+        format " %.6e\t%.6e\t %.6e\t%.6e\t %.6e\t%.6e" $x $x $x $y $x $settle
+    }] \n
+}
+
+test inl-garbled-file {a garbled table is an error} -setup {
+    set path [makeFile "[table [lrange [levels 0] 0 0]]\n 0.7\t0.7\t 0.7\tnan?\t 0.7\t1e-5" inl_garbled.txt]
+} -body {
+    inl::read_table $path
+} -cleanup {
+    removeFile inl_garbled.txt
 } -returnCodes error -match glob -result {*not a number*}
 
-test inl-file {a table in wrdata's form is read} -body {
-    llength [inl::read_table [file join [file dirname [info script]] cases inl_table.txt]]
-} -result 7
+test inl-file {a table in wrdata's form reads back its levels and reads} -setup {
+    set path [makeFile [table [levels 0]] inl_table.txt]
+} -body {
+    set rows [inl::read_table $path]
+    list [llength $rows] [format %.4f [lindex $rows 1 0]] [format %.4f [lindex $rows 1 1]]
+} -cleanup {
+    removeFile inl_table.txt
+} -result {7 0.7000 1.5800}
 
 cleanupTests

@@ -1,7 +1,13 @@
-# writes the synthetic pointer bench outputs beside this file: tclsh tests/cases/pointer_cases.tcl
+# writes the synthetic pointer bench outputs into tests/cases or a given folder: tclsh tests/cases/pointer_cases.tcl ?folder?
 #
 # The timeline follows the bench: clock edges on whole ns, run high from 6.5 to 23.5 ns and
 # from 30.5 to 34.5 ns, cell k of the first run rising at 8 + k ns and of the second at 32 + k ns.
+
+set folder [file dirname [info script]]
+if {$argc > 0} {
+    set folder [lindex $argv 0]
+}
+file mkdir $folder
 
 set vdd 1.2
 set edge 50e-12
@@ -94,7 +100,7 @@ proc position_bits {signals} {
 }
 
 proc write_case {name signals} {
-    global edge end
+    global edge end folder
     set signals [position_bits $signals]
     set order {run}
     for {set i 0} {$i < 16} {incr i} {
@@ -111,7 +117,7 @@ proc write_case {name signals} {
     }
     set times [lsort -real -unique $times]
 
-    set handle [open [file join [file dirname [info script]] pointer_$name.txt] w]
+    set handle [open [file join $folder pointer_$name.txt] w]
     set header [list time]
     foreach key $order {
         lappend header v($key)

@@ -68,3 +68,33 @@ history of the cell.
 
 In test mode a tester sets VTEST, runs at least 48 clock edges after any level change, stops, reads POS
 and all 16 cells, and repeats at a second level.
+
+## Running
+
+The project needs ngspice 45 with the OSDI models of the IHP SG13G2 PDK under `$PDK_ROOT`, Tcl 8.6,
+GNU make and `signoff`, the sign-off command installed on the design machines. `.ci/run` installs Tcl
+and make where they are missing.
+
+| Command | What it does |
+|---|---|
+| `make channel` | The whole channel in transistors at tt: five passes sampled and read back, then the readback table (volts at OUT, one row a cell in address order). |
+| `make check` | The unit tests of the project's measurements, a check that the committed stimuli match their generator, then `signoff run signoff/lynwavebuffer.toml` and the pending list. This is what CI runs. |
+
+`make pulse` samples a SiPM-like pulse (1 ns rise from 0.70 to 0.95 V, 4 ns fall) and prints the 16
+reads in sampling order, and `make plots` redraws the figures in doc/ from that run (gnuplot).
+
+## Sign-off
+
+`signoff` is the project's sign-off tool: the project cannot be signed off without it, and only a run
+whose last line reads SIGNOFF PASS is signed off. It runs every bench of signoff/lynwavebuffer.toml at
+the corners and mismatch samples of the locked limits (signoff/lynwavebuffer.limits.toml, an unchanged
+copy of the locked file) and holds each figure to its row. A row that is not met, or a part of the
+specification not built yet, stands in signoff/pending with its reason, and the verdict is then SIGNOFF
+OPEN. No release is cut while a row stands there.
+
+| Corner | Process | VDD (V) | VDDHV (V) | Temperature (C) | Passives |
+|---|---|---|---|---|---|
+| tt | tt | 1.20 | 3.30 | 27 | typical |
+| ss_cold | ss | 1.08 | 3.00 | -20 | wcs |
+| ff_hot | ff | 1.32 | 3.60 | 85 | bcs |
+| sf_cold | sf | 1.08 | 3.60 | -20 | typical |

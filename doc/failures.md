@@ -74,3 +74,29 @@ At the header's gear integration and reltol 1e-4 the pointer bench took 250 s a 
 devices. The readout bench runs at reltol 1e-3 with KLU (every read within 0.1 mV of reltol 1e-4), and
 each decoder row merges its gate into its level shifter. Gear at reltol 1e-3 was refused for the pointer
 because it moved timing figures by 3 to 4 ps.
+
+## Precharge level pushed up by the bus load
+
+PRE is held high while idle and for 5 ns at the start of every slot, and during that time the 24 to
+45 uA load current flowed through the precharge switch into VPRE. VPRE came from a PMOS-diode and
+NMOS-diode stack carrying about 5 uA, which could not take that current, so it rose from 2.14 V to 2.54 V
+at ss_cold against reads of 1.85 to 2.15 V. The first read then slewed OUT by 0.7 V and still moved
+0.60 mV over its last 5 ns at ss_cold, and 0.99 mV in one of three mismatch samples, against the 1 mV
+settling criterion. VPRE is now driven by a copy of the cell follower with its drain on VSS and its gate
+at an NMOS-diode level of 0.79 to 0.84 V, so the load current leaves through the follower's drain. RBUS
+now waits within 30 mV of the middle of the read levels, and slot 0 moves less than 0.01 mV.
+
+## Ring state at power-up
+
+With the smaller POS register, the operating point of the channel came up with every strobe high, and
+the channel check counted them as strobes raised while RUN was low. The latches power up in any state
+and clear within three clock edges once the clock runs (3.5 ns at tt). The channel bench now asserts
+RSTB and checks that no strobe is high from four clock edges after the clock starts, which is the
+operating rule: the clock runs for at least four edges before RSTB.
+
+## Channel bench too slow
+
+At the header's gear integration and reltol 1e-4 the channel bench took about 80 minutes of CPU at tt
+(59 108 steps), against a plan of 15 minutes. Gear at reltol 1e-3 halved it but scattered the ramp steps
+by up to 3.5 mV against 1 mV, so it was refused. The bench now runs trapezoidal at reltol 2e-4 with KLU,
+and the normal-mode passes stop after 21, 24 and 27 edges instead of 37, 42 and 29.
