@@ -29,9 +29,9 @@ proc ideal_waves {args} {
             set input [list [list $start $before] [list $input_step $before] [list [expr {$input_step + $edge}] $after]]
         }
 
-        # strobes: cell 0 first, one a ns, each high 2 ns
+        # strobes: cell 0 first, one a ns, each high 2 ns, 0.5 ns behind its clock edge
         set rises {}
-        for {set t [expr {$run_rise + 1.5e-9}]; set n $slip(first)} {$t <= $last_edge + 1e-12} {set t [expr {$t + 1e-9}]; incr n} {
+        for {set t [expr {$run_rise + 2e-9}]; set n $slip(first)} {$t <= $last_edge + 0.5e-9 + 1e-12} {set t [expr {$t + 1e-9}]; incr n} {
             lappend rises [list [expr {$n % 16}] $t]
         }
         set newest [lindex $rises end 0]
