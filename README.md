@@ -98,3 +98,94 @@ OPEN. No release is cut while a row stands there.
 | ss_cold | ss | 1.08 | 3.00 | -20 | wcs |
 | ff_hot | ff | 1.32 | 3.60 | 85 | bcs |
 | sf_cold | sf | 1.08 | 3.60 | -20 | typical |
+
+## Results
+
+Every figure below comes from one `signoff run signoff/lynwavebuffer.toml` in a fresh clone (the
+command that CI runs), on the schematic with estimated wire loads. Nothing is extracted yet, and no
+figure comes from the model.
+
+| Row | Limit | tt | ss_cold | ff_hot | sf_cold | Status |
+|---|---|---|---|---|---|---|
+| function_typical, cells read back in both modes | at least 16 | 16 | | | | met |
+| function, cells read back at every corner | at least 16 | 16 | 16 | 16 | 16 | met |
+| mismatch_pointer, 30 samples | at least 16 | | 16 in all 30 | | | met |
+| mismatch_read, 30 samples | at least 16 | | 14 in 2 samples, 16 in 28 | | | pending |
+| bandwidth, 50 ohm to the far cell at 0.70 V (MHz) | at least 400 | 890 | 561 | 1320 | 1075 | met |
+| inl, 7 levels after gain and offset fit (mV) | at most 2.5 | 1.86 | 1.31 | 2.31 | 2.28 | met |
+| noise, kT/C plus .noise estimate (mV rms) | at most 0.8 | 0.47 | 0.41 | 0.54 | 0.43 | met |
+| droop over 500 ns (mV) | at most 5 | 0.10 | 0.02 | 0.36 | 0.15 | met |
+| power while sampling, both supplies (mW) | at most 3.5 | 1.73 | | | | met |
+| stability, phase margin into 2 pF (deg) | at least 60 | 71.4 | 72.3 | 69.8 | 71.6 | met |
+| startup, bias settled after 90% of VDDHV (us) | at most 2 | 0.66 | 0.84 | 0.49 | 0.64 | met |
+| model, logic and flow rows | | | | | | not built, pending |
+
+The channel's read gain from IN to OUT is 1.014 to 1.020 at tt and 0.991 to 1.038 over the corners,
+against a window of 0.80 to 1.05. Its ramp pass rises 14.8 to 16.4 mV a cell against 15.6 +- 5 mV.
+Power splits into 0.46 mW from VDD and 1.27 mW from VDDHV at tt. Under mismatch at ss_cold the sampling
+instants stay 976 to 1025 ps apart, and the follower offsets spread over up to 27 mV within one sample.
+The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are
+silent in a transient. The droop figures are small but real (they hold at reltol 1e-6), so the bench
+lists droop_mv under `as_printed` to keep signoff from reading it as a unit slip.
+
+![pulse read back](doc/pulse_readback.png)
+
+The plot above is the pulse bench at tt (`make pulse`, schematic): a SiPM-like pulse from a 50 ohm
+source, stopped 10 ns after its onset and read back oldest cell first. The plot below is OUT through the
+16 read slots of the same run.
+
+![read slots](doc/readout_slots.png)
+
+## Benches
+
+Each bench is a plain ngspice deck in benches/, whose transients give their maximum step and print
+`steps = N`. Steps and CPU time are from the tt run of the same `signoff run` (one sample for the
+mismatch benches, at ss_cold).
+
+| Bench | Holds | Prints | Steps | CPU |
+|---|---|---|---|---|
+| channel | lwb_channel | cells_ok over five passes, POS of each, gains, ramp steps | 35 455 | 34 min |
+| power | lwb_channel | sampling_mw over two turns after the first | 2 635 | 3.1 min |
+| pointer | clkgen, ring, array | strobes_ok, spacing_min_ps, spacing_max_ps | 2 033 | 1.7 min |
+| readout | array, decoder, readbus, ota, bias | cells_ok, read offsets | 2 698 | 1.0 min |
+| bandwidth | inmux, array | f3db_mhz (.ac) | | 0.3 s |
+| inl | inmux, array, read side | inl_pp_mv | 8 176 | 2.0 min |
+| noise | array, read side | input_noise_mv (.noise) | | 9 s |
+| droop | inmux, array | droop_mv | 729 | 4 s |
+| ota_loop | ota, bias, readbus, decoder | phase_margin_deg | | 5 s |
+| startup | bias, readbus, ota, decoder | settle_us (0.2 and 100 us ramps) | 1 187 and 2 233 | 19 s |
+| pulse | lwb_channel | the 16 reads of a pulse, for the plot (no row, so not in CI) | 6 839 (`make pulse`) | |
+
+The channel bench is over its plan of 35 000 steps and 15 minutes: it takes 34 minutes of CPU at tt,
+and the whole CI run took 36 minutes on 8 cores. Its five passes are two normal-mode DC passes (0.70 and
+0.95 V, stops after 21 and 24 edges), two test-mode passes (48 and 49 edges, each following the other
+level) and a normal-mode 250 mV ramp over 16 ns (27 edges). After every stop the input steps by 250 mV
+before the first read. The clock runs four edges before RSTB, because the ring clears its power-up state
+within three. The channel, pulse and pointer benches run trapezoidal integration at reltol 2e-4 and the
+readout and power benches gear at reltol 1e-3, all with KLU, where signoff's default is gear at 1e-4.
+The pointer choice was compared with gear at 1e-4 on the same netlist (every timing figure within 1 ps),
+and so was the readout choice (every read within 0.1 mV). The channel choice was not compared on the
+same netlist. Gear at 1e-3 was refused for it because it scattered the ramp steps by up to 3.5 mV, and its
+ramp steps at trapezoidal 2e-4 (14.8 to 16.4 mV) are as tight as those of an earlier gear 1e-4 run on a
+previous netlist (14.4 to 16.6 mV). The power figure at gear 1e-3 was not compared.
+
+## Files
+
+| Folder | Content |
+|---|---|
+| cells/ | one SPICE subcircuit a block, lwb_channel.spice connects them |
+| benches/ | the ngspice decks, channel_rig.inc (the channel's sources and loads) and the generated stimuli |
+| tcl/ | the project's measurements (run by signoff after a deck), the stimulus generator and the plots |
+| tests/ | tcltest tests of the measurements, tests/cases/ their inputs and generators |
+| signoff/ | the configuration, the locked limits and the pending list |
+| doc/ | design review, design failures, plots |
+
+The stimuli in benches/*_stimulus.inc are written by `tclsh tcl/channel_stimulus.tcl PLAN` from the
+timeline in tcl/channel_plan.tcl, and `make test` fails when a committed stimulus differs from it.
+
+## Open items
+
+signoff/pending lists every row not met and every part not built yet: the real-number model, the
+sequencer and its flow, the array layout and extraction (so bandwidth and droop are still schematic
+figures), the datasheet, the four planted faults and the 2 GS/s stretch bench. The read path misses its
+mismatch row in 2 of 30 samples (doc/failures.md).

@@ -100,3 +100,16 @@ At the header's gear integration and reltol 1e-4 the channel bench took about 80
 (59 108 steps), against a plan of 15 minutes. Gear at reltol 1e-3 halved it but scattered the ramp steps
 by up to 3.5 mV against 1 mV, so it was refused. The bench now runs trapezoidal at reltol 2e-4 with KLU,
 and the normal-mode passes stop after 21, 24 and 27 edges instead of 37, 42 and 29.
+
+## Read path under mismatch (row mismatch_read, attempt 1)
+
+In the first 30-sample run at ss_cold, 28 samples read all 16 cells correctly and samples 10 and 21
+gave cells_ok = 14. The readout bench presets alternating levels of 0.70 and 0.95 V and requires each
+read to differ from its neighbours' by 200 to 262 mV, so a neighbour's follower offset enters the step.
+The follower offsets spread over 27 mV in sample 10 (1153 to 1180 mV) and 21 mV in sample 21, from
+threshold mismatch of the 3 um x 0.4 um hv PMOS followers (about 7 mV sigma), and one neighbour pair in
+each sample came out just over 262 mV. The offsets are the untrimmed pedestal that the per-cell fit
+removes. The row stays pending with 14 as its figure. Two fixes are open: read every cell at both levels
+(the presets swapped between two sweeps), so that the step is judged on one cell as in the channel
+bench, or a follower with about twice the gate area, which needs the MIM cut to keep the storage node
+under 126 fF at cap wcs.
