@@ -1,8 +1,8 @@
 # lynwavebuffer
 
 lynwavebuffer is a 16-cell analog waveform memory for one channel of a SiPM timing-readout chip on
-IHP SG13G2. It samples its input at 1 GS/s, holds the leading edge of a photodetector pulse on 100 fF
-MIM capacitors, and reads the cells back one at a time through PMOS source followers and an OTA into a
+IHP SG13G2. It samples its input at 1 GS/s, holds the leading edge of a photodetector pulse on MIM
+capacitors (97 fF nominal, about 114 fF on the storage node at tt), and reads the cells back one at a time through PMOS source followers and an OTA into a
 2 pF pad at 20 MS/s. A test mode puts a DC level from a tester pin on the input bus, so that every cell
 and the stop position can be checked without a signal source.
 
@@ -58,7 +58,8 @@ edge of its own strobe. RUN is retimed on both clock edges, and each retimed cop
 latches and changes only while that bank is opaque. When RUN falls, the latch that would take the 1 next
 takes a 0, both high strobes fall at their own edges, and POS keeps the index of the last strobe to fall.
 A stop can land on either clock phase, so all 16 positions are reachable. While RUN is low no strobe is
-high, and RSTB only loads a start latch that drives no cell.
+high, and RSTB only loads a start latch that drives no cell. The latches power up in any state and clear
+within three clock edges, so the clock must run for four edges before RSTB is asserted.
 
 A read slot lasts 50 ns. RADDR changes while REN is low, PRE holds the read bus at VPRE for 5 ns, REN
 then selects the cell, the follower and the bus load settle RBUS, and the external ADC samples OUT 45 ns
@@ -102,7 +103,8 @@ OPEN. No release is cut while a row stands there.
 ## Results
 
 Every figure below comes from one `signoff run signoff/lynwavebuffer.toml` in a fresh clone (the
-command that CI runs), on the schematic with estimated wire loads. Nothing is extracted yet, and no
+command that CI runs, here through `.ci/run`), on the schematic with estimated wire loads. Two such runs
+gave the same figures. Nothing is extracted yet, and no
 figure comes from the model.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | Status |
@@ -144,20 +146,20 @@ mismatch benches, at ss_cold).
 
 | Bench | Holds | Prints | Steps | CPU |
 |---|---|---|---|---|
-| channel | lwb_channel | cells_ok over five passes, POS of each, gains, ramp steps | 35 455 | 34 min |
-| power | lwb_channel | sampling_mw over two turns after the first | 2 635 | 3.1 min |
-| pointer | clkgen, ring, array | strobes_ok, spacing_min_ps, spacing_max_ps | 2 033 | 1.7 min |
-| readout | array, decoder, readbus, ota, bias | cells_ok, read offsets | 2 698 | 1.0 min |
+| channel | lwb_channel | cells_ok over five passes, POS of each, gains, ramp steps | 35 455 | 32 min |
+| power | lwb_channel | sampling_mw over two turns after the first | 2 635 | 2.8 min |
+| pointer | clkgen, ring, array | strobes_ok, spacing_min_ps, spacing_max_ps | 2 033 | 1.3 min |
+| readout | array, decoder, readbus, ota, bias | cells_ok, read offsets | 2 698 | 0.8 min |
 | bandwidth | inmux, array | f3db_mhz (.ac) | | 0.3 s |
-| inl | inmux, array, read side | inl_pp_mv | 8 176 | 2.0 min |
-| noise | array, read side | input_noise_mv (.noise) | | 9 s |
+| inl | inmux, array, read side | inl_pp_mv | 8 176 | 1.9 min |
+| noise | array, read side | input_noise_mv (.noise) | | 8 s |
 | droop | inmux, array | droop_mv | 729 | 4 s |
-| ota_loop | ota, bias, readbus, decoder | phase_margin_deg | | 5 s |
+| ota_loop | ota, bias, readbus, decoder | phase_margin_deg | | 4 s |
 | startup | bias, readbus, ota, decoder | settle_us (0.2 and 100 us ramps) | 1 187 and 2 233 | 19 s |
 | pulse | lwb_channel | the 16 reads of a pulse, for the plot (no row, so not in CI) | 6 839 (`make pulse`) | |
 
-The channel bench is over its plan of 35 000 steps and 15 minutes: it takes 34 minutes of CPU at tt,
-and the whole CI run took 36 minutes on 8 cores. Its five passes are two normal-mode DC passes (0.70 and
+The channel bench is over its plan of 35 000 steps and 15 minutes: it takes 29 to 32 minutes of CPU
+at each corner, and the whole CI run took 32 minutes (1921 s) on 8 cores. Its five passes are two normal-mode DC passes (0.70 and
 0.95 V, stops after 21 and 24 edges), two test-mode passes (48 and 49 edges, each following the other
 level) and a normal-mode 250 mV ramp over 16 ns (27 edges). After every stop the input steps by 250 mV
 before the first read. The clock runs four edges before RSTB, because the ring clears its power-up state
