@@ -2,8 +2,8 @@
 
 lynwavebuffer is a 16-cell analog waveform memory for one channel of a SiPM timing-readout chip on
 IHP SG13G2. It samples its input at 1 GS/s, holds the leading edge of a photodetector pulse on MIM
-capacitors (97 fF nominal, about 114 fF on the storage node at tt), and reads the cells back one at a time through PMOS source followers and an OTA into a
-2 pF pad at 20 MS/s. A test mode puts a DC level from a tester pin on the input bus, so that every cell
+capacitors (97 fF nominal, about 114 fF on the storage node at tt), and reads the cells back one at a
+time through PMOS source followers and an OTA into a 2 pF pad at 20 MS/s. A test mode puts a DC level from a tester pin on the input bus, so that every cell
 and the stop position can be checked without a signal source.
 
 Sampling is fully synchronous. An 8-stage ring of static master-slave latches holds a single 1, and
