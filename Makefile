@@ -4,7 +4,7 @@ CORNER ?= tt
 PLANS := channel pulse power
 STIMULI := $(PLANS:%=benches/%_stimulus.inc)
 
-.PHONY: all channel pulse test signoff check stimulus plots clean
+.PHONY: all channel pulse test signoff check stimulus plots crossed clean
 
 all: check
 
@@ -43,6 +43,16 @@ check: test signoff
 
 plots:
 	tclsh tcl/plots.tcl
+
+# each block's shortest bench at the crossings of corners/crossed.toml, outside ci; the table records
+# a missed row too, so a miss does not stop the target
+CROSSED_BENCHES := pointer readout bandwidth droop ota_loop startup
+CROSSINGS = $(shell awk '/^\[\[corner\]\]/ {inside = 1; next} inside && /^name/ {gsub(/"/, "", $$3); printf "%s%s", sep, $$3; sep = ","; inside = 0}' corners/crossed.toml)
+JOBS ?= 4
+
+crossed: $(STIMULI)
+	-$(SIGNOFF) sim corners/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossed
+	tclsh tcl/crossed_table.tcl corners/crossed.toml build/crossed doc/crossed_corners.md
 
 clean:
 	rm -rf build

@@ -8,7 +8,7 @@ lynwavebuffer channel at one corner: four dc passes and a ramp, each read back
 * trapezoidal at reltol 2e-4 costs about half of the header's gear at 1e-4; gear at 1e-3 scattered
 * the ramp steps by up to 3.5 mV
 .option method=trap reltol=2e-4 klu
-.tran 10p 4400n 0 500p
+.tran 10p 4400n 0 2.5n
 
 .control
 run

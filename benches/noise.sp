@@ -28,7 +28,7 @@ xdec raddr0 raddr1 raddr2 raddr3 ren pre
 xbias vbn vbp vbpc vpre vddhv 0 lwb_bias
 xbus rbus preb vpre vbp vbpc vddhv 0 lwb_readbus
 xota rbus out out vbn vddhv 0 lwb_ota
-cpad out 0 2p
+xpad out 0 cparasitic c=2p
 
 * corner temperature in degrees
 btemp celsius 0 v=temper

@@ -7,16 +7,19 @@ bias start-up from a cold read supply
 vhv vddhv 0 dc {vddhv} pwl(0 0 {ramp} {vddhv})
 xbias vbn vbp vbpc vpre vddhv 0 lwb_bias
 
-* real loads; the core supply ramps with the read supply, and pre is low
+* real loads: the core supply ramps with the read supply and pre is low. The selected cell is a copy
+* of the lwb_cell follower and select switch, because with the whole array on the bus the 100 us ramp
+* stops on a timestep error near 1.46 V of vddhv.
 vlv vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 xdec 0 0 0 0 0 0
 + rselb0 rselb1 rselb2 rselb3 rselb4 rselb5 rselb6 rselb7 rselb8 rselb9 rselb10 rselb11 rselb12 rselb13 rselb14 rselb15
 + preb vdd vddhv 0 lwb_decoder
 xbus rbus preb vpre vbp vbpc vddhv 0 lwb_readbus
 xota rbus out out vbn vddhv 0 lwb_ota
-cpad out 0 2p
-* stands in for the selected follower
-rfollower rbus 0 50k
+xpad out 0 cparasitic c=2p
+vstore store 0 0.825
+xfollower 0 store source source sg13_hv_pmos w=3u l=0.4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xselect rbus 0 source vddhv sg13_hv_pmos w=8u l=0.4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 .nodeset v(xbias.core)=0.8 v(xbias.pgate)={vddhv-0.9}
 

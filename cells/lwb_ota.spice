@@ -14,7 +14,8 @@ xm6 out x vddhv vddhv sg13_hv_pmos w=120u l=0.4u ng=1 as=40.8p ad=40.8p ps=240.6
 xm7 out vbn vss vss sg13_hv_nmos w=80u l=1u ng=1 as=27.2p ad=27.2p ps=160.68u pd=160.68u
 
 * compensation
-* the zero of rz sits near the second pole: 64 to 102 mhz and 70 to 77 degrees over the corners
-xr1 x z vss rppd w=1u l=7u b=0
+* the zero of rz sits near the second pole: 63 to 107 mhz and 74 to 77 degrees over the corners
+* and the read range
+xr1 x z vss rppd w=1u l=8u b=0
 xc1 z out cap_cmim w=25u l=25u
 .ends lwb_ota

@@ -9,6 +9,10 @@ namespace eval channel {
     variable low 0.70
     variable high 0.95
 
+    # passes whose reads see the clock toggle 40 ns into every slot
+    variable clocked_reads {normal_high}
+    variable clocked_edge 40e-9
+
     # name mode level stop_count; the ramp pass runs from low to high over 16 ns
     variable plans {
         channel {
@@ -64,16 +68,17 @@ proc channel::times {index} {
     set start [expr {$index * $pass_length}]
 
     # clock edges fall on whole ns from start + 1 ns; run moves 0.5 ns off an edge. Reset waits four
-    # edges, the time the ring has to clear whatever state it powered up in. The 16 samples of the ramp
-    # fall 13 ns before to 2 ns after the last edge, plus 0.3 to 0.8 ns of strobe delay, so the ramp is
-    # centred on 0.6 ns of delay.
-    set run_rise [expr {$start + 11.5e-9}]
+    # edges, the time the ring has to clear whatever state it powered up in. The clock stops six edges
+    # after run falls, once both high strobes have fallen. The 16 samples of the ramp fall 13 ns before
+    # to 2 ns after the last edge, plus 0.3 to 0.8 ns of strobe delay, so the ramp is centred on 0.6 ns
+    # of delay.
+    set run_rise [expr {$start + 7.5e-9}]
     set run_fall [expr {$run_rise + $count * 1e-9}]
     set last_edge [expr {$run_fall + 0.5e-9}]
     set read [expr {$start + round(($run_fall - $start) * 1e9 + 10.5) * 1e-9}]
     dict create name $name mode $mode level $level count $count start $start \
-        clock_start [expr {$start + 0.5e-9}] clock_stop [expr {$run_fall + 7.5e-9}] \
-        reset_fall [expr {$start + 5e-9}] reset_rise [expr {$start + 8e-9}] \
+        clock_start [expr {$start + 0.5e-9}] clock_stop [expr {$run_fall + 6.5e-9}] \
+        reset_fall [expr {$start + 4.6e-9}] reset_rise [expr {$start + 6e-9}] \
         run_rise $run_rise run_fall $run_fall last_edge $last_edge \
         ramp_start [expr {$last_edge - 12.9e-9}] ramp_end [expr {$last_edge + 3.1e-9}] \
         input_step [expr {$last_edge + 4e-9}] read $read

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# readout bench check: per-slot read value, settling, select pattern and level steps
+# readout bench check: per-slot read value, settling, select pattern, and each cell against its written level
 
 namespace eval readout {
     variable first_slot 10e-9
@@ -10,6 +10,7 @@ namespace eval readout {
     variable settle_tolerance 1e-3
     variable step_min 0.200
     variable step_max 0.262
+    variable pedestal_window 0.050
 }
 
 # wrdata table with one time column and a header of vector names
@@ -93,6 +94,7 @@ proc readout::check {data} {
     variable settle_tolerance
     variable step_min
     variable step_max
+    variable pedestal_window
 
     set end [lindex [dict get $data rows] end 0]
     set last_slot_end [expr {$first_slot + $cells * $slot}]
@@ -137,21 +139,52 @@ proc readout::check {data} {
         lappend good $ok
     }
 
-    # each read must step by the alternating pattern against its neighbours
-    set count 0
+    # gain from the medians of the two written levels, so that no single cell's pedestal decides it
+    set written {}
     for {set k 0} {$k < $cells} {incr k} {
-        set ok [lindex $good $k]
-        foreach j [list [expr {$k - 1}] [expr {$k + 1}]] {
-            if {$j < 0 || $j >= $cells} continue
-            set step [expr {abs([lindex $reads $k] - [lindex $reads $j])}]
-            if {$step < $step_min || $step > $step_max} { set ok 0 }
-        }
+        lappend written [value_at $data v(xarr.x$k.store) 0]
+    }
+    set sorted [lsort -real $written]
+    set low [lindex $sorted 0]
+    set high [lindex $sorted end]
+    if {$high - $low < 0.1} { error "the cells do not hold two written levels" }
+    set low_reads {}
+    set high_reads {}
+    foreach read $reads level $written {
+        if {$level < ($low + $high) / 2} { lappend low_reads $read } else { lappend high_reads $read }
+    }
+    set low_read [median $low_reads]
+    set high_read [median $high_reads]
+    set step [expr {$high_read - $low_read}]
+    set step_ok [expr {$step >= $step_min && $step <= $step_max}]
+
+    # each cell against the line through the medians at its own written level
+    # the 50 mV window is the pedestal spread that the adc range leaves room for. A wrong address
+    # lands 200 to 262 mV off the line.
+    set gain [expr {$step / ($high - $low)}]
+    set count 0
+    set residuals {}
+    foreach ok $good read $reads level $written {
+        set residual [expr {$read - $low_read - $gain * ($level - $low)}]
+        lappend residuals [expr {1000.0 * $residual}]
+        if {!$step_ok || abs($residual) > $pedestal_window} { set ok 0 }
         incr count $ok
     }
 
     set sorted [lsort -real $offsets]
-    return [dict create cells_ok $count \
-        offset_mv_min [lindex $sorted 0] offset_mv_max [lindex $sorted end]]
+    set spread [lsort -real $residuals]
+    return [dict create cells_ok $count step_mv [expr {1000.0 * $step}] \
+        offset_mv_min [lindex $sorted 0] offset_mv_max [lindex $sorted end] \
+        residual_mv_min [lindex $spread 0] residual_mv_max [lindex $spread end]]
+}
+
+proc readout::median {values} {
+    set sorted [lsort -real $values]
+    set n [llength $sorted]
+    if {$n == 0} { error "no values for a median" }
+    set middle [expr {$n / 2}]
+    if {$n % 2} { return [lindex $sorted $middle] }
+    expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}
 }
 
 proc readout::main {} {
@@ -160,6 +193,9 @@ proc readout::main {} {
     puts "cells_ok = [dict get $figures cells_ok]"
     puts [format "offset_mv_min = %.3f" [dict get $figures offset_mv_min]]
     puts [format "offset_mv_max = %.3f" [dict get $figures offset_mv_max]]
+    puts [format "step_mv = %.3f" [dict get $figures step_mv]]
+    puts [format "residual_mv_min = %.3f" [dict get $figures residual_mv_min]]
+    puts [format "residual_mv_max = %.3f" [dict get $figures residual_mv_max]]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -6,9 +6,9 @@ set script [file join $root tcl readout.tcl]
 source $script
 set good [readout::load [file join $root tests cases readout_good readout.txt]]
 
-# a copy of the good trace with change applied to one column over [from, to]
-proc edit {from to name change} {
-    set data $::good
+# a copy of the good trace, or of data, with change applied to one column over [from, to]
+proc edit {from to name change {data {}}} {
+    if {$data eq {}} { set data $::good }
     set column [readout::column $data $name]
     set rows {}
     foreach row [dict get $data rows] {
@@ -45,17 +45,64 @@ test readout-offsets-order-low "a lowered odd cell moves the smallest offset" -b
     format %.1f [figure $data offset_mv_min]
 } -result 1175.0
 
-test readout-level "a cell 50 mV low fails with both neighbours" -body {
-    figure [edit [slot 5 20] [slot 5 49.9] v(out) {expr {$value - 0.05}}] cells_ok
-} -result 13
+test readout-level-low "a cell 60 mV under its line fails alone" -body {
+    figure [edit [slot 5 20] [slot 5 49.9] v(out) {expr {$value - 0.06}}] cells_ok
+} -result 15
 
-test readout-step-high "steps of 265 mV fail the cell and both neighbours" -body {
-    figure [edit [slot 10 20] [slot 10 49.9] v(out) {expr {$value - 0.03}}] cells_ok
-} -result 13
+test readout-level-high "a cell 60 mV over its line fails alone" -body {
+    figure [edit [slot 6 20] [slot 6 49.9] v(out) {expr {$value + 0.06}}] cells_ok
+} -result 15
 
-test readout-step-inside "steps of 205 mV pass" -body {
-    figure [edit [slot 10 20] [slot 10 49.9] v(out) {expr {$value + 0.03}}] cells_ok
+test readout-level-inside "a cell 40 mV off its line passes" -body {
+    figure [edit [slot 5 20] [slot 5 49.9] v(out) {expr {$value - 0.04}}] cells_ok
 } -result 16
+
+test readout-wrong-address "a low cell reading the high level fails" -body {
+    figure [edit [slot 4 20] [slot 4 49.9] v(out) {expr {$value + 0.235}}] cells_ok
+} -result 15
+
+test readout-median "one high cell read 200 mV low fails alone and leaves the step" -body {
+    set figures [readout::check [edit [slot 3 20] [slot 3 49.9] v(out) {expr {$value - 0.2}}]]
+    list [dict get $figures cells_ok] [format %.1f [dict get $figures step_mv]]
+} -result {15 235.0}
+
+test readout-residuals "a raised cell and a lowered cell set the largest and smallest residual" -body {
+    set data [edit [slot 4 20] [slot 4 49.9] v(out) {expr {$value + 0.01}}]
+    set data [edit [slot 7 20] [slot 7 49.9] v(out) {expr {$value - 0.02}} $data]
+    set figures [readout::check $data]
+    list [format %.1f [dict get $figures residual_mv_min]] [format %.1f [dict get $figures residual_mv_max]]
+} -result {-20.0 10.0}
+
+test readout-step-high "odd cells 30 mV high give a 265 mV step and fail every cell" -body {
+    set data $::good
+    set column [readout::column $data v(out)]
+    set rows {}
+    foreach row [dict get $data rows] {
+        set time [lindex $row 0]
+        for {set k 1} {$k < 16} {incr k 2} {
+            if {$time >= [slot $k 20] - 1e-15 && $time <= [slot $k 49.9] + 1e-15} {
+                lset row $column [expr {[lindex $row $column] + 0.03}]
+            }
+        }
+        lappend rows $row
+    }
+    dict set data rows $rows
+    figure $data cells_ok
+} -result 0
+
+test readout-one-level "cells holding one written level fail" -body {
+    set data $::good
+    for {set k 0} {$k < 16} {incr k} {
+        set column [readout::column $data v(xarr.x$k.store)]
+        set rows {}
+        foreach row [dict get $data rows] {
+            lset row $column 0.8
+            lappend rows $row
+        }
+        dict set data rows $rows
+    }
+    readout::check $data
+} -returnCodes error -match glob -result {*two written levels*}
 
 test readout-unsettled "2 mV of drift over the last 5 ns fails the cell" -body {
     figure [edit [slot 7 46] [slot 7 49.9] v(out) {expr {$value + 0.002}}] cells_ok

@@ -113,3 +113,42 @@ removes. The row stays pending with 14 as its figure. Two fixes are open: read e
 (the presets swapped between two sweeps), so that the step is judged on one cell as in the channel
 bench, or a follower with about twice the gate area, which needs the MIM cut to keep the storage node
 under 126 fF at cap wcs.
+
+## Read path under mismatch (row mismatch_read, attempt 2)
+
+The readout check now judges each cell against its own written level, so that a neighbour's pedestal
+no longer enters its result. The gain is taken from the medians of the eight cells written at each
+level and must give a 200 to 262 mV step for the 250 mV written step, and every read must lie within
+50 mV of the line through the two medians at its own written level. The window is the pedestal spread
+that the external ADC's range is given room for (the 250 mV span plus 50 mV on either side). A wrong
+address lands 200 to 262 mV off the line, a read stuck at the precharge level 80 to 160 mV off (tt), and an
+unsettled read still fails the 1 mV settling test, and only the addressed select may be low. At tt the
+residuals are within 0.07 mV (readout bench, schematic).
+
+## Start-up bench stops with the whole array on the bus
+
+With the array, its decoder and a selected follower in place of the 50 kohm stand-in, the 100 us
+ramp of the startup bench stopped at 44.4 us (VDDHV 1.46 V) with "timestep too small" at tt. It did
+so with every cell deselected, with the storage node held by a source, with trapezoidal integration,
+reltol 1e-3, rshunt 1e12, gmin 1e-11 and a 20 ns maximum step. The bias alone with a resistive or a
+one-transistor follower load runs. The bench now loads the bus with a copy of the cell's follower and
+select switch. The cause inside the array is not found, and the 100 us ramp of the whole channel has
+not been simulated.
+
+## Margins on the schematic
+
+One diagnostic run of the inl bench at ff_hot, with the storage node, the follower source and RBUS
+saved, splits the 2.31 mV of INL into 0.36 mV on the sampling side (storage node against the input,
+gain 1.059) and 2.02 mV in the select switch (RBUS against the follower source, gain 0.919, a drop of
+76 mV at the bottom of the span and 55 mV at the top). The follower itself adds 0.02 mV and the OTA
+0.07 mV. At ss_cold the same run gives a sampling-side gain of 1.059 and a read-side gain of 0.954, so
+the channel's read gain above 1 (1.038 at ss_cold in the channel bench) comes from charge injection of
+the sample switch, and the select switch's drop pulls it back. A wider select switch would halve its
+INL, but it would also lift the read gain past the 1.05 edge at ss_cold unless the sample switch's
+gain error is cut first (a larger NMOS share in the transmission gate or resized dummies). Both change
+the cell, so they were not made while its layout was being drawn; both margins stay as they are
+(INL 2.31 mV against 2.5 mV, gain 1.038 against 1.05).
+
+The phase margin was 69.8 deg at ff_hot. The nulling resistor is now 8 um long instead of 7 um, which
+gives 73.9 to 77.2 deg over the corners and over the idle, lowest and highest read levels (ota_loop,
+schematic), with the unity-gain frequency at 63 to 107 MHz.
