@@ -4,7 +4,7 @@ CORNER ?= tt
 PLANS := channel pulse power
 STIMULI := $(PLANS:%=benches/%_stimulus.inc)
 
-.PHONY: all channel pulse test signoff check stimulus plots clean
+.PHONY: all channel pulse test signoff check stimulus plots layout clean
 
 all: check
 
@@ -43,6 +43,16 @@ check: test signoff
 
 plots:
 	tclsh tcl/plots.tcl
+
+# array layout from the kit's device generators
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/lwb_array.gds
+
+build/layout/lwb_array.gds: layout/lwb_array.tcl
+	@mkdir -p build/layout && rm -f $@
+	$(MAGIC) layout/lwb_array.tcl > build/layout.log 2>&1
+	@test -s $@ || { tail -20 build/layout.log; exit 1; }
 
 clean:
 	rm -rf build

@@ -28,43 +28,4 @@ x13 inbus strb13 strbb13 rselb13 rbus vdd vddhv vss lwb_cell
 x14 inbus strb14 strbb14 rselb14 rbus vdd vddhv vss lwb_cell
 x15 inbus strb15 strbb15 rselb15 rbus vdd vddhv vss lwb_cell
 
-* bus wire loads
-* metal resistance is left out because extraction gives capacitance only, so each bus is one node
-xcin inbus vss cparasitic c=180f
-xcrd rbus vss cparasitic c=180f
-
-* strobe wire loads
-xcs0 strb0 vss cparasitic c=8f
-xcsb0 strbb0 vss cparasitic c=8f
-xcs1 strb1 vss cparasitic c=8f
-xcsb1 strbb1 vss cparasitic c=8f
-xcs2 strb2 vss cparasitic c=8f
-xcsb2 strbb2 vss cparasitic c=8f
-xcs3 strb3 vss cparasitic c=8f
-xcsb3 strbb3 vss cparasitic c=8f
-xcs4 strb4 vss cparasitic c=8f
-xcsb4 strbb4 vss cparasitic c=8f
-xcs5 strb5 vss cparasitic c=8f
-xcsb5 strbb5 vss cparasitic c=8f
-xcs6 strb6 vss cparasitic c=8f
-xcsb6 strbb6 vss cparasitic c=8f
-xcs7 strb7 vss cparasitic c=8f
-xcsb7 strbb7 vss cparasitic c=8f
-xcs8 strb8 vss cparasitic c=8f
-xcsb8 strbb8 vss cparasitic c=8f
-xcs9 strb9 vss cparasitic c=8f
-xcsb9 strbb9 vss cparasitic c=8f
-xcs10 strb10 vss cparasitic c=8f
-xcsb10 strbb10 vss cparasitic c=8f
-xcs11 strb11 vss cparasitic c=8f
-xcsb11 strbb11 vss cparasitic c=8f
-xcs12 strb12 vss cparasitic c=8f
-xcsb12 strbb12 vss cparasitic c=8f
-xcs13 strb13 vss cparasitic c=8f
-xcsb13 strbb13 vss cparasitic c=8f
-xcs14 strb14 vss cparasitic c=8f
-xcsb14 strbb14 vss cparasitic c=8f
-xcs15 strb15 vss cparasitic c=8f
-xcsb15 strbb15 vss cparasitic c=8f
-
 .ends lwb_array
