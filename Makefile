@@ -4,7 +4,7 @@ CORNER ?= tt
 PLANS := channel pulse power
 STIMULI := $(PLANS:%=benches/%_stimulus.inc)
 
-.PHONY: all channel pulse test signoff check stimulus plots layout clean
+.PHONY: all channel pulse test signoff check stimulus plots layout layout-plot clean
 
 all: check
 
@@ -35,7 +35,7 @@ test:
 	done
 	tclsh tests/all.tcl
 
-signoff: $(STIMULI)
+signoff: $(STIMULI) build/layout/lwb_array.gds
 	$(SIGNOFF) run $(CONFIG); status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
@@ -53,6 +53,14 @@ build/layout/lwb_array.gds: layout/lwb_array.tcl
 	@mkdir -p build/layout && rm -f $@
 	$(MAGIC) layout/lwb_array.tcl > build/layout.log 2>&1
 	@test -s $@ || { tail -20 build/layout.log; exit 1; }
+
+# top view of the array for the documents (pnmtopng is in netpbm)
+layout-plot: doc/lwb_array.png
+
+doc/lwb_array.png: build/layout/lwb_array.gds layout/lwb_array_plot.tcl
+	$(MAGIC) layout/lwb_array_plot.tcl > build/layout_plot.log 2>&1
+	@test -s build/layout/lwb_array.ppm || { tail -20 build/layout_plot.log; exit 1; }
+	pnmtopng -compression 9 build/layout/lwb_array.ppm > $@
 
 clean:
 	rm -rf build

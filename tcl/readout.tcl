@@ -29,6 +29,11 @@ proc readout::load {path} {
     }
     variable cells
     for {set i 0} {$i < $cells} {incr i} {
+        # the extracted array names the storage node x<i>_store
+        set extracted v(xarr.x${i}_store)
+        if {![dict exists $columns v(xarr.x$i.store)] && [dict exists $columns $extracted]} {
+            dict set columns v(xarr.x$i.store) [dict get $columns $extracted]
+        }
         foreach needed [list v(rselb$i) v(xarr.x$i.store)] {
             if {![dict exists $columns $needed]} { error "$path: no column $needed" }
         }

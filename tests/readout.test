@@ -91,6 +91,31 @@ test readout-garbled "a non-numeric entry fails" -setup {
     removeFile garbled.txt
 } -returnCodes error -match glob -result {*not a number*}
 
+# the good trace with its storage-node columns renamed by map
+proc renamed {map name} {
+    set fh [open [file join $::root tests cases readout_good readout.txt] r]
+    set lines [split [read $fh] \n]
+    close $fh
+    lset lines 0 [string map $map [lindex $lines 0]]
+    return [makeFile [join $lines \n] $name]
+}
+
+test readout-extracted "storage nodes named as in the extracted array pass" -setup {
+    set path [renamed {.store) _store)} extracted.txt]
+} -body {
+    dict get [readout::check [readout::load $path]] cells_ok
+} -cleanup {
+    removeFile extracted.txt
+} -result 16
+
+test readout-no-store "a storage node under neither name fails" -setup {
+    set path [renamed {v(xarr.x7.store) v(xarr.x7.node)} nostore.txt]
+} -body {
+    readout::load $path
+} -cleanup {
+    removeFile nostore.txt
+} -returnCodes error -match glob -result {*no column v(xarr.x7.store)*}
+
 test readout-missing "a missing run folder fails with a non-zero exit" -body {
     exec env SIGNOFF_DIR=[file join $::root tests cases readout_absent] tclsh $::script
 } -returnCodes error -match glob -result {*readout.txt*}
