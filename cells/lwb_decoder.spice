@@ -30,11 +30,29 @@ xpb y b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.6
 xpc y c vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends dec_nand3
 
+* vdd detector, low stays high until vdd reaches 0.74 to 0.87 v
+* xf holds sense high while vdd is absent and lets go once xn wins, for 60 mv of hysteresis. at
+* vdd 1.08 v xn carries 3.2x the load at sf_cold, and 0.7 to 1.1 ua flows once vdd is up. xc drags
+* sense up with a fast vddhv ramp before the loads conduct. sense still falls over about 100 ns,
+* so two inverters square it up before it reaches the shifters.
+.subckt dec_detect low vdd vddhv vss
+xn sense vdd vss vss sg13_hv_nmos w=0.7u l=1.5u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
+xp sense vss vddhv vddhv sg13_hv_pmos w=0.3u l=40u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xf sense ok vddhv vddhv sg13_hv_pmos w=0.3u l=40u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xc vddhv sense cap_cmim w=5u l=5u
+xin1 ok sense vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xip1 ok sense vddhv vddhv sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xin2 low ok vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xip2 low ok vddhv vddhv sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends dec_detect
+
 * level shifter, yb low while a is high
 * pull-downs carry 3.5x the cross-coupled pmos current at sf_cold (1.08 v gate against 3.6 v)
-.subckt dec_shift yb a ab vddhv vss
+* xnr holds na low while vdd is absent, so yb powers up high
+.subckt dec_shift yb a ab reset vddhv vss
 xna nb a vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnb na ab vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnr na reset vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpa nb na vddhv vddhv sg13_hv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpb na nb vddhv vddhv sg13_hv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xn1 yb na vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -44,12 +62,13 @@ xp1 yb na vddhv vddhv sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u p
 * row shifter with the row and gate folded in, yb low while lo and hi are both high
 * at sf_cold the 5u stack carries 3.5x the current of xpa and each 2u pull-down 2.8x that of
 * xpb. xpb is wider than in dec_shift because na carries two pull-downs and its slow rise sets
-* the select delay.
-.subckt dec_select yb lo hi lob hib vddhv vss
+* the select delay. xnr holds na low while vdd is absent, so yb powers up high.
+.subckt dec_select yb lo hi lob hib reset vddhv vss
 xna nb lo stack vss sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xnb stack hi vss vss sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xnc na lob vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnd na hib vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnr na reset vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpa nb na vddhv vddhv sg13_hv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpb na nb vddhv vddhv sg13_hv_pmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 xn1 yb na vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -81,24 +100,27 @@ xht2 hi2 hib2 vdd vss dec_drive
 xht3 hi3 hib3 vdd vss dec_drive
 
 * row selects
-xls0 rselb0 lo0 hi0 lob0 hib0 vddhv vss dec_select
-xls1 rselb1 lo1 hi0 lob1 hib0 vddhv vss dec_select
-xls2 rselb2 lo2 hi0 lob2 hib0 vddhv vss dec_select
-xls3 rselb3 lo3 hi0 lob3 hib0 vddhv vss dec_select
-xls4 rselb4 lo0 hi1 lob0 hib1 vddhv vss dec_select
-xls5 rselb5 lo1 hi1 lob1 hib1 vddhv vss dec_select
-xls6 rselb6 lo2 hi1 lob2 hib1 vddhv vss dec_select
-xls7 rselb7 lo3 hi1 lob3 hib1 vddhv vss dec_select
-xls8 rselb8 lo0 hi2 lob0 hib2 vddhv vss dec_select
-xls9 rselb9 lo1 hi2 lob1 hib2 vddhv vss dec_select
-xls10 rselb10 lo2 hi2 lob2 hib2 vddhv vss dec_select
-xls11 rselb11 lo3 hi2 lob3 hib2 vddhv vss dec_select
-xls12 rselb12 lo0 hi3 lob0 hib3 vddhv vss dec_select
-xls13 rselb13 lo1 hi3 lob1 hib3 vddhv vss dec_select
-xls14 rselb14 lo2 hi3 lob2 hib3 vddhv vss dec_select
-xls15 rselb15 lo3 hi3 lob3 hib3 vddhv vss dec_select
+xls0 rselb0 lo0 hi0 lob0 hib0 vddlow vddhv vss dec_select
+xls1 rselb1 lo1 hi0 lob1 hib0 vddlow vddhv vss dec_select
+xls2 rselb2 lo2 hi0 lob2 hib0 vddlow vddhv vss dec_select
+xls3 rselb3 lo3 hi0 lob3 hib0 vddlow vddhv vss dec_select
+xls4 rselb4 lo0 hi1 lob0 hib1 vddlow vddhv vss dec_select
+xls5 rselb5 lo1 hi1 lob1 hib1 vddlow vddhv vss dec_select
+xls6 rselb6 lo2 hi1 lob2 hib1 vddlow vddhv vss dec_select
+xls7 rselb7 lo3 hi1 lob3 hib1 vddlow vddhv vss dec_select
+xls8 rselb8 lo0 hi2 lob0 hib2 vddlow vddhv vss dec_select
+xls9 rselb9 lo1 hi2 lob1 hib2 vddlow vddhv vss dec_select
+xls10 rselb10 lo2 hi2 lob2 hib2 vddlow vddhv vss dec_select
+xls11 rselb11 lo3 hi2 lob3 hib2 vddlow vddhv vss dec_select
+xls12 rselb12 lo0 hi3 lob0 hib3 vddlow vddhv vss dec_select
+xls13 rselb13 lo1 hi3 lob1 hib3 vddlow vddhv vss dec_select
+xls14 rselb14 lo2 hi3 lob2 hib3 vddlow vddhv vss dec_select
+xls15 rselb15 lo3 hi3 lob3 hib3 vddlow vddhv vss dec_select
+
+* every shifter held deselected until vdd is up
+xdet vddlow vdd vddhv vss dec_detect
 
 * precharge
 xpi preb_lv pre vdd vss dec_inv
-xlsp preb pre preb_lv vddhv vss dec_shift
+xlsp preb pre preb_lv vddlow vddhv vss dec_shift
 .ends lwb_decoder
