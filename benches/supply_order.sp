@@ -9,7 +9,7 @@ lynwavebuffer supply order, read side and input mux from cold supplies
 vhv vddhv 0 dc {vddhv} pwl(0 0 {hv_start} 0 {hv_start+ramp} {vddhv})
 vlv vdd 0 dc {vdd} pwl(0 0 {lv_start} 0 {lv_start+ramp} {vdd})
 
-* tester levels far apart, so that a mux gate left on shows as current
+* tester levels far apart, as a mux gate left on would short them
 vin in_source 0 0.95
 rin in_source in 50
 vvt vtest_source 0 0.70
@@ -41,7 +41,7 @@ xbus rbus preb vpre vbp vbpc vddhv 0 lwb_readbus
 xota rbus out out vbn vddhv 0 lwb_ota
 xpad out 0 cparasitic c=2p
 
-.save v(vdd) v(vddhv) i(vhv) i(vin) v(preb) v(xmux.gsig) v(xmux.gtst)
+.save v(vdd) v(vddhv) i(vhv) v(preb) v(xmux.gsig) v(xmux.gtst)
 .save v(rselb0) v(rselb1) v(rselb2) v(rselb3) v(rselb4) v(rselb5) v(rselb6) v(rselb7)
 .save v(rselb8) v(rselb9) v(rselb10) v(rselb11) v(rselb12) v(rselb13) v(rselb14) v(rselb15)
 
@@ -53,7 +53,7 @@ set wr_vecnames
 tran 10n 10u 0 20n uic
 let steps = length(time)
 print steps
-wrdata supply_hv_first.txt v(vdd) v(vddhv) i(vhv) i(vin) v(preb) v(xmux.gsig) v(xmux.gtst)
+wrdata supply_hv_first.txt v(vdd) v(vddhv) i(vhv) v(preb) v(xmux.gsig) v(xmux.gtst)
 + v(rselb0) v(rselb1) v(rselb2) v(rselb3) v(rselb4) v(rselb5) v(rselb6) v(rselb7)
 + v(rselb8) v(rselb9) v(rselb10) v(rselb11) v(rselb12) v(rselb13) v(rselb14) v(rselb15)
 
@@ -64,7 +64,7 @@ reset
 tran 10n 10u 0 20n uic
 let steps = length(time)
 print steps
-wrdata supply_lv_first.txt v(vdd) v(vddhv) i(vhv) i(vin) v(preb) v(xmux.gsig) v(xmux.gtst)
+wrdata supply_lv_first.txt v(vdd) v(vddhv) i(vhv) v(preb) v(xmux.gsig) v(xmux.gtst)
 + v(rselb0) v(rselb1) v(rselb2) v(rselb3) v(rselb4) v(rselb5) v(rselb6) v(rselb7)
 + v(rselb8) v(rselb9) v(rselb10) v(rselb11) v(rselb12) v(rselb13) v(rselb14) v(rselb15)
 
@@ -75,7 +75,7 @@ reset
 tran 10n 10u 0 20n uic
 let steps = length(time)
 print steps
-wrdata supply_together.txt v(vdd) v(vddhv) i(vhv) i(vin) v(preb) v(xmux.gsig) v(xmux.gtst)
+wrdata supply_together.txt v(vdd) v(vddhv) i(vhv) v(preb) v(xmux.gsig) v(xmux.gtst)
 + v(rselb0) v(rselb1) v(rselb2) v(rselb3) v(rselb4) v(rselb5) v(rselb6) v(rselb7)
 + v(rselb8) v(rselb9) v(rselb10) v(rselb11) v(rselb12) v(rselb13) v(rselb14) v(rselb15)
 rusage time

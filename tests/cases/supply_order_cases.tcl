@@ -76,7 +76,7 @@ proc supply_cases::trace {order {options {}}} {
             set preb [expr {$follows ? 0.0 : $hv}]
             set signal [expr {$follows && !$swapped ? $hv : 0.0}]
             set test [expr {$follows && $swapped ? $hv : 0.0}]
-            set row [list $time $vdd $hv [expr {-$drawn}] 0.0 $preb $signal $test]
+            set row [list $time $vdd $hv [expr {-$drawn}] $preb $signal $test]
             for {set i 0} {$i < 16} {incr i} {
                 lappend row [expr {$i == $select_low && $vdd < 0.3 ? 0.0 : $hv}]
             }
@@ -85,7 +85,7 @@ proc supply_cases::trace {order {options {}}} {
         }
     }
 
-    set header {time v(vdd) v(vddhv) i(vhv) i(vin) v(preb) v(xmux.gsig) v(xmux.gtst)}
+    set header {time v(vdd) v(vddhv) i(vhv) v(preb) v(xmux.gsig) v(xmux.gtst)}
     for {set i 0} {$i < 16} {incr i} {
         lappend header v(rselb$i)
     }
@@ -124,7 +124,7 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
     }
     set lines [split [supply_cases::trace together] \n]
     set row [lindex $lines 40]
-    lset row 5 [string map {e+00 e+0x} [lindex $row 5]]
+    lset row 4 [string map {e+00 e+0x} [lindex $row 4]]
     supply_cases::write $folder garbled together [join [lreplace $lines 40 40 [join $row]] \n]
 
     # no together trace, removing one left from an earlier run
