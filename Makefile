@@ -35,9 +35,12 @@ test:
 	done
 	tclsh tests/all.tcl
 
+# every configuration in signoff/, the drawn array first
 signoff: $(STIMULI) build/layout/lwb_array.gds
-	$(SIGNOFF) run $(CONFIG); status=$$?; \
-	echo "signoff/pending:"; cat signoff/pending; exit $$status
+	$(SIGNOFF) run signoff/lwb_array.toml; array=$$?; \
+	$(SIGNOFF) run $(CONFIG); channel=$$?; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	test $$array -eq 0 && test $$channel -eq 0
 
 check: test signoff
 

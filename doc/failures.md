@@ -123,7 +123,10 @@ level and must give a 200 to 262 mV step for the 250 mV written step, and every 
 that the external ADC's range is given room for (the 250 mV span plus 50 mV on either side). A wrong
 address lands 200 to 262 mV off the line, a read stuck at the precharge level 80 to 160 mV off (tt), and an
 unsettled read still fails the 1 mV settling test, and only the addressed select may be low. At tt the
-residuals are within 0.07 mV (readout bench, schematic).
+residuals are within 0.07 mV. In the 30 samples at ss_cold every sample reads 16 of 16, with residuals
+of -15.2 to +14.9 mV and steps of 239.6 to 249.8 mV, while the follower offsets spread over up to
+28 mV within one sample (readout bench, schematic before the layout and the power-up changes). The row
+is met.
 
 ## Start-up bench stops with the whole array on the bus
 
@@ -152,3 +155,46 @@ the cell, so they were not made while its layout was being drawn; both margins s
 The phase margin was 69.8 deg at ff_hot. The nulling resistor is now 8 um long instead of 7 um, which
 gives 73.9 to 77.2 deg over the corners and over the idle, lowest and highest read levels (ota_loop,
 schematic), with the unity-gain frequency at 63 to 107 MHz.
+
+## Level shifters powered up selected
+
+With VDDHV up and VDD at 0, both low-voltage inputs of every cross-coupled shifter sat at 0, so each
+resolved at random: the supply_order bench at tt read orders_ok = 1 of 3, with VDDHV at 1.80 times its
+quiescent current over 50 ns and 5.25 times at its peak, 494 uA against 384 uA while VDD was absent,
+and 1.17 mA flowing from IN into VTEST through both mux gates. The decoder and the input mux now each
+have a VDD detector on VDDHV, every shifter has a reset device that holds it deselected while the
+detector reports VDD absent, and the mux gate drivers end in NOR gates. The first detector was a plain
+ratioed stage that fell over about 100 ns, so the gate drivers and the PREB inverter drew crossbar
+current (741 uA, 1.92 times quiescent, VDDHV first at tt), and RSELB dipped at 1.1 V of VDDHV. The
+detector now has 60 mV of hysteresis, a MIM capacitor to VDDHV and two squaring inverters, and trips
+at VDD 0.74 to 0.87 V.
+
+## Input absolute maximum below VDD
+
+The over-range bench at ff_hot with VDD 1.08 V gives an absolute maximum of 0.997 V on IN and VTEST: a
+held sample moves 1.41 mV in 500 ns with INBUS at 0.95 V, 4.17 mV at 0.99 V and 7.16 mV at 1.01 V, and
+it is overwritten at 1.2 V. The off PMOS of a held cell has its gate and well at VDD, so it conducts
+once INBUS nears VDD. A PMOS clamp on INBUS, 200 or 2000 um wide with its gate set for 1 uA at 0.95 V
+(the current the INL margin allows), carried 3 uA at 1.00 V and needed 1.26 to 1.29 V for 1 mA (DC at
+ff_hot, with an ideal gate reference). At about 85 mV a decade there is half a decade between 0.95 V
+and 1.0 V, so no clamp that is off over the span can hold INBUS under 1.0 V against a 50 ohm source.
+An active clamp would need a reference within about 20 mV that tracks VDD and sinks milliamperes within
+nanoseconds, and INBUS isolation while the cells hold is the plan's other way. Neither is built.
+
+## Storage node over its budget after extraction (row storage, attempt 1)
+
+The first drawing gave 133.7 fF on the storage node at ss_cold on the extracted array (storage bench),
+against 126 fF and 123.2 fF on the schematic. Extraction added about 10 fF: 5.3 fF to VSS, 1.9 fF to
+INBUS, 0.8 fF to the follower source, 0.9 fF to the neighbouring cells and 0.6 fF to the strobes, and
+Magic gave the dummy PMOS about 5.0 um2 of p+ junction where the schematic has 1.1 um2.
+
+## Generator stubs and narrow devices in the array layout
+
+KLayout's DRC of the first single cell found: hv PMOS gates with a contact at one end only, short of
+their pSD enclosure (pSD.i), so both gate contacts are drawn and the spare stubs lengthened to meet
+M2.d; both gate contacts with full-height source and drain vias broke M2.b, so those vias are cut to
+90% of the contact height; the 0.3 um hv NMOS generator breaks M1.b, so the clamp gate leaves on its
+own poly; and the 0.3 um lv dummy's diffusion vias crowded its gate via, so it is joined on Metal1.
+The first extraction also showed 2.85 fF from INBUS to the storage node, mostly from the long source
+and drain stubs of the 6.4 um switch side by side. The stubs are now short and at opposite ends, which
+gives 1.9 fF.
