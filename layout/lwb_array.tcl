@@ -56,8 +56,8 @@ box values 0 0 0 0
 magic::gencell sg13g2::sg13_lv_nmos warmup w 0.6 l 0.13
 set generated {}
 foreach {name device parameters} {
-    sample_p  sg13_lv_pmos {w 6.4 l 0.13 nf 1 guard 0 botc 0 viadrn +15 viasrc -15}
-    dummy_p   sg13_lv_pmos {w 3.2 l 0.13 nf 1 guard 0 botc 0}
+    sample_p  sg13_lv_pmos {w 6.4 l 0.13 nf 1 guard 0 botc 0 diffcov 40 viadrn 0 viasrc 0}
+    dummy_p   sg13_lv_pmos {w 3.2 l 0.13 nf 1 guard 0 botc 0 diffcov 20 viasrc 20 viadrn 20}
     sample_n  sg13_lv_nmos {w 0.6 l 0.13 nf 1 guard 0 botc 0}
     dummy_n   sg13_lv_nmos {w 0.3 l 0.13 nf 1 guard 0 botc 0 viasrc 0 viadrn 0}
     follower  sg13_hv_pmos {w 3 l 0.4 nf 1 guard 1 viasrc 90 viadrn 90}
@@ -112,6 +112,15 @@ rect m3 [expr {$xsn - 0.15}] [expr {$yg - 0.29}] [expr {$xsn + 0.15}] $height
 # storage node bar over every store column
 rect m2 [expr {$xsp + 0.155}] [expr {$yg - 0.9}] [expr {$xsn - 0.155}] [expr {$yg - 0.6}]
 
+# short diffusion contacts on the pmos pair keep metal off the storage node
+# the switch takes its vias at opposite ends of its contacts, so its two columns do not face each other
+via 1 [expr {$xsp - 0.255}] [expr {$yg - 4.56}] 0.2 0.3
+via 1 [expr {$xsp + 0.255}] [expr {$yg - 2.57}] 0.2 0.3
+rect m2 [expr {$xsp + 0.125}] [expr {$yg - 2.77}] [expr {$xsp + 0.385}] [expr {$yg - 0.6}]
+foreach x [list [expr {$xdp - 0.255}] [expr {$xdp + 0.255}]] {
+    rect m2 [expr {$x - 0.13}] [expr {$yg - 2.07}] [expr {$x + 0.13}] [expr {$yg - 0.6}]
+}
+
 # the narrow dummy's own diffusion vias would crowd its gate via, so it is joined on metal1 below
 set ydn [expr {$yg - 0.42}]
 rect m1 [expr {$xdn - 0.385}] [expr {$ydn - 0.6}] [expr {$xdn + 0.385}] [expr {$ydn - 0.1}]
@@ -122,37 +131,37 @@ set inbus_top [expr {$yg - 7.5}]
 set inbus_bottom [expr {$inbus_top - 4.5}]
 rect m3 0 $inbus_bottom $pitch $inbus_top
 foreach x [list [expr {$xsp - 0.255}] [expr {$xsn + 0.255}]] {
-    set top [expr {$x < $xdp ? $yg - 5.9 : $yg - 0.5}]
+    set top [expr {$x < $xdp ? $yg - 4.41 : $yg - 0.5}]
     rect m2 [expr {$x - 0.15}] [expr {$inbus_top - 0.6}] [expr {$x + 0.15}] $top
     via 2 $x [expr {$inbus_top - 0.3}]
 }
 
-# storage node down to the capacitor and the follower gate
+# storage node down to the capacitor on metal5, and the bottom plate on down to the follower gate
 set xstore 5.0
 set xfol 2.17
 set xsel 7.31
-rect m2 [expr {$xstore - 0.15}] [expr {$yf + 2.2}] [expr {$xstore + 0.15}] [expr {$yg - 0.6}]
-rect m2 [expr {$xfol - 0.13}] [expr {$yf + 2.2}] [expr {$xstore + 0.15}] [expr {$yf + 2.5}]
 rect m2 [expr {$xfol - 0.13}] [expr {$yf + 1.48}] [expr {$xfol + 0.13}] [expr {$yf + 2.5}]
 
-# capacitor, top plate to the vss plane on topmetal1
+# capacitor, top plate to vss on topmetal1
 set xcap [expr {$pitch / 2.0}]
 place storage $xcap $ym
-rect m5 [expr {$xstore - 0.35}] [expr {$ym + 4.5}] [expr {$xstore + 0.35}] [expr {$ym + 5.4}]
-stack 2 5 $xstore [expr {$ym + 5.05}]
+rect m5 [expr {$xstore - 0.15}] [expr {$ym + 4.5}] [expr {$xstore + 0.15}] [expr {$yg - 0.9}]
+stack 2 5 $xstore [expr {$yg - 1.05}]
+rect m5 [expr {$xfol - 0.35}] [expr {$yf + 2.0}] [expr {$xfol + 0.35}] [expr {$ym - 4.5}]
+stack 2 5 $xfol [expr {$yf + 2.2}]
 
-# middle vss rail, between the two buses, with its stacks to the plane
+# middle vss rail, between the two buses, with its stack to the top plate
 set mid_bottom [expr {$ym + 5.9}]
 set mid_top [expr {$mid_bottom + 0.6}]
 rect m1 0 $mid_bottom $pitch $mid_top
 tap ptap 0.6 [expr {$mid_bottom + 0.1}] 4.4 [expr {$mid_top - 0.1}]
 tap ptap 5.6 [expr {$mid_bottom + 0.1}] 9.8 [expr {$mid_top - 0.1}]
-foreach x {1.2 9.2} {
-    stack 1 4 $x [expr {$mid_bottom + 0.3}]
-    via 4 $x [expr {$mid_bottom + 0.3}]
-    via 5 $x [expr {$mid_bottom + 0.3}] 0.62 0.62
-}
-rect m6 0 [expr {$ym - 4.2}] $pitch [expr {$mid_top + 0.5}]
+set xplate 1.2
+stack 1 4 $xplate [expr {$mid_bottom + 0.3}]
+via 4 $xplate [expr {$mid_bottom + 0.3}]
+via 5 $xplate [expr {$mid_bottom + 0.3}] 0.62 0.62
+# topmetal1 stays off the rim of the bottom plate, which would otherwise add about 0.8 fF to the storage node
+rect m6 [expr {$xplate - 0.63}] [expr {$ym + 2.4}] [expr {$xplate + 1.4}] [expr {$mid_top + 0.33}]
 
 # top rails: vdd over the pmos well, vss over the nmos
 set vdd_bottom [expr {$yg + 1.0}]
@@ -238,7 +247,7 @@ label_on rbus m4 [expr {$pitch - 1.0}] $rbus_bottom [expr {$pitch - 0.2}] $rbus_
 label_on vdd m1 [expr {$pitch - 1.0}] $vdd_bottom [expr {$pitch - 0.2}] [expr {$vdd_bottom + 0.6}] 1
 label_on vddhv m1 [expr {$pitch - 1.0}] $vddhv_bottom [expr {$pitch - 0.2}] [expr {$vddhv_bottom + 0.6}] 1
 label_on vss m1 [expr {$pitch - 1.0}] $mid_bottom [expr {$pitch - 0.2}] $mid_top 1
-label_on store m2 [expr {$xstore - 0.15}] [expr {$ym - 1.0}] [expr {$xstore + 0.15}] [expr {$ym + 1.0}]
+label_on store m5 [expr {$xstore - 0.15}] [expr {$ym + 5.4}] [expr {$xstore + 0.15}] [expr {$ym + 5.7}]
 label_on source m2 4.0 [expr {$ysource - 0.15}] 5.0 [expr {$ysource + 0.15}]
 
 # the row: one end dummy, 16 cells, one end dummy, all in one orientation
