@@ -125,3 +125,116 @@ Second review
        at the same instantaneous VDDHV, and requires 1% agreement from the settle time to the end of
        the run.
      - startup bench; tests/startup.test (slow ramp and dead-bias traces)
+
+Changes after the first landing
+-------------------------------
+
+Simulations of the first schematic at cases its own benches did not try found H1 to H3, a reading of
+the pointer check found H4, and a reading of the changed plan found R1 to R5. The designs that went
+beyond the plan (the VDD detector and shifter resets, the over-range analysis, the array's shielding
+and the readout check's window) were then worked through by a reader who had no part in them, who
+found R6 to R9. R1 and R2 concern the sequencer, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - With a 1 ns clock at ss_cold the phases are high for only 240 ps behind a 260 ps non-overlap
+       gap, no strobe fires and the 1 is lost. A 1.25 ns clock works.
+     - high
+     - CLOCKGEN_FIX
+     - row clock_1ns: the pointer bench at a 1 ns clock at every corner
+   * - H2
+     - VDDHV up with VDD at 0 leaves every select low, the precharge on and both mux gates on (IN
+       shorted to VTEST, 388 uA), and VDDHV draws up to 5 times its quiescent current as VDD rises.
+     - high
+     - A VDD detector on VDDHV in the decoder and in the input mux holds every shifter in its safe
+       state until VDD is up, and the mux gate drivers end in NOR gates.
+     - rows supply_order and supply_current at tt, ss_cold and sf_cold (three orders, 2 us ramps)
+   * - H3
+     - INBUS above the span makes the off PMOS of a held cell conduct (34 mV in 500 ns at 1.3 V at
+       ff_hot).
+     - medium
+     - The absolute maximum is derived at ff, 85 C and VDD 1.08 V: 0.997 V, below VDD. No clamp that
+       is off over the span can hold INBUS there against 50 ohm, and INBUS isolation is not built.
+     - row input_range (absolute maximum at least 0.95 V); pending item input_protection
+   * - H4
+     - The pointer check allowed strobes up to 1.5 ns after RUN falls, but a correct strobe rises up to
+       1.68 ns after at ss_cold when RUN falls just after an edge.
+     - medium
+     - POINTER_FIX
+     - tests/pointer.test at the boundary, both clock periods
+   * - R3
+     - Droop is judged at VDD 1.32 V at ff_hot, where the off PMOS has 0.24 V more reverse bias than at
+       1.08 V.
+     - medium
+     - Droop and the absolute maximum are also judged at ff, 85 C and VDD 1.08 V.
+     - row input_range (ff_hot at VDD 1.08 V); crossings ff_hot_low and ff_hot_mixed in
+       doc/crossed_corners.md
+   * - R4
+     - If INBUS is isolated while the cells hold, the post-stop step never reaches a cell that keeps
+       tracking.
+     - medium
+     - INBUS is not isolated, so the post-stop step still reaches every cell. An isolation added later
+       must come with a check that every strobe is low after the stop.
+     - channel bench (post-stop step)
+   * - R5
+     - The 150 CPU-minute ceiling is 75 minutes on 2 cores against a 30-minute aim, and the mismatch
+       rows alone take about 63 CPU-minutes.
+     - medium
+     - CPU_FIX
+     - CPU sum printed by .ci/run; README bench table
+   * - R6
+     - On the extracted array the absolute maximum is 1.0 V at ff, 85 C and VDD 1.08 V, below VDD, and
+       INBUS is neither clamped nor isolated while the cells hold. A 20 ns pulse of 1.2 V on IN moves
+       held cells at 0.70 and 0.95 V by 43 and 32 mV, and 1.3 V by 369 and 130 mV. A clamp would have to
+       go from under 1 uA at 0.95 V to about 2 mA within 47 mV, three decades, where a junction or a
+       subthreshold device needs 60 to 90 mV a decade.
+     - high
+     - Turn the signal gate off from the stop until the next RUN, and require every strobe low after
+       the stop in the channel check. During a capture the last turn cannot be isolated, so about 1.0 V
+       stays the limit on IN then. Not built.
+     - pending item input_protection
+   * - R7
+     - Extraction put 1.94 fF between INBUS and every storage node, so a held sample follows INBUS by
+       about 1.7% (-7.8 mV for a -450 mV step). The 250 mV post-stop step of the channel bench then moves
+       every normal-mode read by about 4 mV, out of the 10 mV that normal and test mode may differ.
+     - medium
+     - The second drawing of the array brings the coupling to 1.1 fF. Holding INBUS at a DC level during
+       readout (the fix of R6) would remove it.
+     - channel bench (normal against test within 10 mV after the step); storage bench prints the
+       extracted node capacitance
+   * - R8
+     - The detector's trip point follows VDDHV. With both supplies ramping together over 100 us at
+       ff_hot it releases at VDD 0.546 V and the signal gate turns on, so the supply-order check, which
+       calls VDD absent below 0.6 V, gives 2 of 3. The selects and the precharge stay off and TEST is low.
+     - medium
+     - A trip point independent of VDDHV, or the 0.6 V line set from the working limit of the VDD
+       logic, with ff_hot and a slow ramp added to the row. Not done.
+     - pending item supply_order_ramps
+   * - R9
+     - With both supplies ramping together over 0.2 us at sf_cold, PREB and the selects lag VDDHV by just
+       over 0.4 V while VDDHV is near 1.1 V. The check's fixed 0.4 V margin counts that as on, although
+       the select PMOS has under 0.3 V of Vsg and cannot conduct.
+     - low
+     - Judge only once VDDHV is above about 1.5 V, or compare RBUS minus RSELB with the device
+       threshold. Not done.
+     - pending item supply_order_ramps
+
+Cases worked through that held: the shifter reset against a normal flip at sf_cold (the reset gate
+sits at 0 V in operation); a brown-out of VDD with VDDHV up (the reset returns at VDD 0.646 V at ff_hot
+and 0.77 V at ss_cold); VDD resting between 0.6 V and the trip point; power-up with TEST high (the two
+mux gates are never above 1 V at once); the detectors' current (1.3 to 1.6 uA with VDD up, up to
+225 uA at ff_hot while VDD passes 0.15 V below the trip point, which keeps the 50 ns current ratio at
+1.36 on 100 us ramps); the input under the span (the lower limit is about 0 V); strobe, select and
+neighbour coupling on the extracted array (under 1 mV each); and the readout check against a wrong
+address, a read stuck at the precharge level, swapped or doubled selects and a store shorted to INBUS or
+a neighbour. A swap of two cells at the same level passes the readout bench and is caught by LVS and by
+the channel bench's ramp pass. An unsettled read can pass with up to about 2 mV of error that is
+proportional to the level, which the gain fit absorbs.

@@ -188,6 +188,20 @@ against 126 fF and 123.2 fF on the schematic. Extraction added about 10 fF: 5.3 
 INBUS, 0.8 fF to the follower source, 0.9 fF to the neighbouring cells and 0.6 fF to the strobes, and
 Magic gave the dummy PMOS about 5.0 um2 of p+ junction where the schematic has 1.1 um2.
 
+## Storage node over its budget after extraction (row storage, attempt 2)
+
+Most of the added wiring was fringe to the substrate from a 24 um Metal2 storage line and from the
+TopMetal1 VSS plane over the rim of the MIM's bottom plate, and facing contact columns across the sample
+PMOS tied the node to INBUS. TopMetal1 now covers only the top plate, the node runs on a 0.3 um Metal5
+strip from the plate to the switches and drops straight down to the follower gate, and the sample PMOS
+and its dummy have short contacts with staggered vias. The wiring adds 7.1 fF instead of 9.9 fF (3.6 fF
+to VSS, 1.1 fF to INBUS), and the node is 128.7 fF at ss_cold (118.7 fF at tt). About 3.2 fF of the gap
+to the schematic comes from the kit's pre_layout switch, which the extracted devices do not get. Magic
+also gives one of the two shorted dummies a junction as large as the node's metal1 area (1.7 um2,
+about 1.7 fF), because the kit's Magic setup has its lv diffusion resistance classes commented out and
+counts the diffusion contact as metal1. Without that terminal the node is 127.0 fF in a copy of the
+ss_cold deck. The row stays missed.
+
 ## Generator stubs and narrow devices in the array layout
 
 KLayout's DRC of the first single cell found: hv PMOS gates with a contact at one end only, short of
