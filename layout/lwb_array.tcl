@@ -56,7 +56,7 @@ box values 0 0 0 0
 magic::gencell sg13g2::sg13_lv_nmos warmup w 0.6 l 0.13
 set generated {}
 foreach {name device parameters} {
-    sample_p  sg13_lv_pmos {w 6.4 l 0.13 nf 1 guard 0 botc 0 diffcov 40 viadrn 0 viasrc 0}
+    sample_p  sg13_lv_pmos {w 6.4 l 0.13 nf 1 guard 0 botc 0 diffcov 20 viadrn 0 viasrc 0}
     dummy_p   sg13_lv_pmos {w 3.2 l 0.13 nf 1 guard 0 botc 0 diffcov 20 viasrc 20 viadrn 20}
     sample_n  sg13_lv_nmos {w 0.6 l 0.13 nf 1 guard 0 botc 0}
     dummy_n   sg13_lv_nmos {w 0.3 l 0.13 nf 1 guard 0 botc 0 viasrc 0 viadrn 0}
@@ -114,9 +114,9 @@ rect m2 [expr {$xsp + 0.155}] [expr {$yg - 0.9}] [expr {$xsn - 0.155}] [expr {$y
 
 # short diffusion contacts on the pmos pair keep metal off the storage node
 # the switch takes its vias at opposite ends of its contacts, so its two columns do not face each other
-via 1 [expr {$xsp - 0.255}] [expr {$yg - 4.56}] 0.2 0.3
-via 1 [expr {$xsp + 0.255}] [expr {$yg - 2.57}] 0.2 0.3
-rect m2 [expr {$xsp + 0.125}] [expr {$yg - 2.77}] [expr {$xsp + 0.385}] [expr {$yg - 0.6}]
+via 1 [expr {$xsp - 0.255}] [expr {$yg - 3.99}] 0.2 0.3
+via 1 [expr {$xsp + 0.255}] [expr {$yg - 3.14}] 0.2 0.3
+rect m2 [expr {$xsp + 0.125}] [expr {$yg - 3.34}] [expr {$xsp + 0.385}] [expr {$yg - 0.6}]
 foreach x [list [expr {$xdp - 0.255}] [expr {$xdp + 0.255}]] {
     rect m2 [expr {$x - 0.13}] [expr {$yg - 2.07}] [expr {$x + 0.13}] [expr {$yg - 0.6}]
 }
@@ -131,7 +131,7 @@ set inbus_top [expr {$yg - 7.5}]
 set inbus_bottom [expr {$inbus_top - 4.5}]
 rect m3 0 $inbus_bottom $pitch $inbus_top
 foreach x [list [expr {$xsp - 0.255}] [expr {$xsn + 0.255}]] {
-    set top [expr {$x < $xdp ? $yg - 4.41 : $yg - 0.5}]
+    set top [expr {$x < $xdp ? $yg - 3.79 : $yg - 0.5}]
     rect m2 [expr {$x - 0.15}] [expr {$inbus_top - 0.6}] [expr {$x + 0.15}] $top
     via 2 $x [expr {$inbus_top - 0.3}]
 }
@@ -156,12 +156,12 @@ set mid_top [expr {$mid_bottom + 0.6}]
 rect m1 0 $mid_bottom $pitch $mid_top
 tap ptap 0.6 [expr {$mid_bottom + 0.1}] 4.4 [expr {$mid_top - 0.1}]
 tap ptap 5.6 [expr {$mid_bottom + 0.1}] 9.8 [expr {$mid_top - 0.1}]
-set xplate 1.2
+set xplate 2.0
 stack 1 4 $xplate [expr {$mid_bottom + 0.3}]
 via 4 $xplate [expr {$mid_bottom + 0.3}]
 via 5 $xplate [expr {$mid_bottom + 0.3}] 0.62 0.62
 # topmetal1 stays off the rim of the bottom plate, which would otherwise add about 0.8 fF to the storage node
-rect m6 [expr {$xplate - 0.63}] [expr {$ym + 2.4}] [expr {$xplate + 1.4}] [expr {$mid_top + 0.33}]
+rect m6 [expr {$xplate - 0.63}] [expr {$ym + 2.4}] [expr {$xplate + 1.01}] [expr {$mid_top + 0.33}]
 
 # top rails: vdd over the pmos well, vss over the nmos
 set vdd_bottom [expr {$yg + 1.0}]
