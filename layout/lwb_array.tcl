@@ -84,7 +84,7 @@ set yf 11.0
 set yc [expr {$yf - 4.21}]
 set ys [expr {$yf - 2.5}]
 set ym [expr {$yf + 7.6}]
-set yg [expr {$yf + 26.6}]
+set yg [expr {$yf + 21.5}]
 
 # sampling switch, gate contacts aligned at yg
 set xsp 3.0
@@ -107,7 +107,11 @@ foreach x [list $xdp $xsn] {
     via 2 $x [expr {$yg - 0.14}] 0.26 0.2
 }
 rect m3 [expr {$xdp - 0.15}] [expr {$yg - 0.29}] [expr {$xsn + 0.15}] [expr {$yg + 0.01}]
-rect m3 [expr {$xsn - 0.15}] [expr {$yg - 0.29}] [expr {$xsn + 0.15}] $height
+set inbus_bottom [expr {$yg + 3.4}]
+set inbus_top [expr {$inbus_bottom + 4.5}]
+rect m3 [expr {$xsn - 0.15}] [expr {$yg - 0.29}] [expr {$xsn + 0.15}] [expr {$inbus_bottom - 0.3}]
+via 3 $xsn [expr {$inbus_bottom - 0.5}]
+rect m4 [expr {$xsn - 0.15}] [expr {$inbus_bottom - 0.7}] [expr {$xsn + 0.15}] $height
 
 # storage node bar over every store column
 rect m2 [expr {$xsp + 0.155}] [expr {$yg - 0.9}] [expr {$xsn - 0.155}] [expr {$yg - 0.6}]
@@ -126,15 +130,16 @@ set ydn [expr {$yg - 0.42}]
 rect m1 [expr {$xdn - 0.385}] [expr {$ydn - 0.6}] [expr {$xdn + 0.385}] [expr {$ydn - 0.1}]
 via 1 $xdn [expr {$yg - 0.75}]
 
-# input bus, metal3, 4.5 um wide
-set inbus_top [expr {$yg - 7.5}]
-set inbus_bottom [expr {$inbus_top - 4.5}]
+# input bus, metal3, 4.5 um wide along the top, so that no bus lies between the switches and the capacitor
 rect m3 0 $inbus_bottom $pitch $inbus_top
-foreach x [list [expr {$xsp - 0.255}] [expr {$xsn + 0.255}]] {
-    set top [expr {$x < $xdp ? $yg - 3.79 : $yg - 0.5}]
-    rect m2 [expr {$x - 0.15}] [expr {$inbus_top - 0.6}] [expr {$x + 0.15}] $top
-    via 2 $x [expr {$inbus_top - 0.3}]
-}
+rect m2 1.75 [expr {$yg - 4.14}] [expr {$xsp - 0.105}] [expr {$yg - 3.84}]
+via 2 1.9 [expr {$yg - 3.99}]
+rect m3 1.75 [expr {$yg - 3.99}] 2.05 [expr {$inbus_bottom + 0.6}]
+set xrise 8.3
+rect m2 [expr {$xsn + 0.105}] [expr {$yg - 1.1}] [expr {$xsn + 0.405}] [expr {$yg - 0.5}]
+rect m2 [expr {$xsn + 0.105}] [expr {$yg - 1.1}] [expr {$xrise + 0.15}] [expr {$yg - 0.8}]
+rect m2 [expr {$xrise - 0.15}] [expr {$yg - 1.1}] [expr {$xrise + 0.15}] [expr {$inbus_bottom + 0.6}]
+via 2 $xrise [expr {$inbus_bottom + 0.3}]
 
 # storage node down to the capacitor on metal5, and the bottom plate on down to the follower gate
 set xstore 5.0
@@ -240,7 +245,7 @@ via 3 $xrbus [expr {$rbus_bottom + 0.5}]
 
 # cell ports and inner nets
 label_on inbus m3 0.2 [expr {$inbus_bottom + 0.5}] 1.0 [expr {$inbus_top - 0.5}] 1
-label_on strb m3 [expr {$xsn - 0.15}] [expr {$height - 0.3}] [expr {$xsn + 0.15}] $height 1
+label_on strb m4 [expr {$xsn - 0.15}] [expr {$height - 0.3}] [expr {$xsn + 0.15}] $height 1
 label_on strbb m2 [expr {$xsp - 0.15}] [expr {$height - 0.3}] [expr {$xsp + 0.15}] $height 1
 label_on rselb m2 [expr {$xrsel - 0.15}] 0 [expr {$xrsel + 0.15}] 0.3 1
 label_on rbus m4 [expr {$pitch - 1.0}] $rbus_bottom [expr {$pitch - 0.2}] $rbus_top 1
@@ -283,7 +288,7 @@ label_on vddhv m1 [expr {$width - 1.0}] $vddhv_bottom [expr {$width - 0.2}] [exp
 label_on vss m1 [expr {$width - 1.0}] $mid_bottom [expr {$width - 0.2}] $mid_top 1
 for {set index 0} {$index < $cells} {incr index} {
     set x0 [expr {($index + 1) * $pitch}]
-    label_on strb$index m3 [expr {$x0 + $xsn - 0.15}] [expr {$height - 0.3}] [expr {$x0 + $xsn + 0.15}] $height 1
+    label_on strb$index m4 [expr {$x0 + $xsn - 0.15}] [expr {$height - 0.3}] [expr {$x0 + $xsn + 0.15}] $height 1
     label_on strbb$index m2 [expr {$x0 + $xsp - 0.15}] [expr {$height - 0.3}] [expr {$x0 + $xsp + 0.15}] $height 1
     label_on rselb$index m2 [expr {$x0 + $xrsel - 0.15}] 0 [expr {$x0 + $xrsel + 0.15}] 0.3 1
 }
