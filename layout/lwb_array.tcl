@@ -107,6 +107,7 @@ foreach x [list $xdp $xsn] {
     via 2 $x [expr {$yg - 0.14}] 0.26 0.2
 }
 rect m3 [expr {$xdp - 0.15}] [expr {$yg - 0.29}] [expr {$xsn + 0.15}] [expr {$yg + 0.01}]
+# strb goes up to metal4 below the input bus
 set inbus_bottom [expr {$yg + 3.4}]
 set inbus_top [expr {$inbus_bottom + 4.5}]
 rect m3 [expr {$xsn - 0.15}] [expr {$yg - 0.29}] [expr {$xsn + 0.15}] [expr {$inbus_bottom - 0.3}]
@@ -127,7 +128,7 @@ foreach x [list [expr {$xdp - 0.255}] [expr {$xdp + 0.255}]] {
 
 # the narrow dummy's own diffusion vias would crowd its gate via, so it is joined on metal1 below
 set ydn [expr {$yg - 0.42}]
-rect m1 [expr {$xdn - 0.385}] [expr {$ydn - 0.6}] [expr {$xdn + 0.385}] [expr {$ydn - 0.1}]
+rect m1 [expr {$xdn - 0.385}] [expr {$ydn - 0.3}] [expr {$xdn + 0.385}] [expr {$ydn - 0.1}]
 via 1 $xdn [expr {$yg - 0.75}]
 
 # input bus, metal3, 4.5 um wide along the top, so that no bus lies between the switches and the capacitor
