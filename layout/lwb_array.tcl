@@ -56,7 +56,7 @@ box values 0 0 0 0
 magic::gencell sg13g2::sg13_lv_nmos warmup w 0.6 l 0.13
 set generated {}
 foreach {name device parameters} {
-    sample_p  sg13_lv_pmos {w 6.4 l 0.13 nf 1 guard 0 botc 0 diffcov 40 viadrn 0 viasrc 0}
+    sample_p  sg13_lv_pmos {w 6.4 l 0.13 nf 1 guard 0 botc 0 diffcov 20 viadrn 0 viasrc 0}
     dummy_p   sg13_lv_pmos {w 3.2 l 0.13 nf 1 guard 0 botc 0 diffcov 20 viasrc 20 viadrn 20}
     sample_n  sg13_lv_nmos {w 0.6 l 0.13 nf 1 guard 0 botc 0}
     dummy_n   sg13_lv_nmos {w 0.3 l 0.13 nf 1 guard 0 botc 0 viasrc 0 viadrn 0}
@@ -84,7 +84,7 @@ set yf 11.0
 set yc [expr {$yf - 4.21}]
 set ys [expr {$yf - 2.5}]
 set ym [expr {$yf + 7.6}]
-set yg [expr {$yf + 26.6}]
+set yg [expr {$yf + 21.5}]
 
 # sampling switch, gate contacts aligned at yg
 set xsp 3.0
@@ -107,34 +107,40 @@ foreach x [list $xdp $xsn] {
     via 2 $x [expr {$yg - 0.14}] 0.26 0.2
 }
 rect m3 [expr {$xdp - 0.15}] [expr {$yg - 0.29}] [expr {$xsn + 0.15}] [expr {$yg + 0.01}]
-rect m3 [expr {$xsn - 0.15}] [expr {$yg - 0.29}] [expr {$xsn + 0.15}] $height
+# strb goes up to metal4 below the input bus
+set inbus_bottom [expr {$yg + 3.4}]
+set inbus_top [expr {$inbus_bottom + 4.5}]
+rect m3 [expr {$xsn - 0.15}] [expr {$yg - 0.29}] [expr {$xsn + 0.15}] [expr {$inbus_bottom - 0.3}]
+via 3 $xsn [expr {$inbus_bottom - 0.5}]
+rect m4 [expr {$xsn - 0.15}] [expr {$inbus_bottom - 0.7}] [expr {$xsn + 0.15}] $height
 
 # storage node bar over every store column
 rect m2 [expr {$xsp + 0.155}] [expr {$yg - 0.9}] [expr {$xsn - 0.155}] [expr {$yg - 0.6}]
 
 # short diffusion contacts on the pmos pair keep metal off the storage node
 # the switch takes its vias at opposite ends of its contacts, so its two columns do not face each other
-via 1 [expr {$xsp - 0.255}] [expr {$yg - 4.56}] 0.2 0.3
-via 1 [expr {$xsp + 0.255}] [expr {$yg - 2.57}] 0.2 0.3
-rect m2 [expr {$xsp + 0.125}] [expr {$yg - 2.77}] [expr {$xsp + 0.385}] [expr {$yg - 0.6}]
+via 1 [expr {$xsp - 0.255}] [expr {$yg - 3.99}] 0.2 0.3
+via 1 [expr {$xsp + 0.255}] [expr {$yg - 3.14}] 0.2 0.3
+rect m2 [expr {$xsp + 0.125}] [expr {$yg - 3.34}] [expr {$xsp + 0.385}] [expr {$yg - 0.6}]
 foreach x [list [expr {$xdp - 0.255}] [expr {$xdp + 0.255}]] {
     rect m2 [expr {$x - 0.13}] [expr {$yg - 2.07}] [expr {$x + 0.13}] [expr {$yg - 0.6}]
 }
 
 # the narrow dummy's own diffusion vias would crowd its gate via, so it is joined on metal1 below
 set ydn [expr {$yg - 0.42}]
-rect m1 [expr {$xdn - 0.385}] [expr {$ydn - 0.6}] [expr {$xdn + 0.385}] [expr {$ydn - 0.1}]
+rect m1 [expr {$xdn - 0.385}] [expr {$ydn - 0.3}] [expr {$xdn + 0.385}] [expr {$ydn - 0.1}]
 via 1 $xdn [expr {$yg - 0.75}]
 
-# input bus, metal3, 4.5 um wide
-set inbus_top [expr {$yg - 7.5}]
-set inbus_bottom [expr {$inbus_top - 4.5}]
+# input bus, metal3, 4.5 um wide along the top, so that no bus lies between the switches and the capacitor
 rect m3 0 $inbus_bottom $pitch $inbus_top
-foreach x [list [expr {$xsp - 0.255}] [expr {$xsn + 0.255}]] {
-    set top [expr {$x < $xdp ? $yg - 4.41 : $yg - 0.5}]
-    rect m2 [expr {$x - 0.15}] [expr {$inbus_top - 0.6}] [expr {$x + 0.15}] $top
-    via 2 $x [expr {$inbus_top - 0.3}]
-}
+rect m2 1.75 [expr {$yg - 4.14}] [expr {$xsp - 0.105}] [expr {$yg - 3.84}]
+via 2 1.9 [expr {$yg - 3.99}]
+rect m3 1.75 [expr {$yg - 3.99}] 2.05 [expr {$inbus_bottom + 0.6}]
+set xrise 8.3
+rect m2 [expr {$xsn + 0.105}] [expr {$yg - 1.1}] [expr {$xsn + 0.405}] [expr {$yg - 0.5}]
+rect m2 [expr {$xsn + 0.105}] [expr {$yg - 1.1}] [expr {$xrise + 0.15}] [expr {$yg - 0.8}]
+rect m2 [expr {$xrise - 0.15}] [expr {$yg - 1.1}] [expr {$xrise + 0.15}] [expr {$inbus_bottom + 0.6}]
+via 2 $xrise [expr {$inbus_bottom + 0.3}]
 
 # storage node down to the capacitor on metal5, and the bottom plate on down to the follower gate
 set xstore 5.0
@@ -156,12 +162,12 @@ set mid_top [expr {$mid_bottom + 0.6}]
 rect m1 0 $mid_bottom $pitch $mid_top
 tap ptap 0.6 [expr {$mid_bottom + 0.1}] 4.4 [expr {$mid_top - 0.1}]
 tap ptap 5.6 [expr {$mid_bottom + 0.1}] 9.8 [expr {$mid_top - 0.1}]
-set xplate 1.2
+set xplate 2.0
 stack 1 4 $xplate [expr {$mid_bottom + 0.3}]
 via 4 $xplate [expr {$mid_bottom + 0.3}]
 via 5 $xplate [expr {$mid_bottom + 0.3}] 0.62 0.62
 # topmetal1 stays off the rim of the bottom plate, which would otherwise add about 0.8 fF to the storage node
-rect m6 [expr {$xplate - 0.63}] [expr {$ym + 2.4}] [expr {$xplate + 1.4}] [expr {$mid_top + 0.33}]
+rect m6 [expr {$xplate - 0.63}] [expr {$ym + 2.4}] [expr {$xplate + 1.01}] [expr {$mid_top + 0.33}]
 
 # top rails: vdd over the pmos well, vss over the nmos
 set vdd_bottom [expr {$yg + 1.0}]
@@ -240,7 +246,7 @@ via 3 $xrbus [expr {$rbus_bottom + 0.5}]
 
 # cell ports and inner nets
 label_on inbus m3 0.2 [expr {$inbus_bottom + 0.5}] 1.0 [expr {$inbus_top - 0.5}] 1
-label_on strb m3 [expr {$xsn - 0.15}] [expr {$height - 0.3}] [expr {$xsn + 0.15}] $height 1
+label_on strb m4 [expr {$xsn - 0.15}] [expr {$height - 0.3}] [expr {$xsn + 0.15}] $height 1
 label_on strbb m2 [expr {$xsp - 0.15}] [expr {$height - 0.3}] [expr {$xsp + 0.15}] $height 1
 label_on rselb m2 [expr {$xrsel - 0.15}] 0 [expr {$xrsel + 0.15}] 0.3 1
 label_on rbus m4 [expr {$pitch - 1.0}] $rbus_bottom [expr {$pitch - 0.2}] $rbus_top 1
@@ -283,7 +289,7 @@ label_on vddhv m1 [expr {$width - 1.0}] $vddhv_bottom [expr {$width - 0.2}] [exp
 label_on vss m1 [expr {$width - 1.0}] $mid_bottom [expr {$width - 0.2}] $mid_top 1
 for {set index 0} {$index < $cells} {incr index} {
     set x0 [expr {($index + 1) * $pitch}]
-    label_on strb$index m3 [expr {$x0 + $xsn - 0.15}] [expr {$height - 0.3}] [expr {$x0 + $xsn + 0.15}] $height 1
+    label_on strb$index m4 [expr {$x0 + $xsn - 0.15}] [expr {$height - 0.3}] [expr {$x0 + $xsn + 0.15}] $height 1
     label_on strbb$index m2 [expr {$x0 + $xsp - 0.15}] [expr {$height - 0.3}] [expr {$x0 + $xsp + 0.15}] $height 1
     label_on rselb$index m2 [expr {$x0 + $xrsel - 0.15}] 0 [expr {$x0 + $xrsel + 0.15}] 0.3 1
 }
