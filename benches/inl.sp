@@ -78,7 +78,8 @@ xota rbus out out vbn vddhv 0 lwb_ota
 xpad out 0 cparasitic c=2p
 
 .save v(out) v(in)
-.tran 10p 1120.000n 0 200p
+* a 2.5 ns maximum step moves the ff_hot figure by 0.01 mv against 200 ps, at 45% of the steps
+.tran 10p 1120.000n 0 2.5n
 
 .control
 run

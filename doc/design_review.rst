@@ -206,8 +206,9 @@ found R6 to R9. R1 and R2 concern the sequencer, which is not built yet.
        about 1.7% (-7.8 mV for a -450 mV step). The 250 mV post-stop step of the channel bench then moves
        every normal-mode read by about 4 mV, out of the 10 mV that normal and test mode may differ.
      - medium
-     - The second drawing of the array brings the coupling to 1.1 fF. Holding INBUS at a DC level during
-       readout (the fix of R6) would remove it.
+     - The third drawing of the array moves INBUS to the top of the cell and brings the coupling to
+       0.44 fF (about 1 mV for the 250 mV step). Holding INBUS at a DC level during readout (the fix of
+       R6) would remove it.
      - channel bench (normal against test within 10 mV after the step); storage bench prints the
        extracted node capacitance
    * - R8

@@ -202,6 +202,21 @@ about 1.7 fF), because the kit's Magic setup has its lv diffusion resistance cla
 counts the diffusion contact as metal1. Without that terminal the node is 127.0 fF in a copy of the
 ss_cold deck. The row stays missed.
 
+## Storage node over its budget after extraction (row storage, attempt 3)
+
+INBUS now runs along the top of the cell, so the MIM sits directly below the sampling switches and its
+Metal5 line is 8.3 um long instead of 13.6 um and crosses no bus. The sample PMOS has 20% contact
+coverage instead of 40%, and the TopMetal1 strap to the top plate crosses only one rim. The wiring adds
+6.3 fF (3.5 fF to VSS, 0.44 fF to INBUS), and the node is 127.4 fF at ss_cold (117.5 fF at tt, signoff
+run of the analog configuration), against 126 fF. What remains is mostly fixed by the MIM as drawn and
+by the extraction setup: the kit's cap_cmim of 8 um by 8 um extracted alone adds 2.4 fF beyond its model
+(1.6 fF from the Metal5 plate to the substrate and 0.8 fF of fringe from the top plate onto the plate's
+rim), the neighbouring plates 1.2 um apart add 0.8 fF, and the artefact junction on the shorted dummy is
+now 1.2 fF. Without that junction the node is 126.2 fF. A dummy PMOS sharing the switch's store
+diffusion would bring its gate contact too close to the switch's, and the strobe would then run beside
+the store columns. After three attempts the row stays pending with 127.4 fF. A MIM about 1.5% smaller,
+or the kit's Magic setup counting diffusion contacts as diffusion, would meet it.
+
 ## Generator stubs and narrow devices in the array layout
 
 KLayout's DRC of the first single cell found: hv PMOS gates with a contact at one end only, short of
