@@ -2,17 +2,15 @@
 
 namespace eval pointer {
     variable cells 16
-    variable width 2e-9
     variable width_tolerance 0.15
 
-    # a strobe may still rise this long after run falls (retiming on the next clock edge)
-    variable stop_latency 1.5e-9
+    # times below are in clock periods, taken from the clock in the data
 
     # power-up clearing is allowed before this time ahead of the first start
-    variable quiet_before 3e-9
+    variable quiet_before 1.5
 
     # position is read at these delays after the last strobe falls
-    variable position_delays {1e-9 3e-9}
+    variable position_delays {0.25 0.5}
 }
 
 proc pointer::read_table {path} {
@@ -90,6 +88,33 @@ proc pointer::pulses {times values level} {
     return $result
 }
 
+# clock period from the rising crossings, which must be evenly spaced
+proc pointer::clock_period {rising} {
+    if {[llength $rising] < 3} {
+        error "the clock has fewer than three rising edges"
+    }
+    set intervals {}
+    foreach earlier [lrange $rising 0 end-1] later [lrange $rising 1 end] {
+        lappend intervals [expr {$later - $earlier}]
+    }
+    set period [lindex [lsort -real $intervals] [expr {[llength $intervals] / 2}]]
+    foreach interval $intervals {
+        if {abs($interval - $period) > 0.05 * $period} {
+            error "the clock is not periodic"
+        }
+    }
+    return $period
+}
+
+# latest of the sorted edges at or before a time, or an empty string
+proc pointer::edge_before {edges when} {
+    set index [lsearch -sorted -real -bisect $edges $when]
+    if {$index < 0} {
+        return ""
+    }
+    lindex $edges $index
+}
+
 proc pointer::value_at {times values when} {
     set index [lsearch -sorted -real -bisect $times $when]
     if {$index < 0 || $index >= [llength $times] - 1} {
@@ -104,14 +129,12 @@ proc pointer::value_at {times values when} {
 
 proc pointer::check {path} {
     variable cells
-    variable width
     variable width_tolerance
-    variable stop_latency
     variable quiet_before
     variable position_delays
 
     array set columns [read_table $path]
-    set needed {time run}
+    set needed {time clkp run}
     for {set i 0} {$i < $cells} {incr i} {
         lappend needed strb$i
     }
@@ -137,7 +160,52 @@ proc pointer::check {path} {
         }
         lappend windows [list $rise $fall]
     }
-    set quiet_start [expr {[lindex $windows 0 0] - $quiet_before}]
+
+    # clock edges; masters (even cells) open as clkp falls, slaves as it rises
+    set rising {}
+    set falling {}
+    foreach pulse [pulses $times $columns(clkp) $level] {
+        lassign $pulse rise fall
+        if {$rise ne "start"} {
+            lappend rising $rise
+        }
+        if {$fall ne "end"} {
+            lappend falling $fall
+        }
+    }
+    set period [clock_period $rising]
+    set width $period
+
+    # strobe delay from the launching edge, over the strobes that rise while run is high
+    set strobe_delay ""
+    for {set i 0} {$i < $cells} {incr i} {
+        set edges [expr {$i % 2 ? $rising : $falling}]
+        foreach pulse [pulses $times $columns(strb$i) $level] {
+            set rise [lindex $pulse 0]
+            if {$rise eq "start"} {
+                continue
+            }
+            foreach window $windows {
+                lassign $window start stop
+                set edge [edge_before $edges $rise]
+                if {$rise >= $start && $rise <= $stop && $edge ne ""} {
+                    set delay [expr {$rise - $edge}]
+                    if {$strobe_delay eq "" || $delay > $strobe_delay} {
+                        set strobe_delay $delay
+                    }
+                }
+            }
+        }
+    }
+    if {$strobe_delay eq ""} {
+        error "no strobe rises while run is high"
+    }
+
+    # run is retimed on both clock edges, so after it falls the first edge can still launch
+    # one strobe, which rises one strobe delay later
+    set stop_latency [expr {0.5 * $period + $strobe_delay}]
+
+    set quiet_start [expr {[lindex $windows 0 0] - $quiet_before * $period}]
     if {$quiet_start < [lindex $times 0]} {
         error "no quiet time before the first start"
     }
@@ -220,7 +288,7 @@ proc pointer::check {path} {
         set next_start [expr {$index + 1 < [llength $windows] ? [lindex $windows $index+1 0] : $end}]
         set read {}
         foreach delay $position_delays {
-            set when [expr {$last_fall + $delay}]
+            set when [expr {$last_fall + $delay * $period}]
             if {$when >= $next_start} {
                 error "no time to read the position after stop [expr {$index + 1}]"
             }
@@ -257,6 +325,8 @@ proc pointer::check {path} {
     dict create strobes_ok $count \
         spacing_min_ps [expr {1e12 * [tcl::mathfunc::min {*}$spacings]}] \
         spacing_max_ps [expr {1e12 * [tcl::mathfunc::max {*}$spacings]}] \
+        period_ps [expr {1e12 * $period}] \
+        strobe_delay_ps [expr {1e12 * $strobe_delay}] \
         positions $positions
 }
 
@@ -276,6 +346,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     puts "strobes_ok = [dict get $result strobes_ok]"
     puts [format "spacing_min_ps = %.2f" [dict get $result spacing_min_ps]]
     puts [format "spacing_max_ps = %.2f" [dict get $result spacing_max_ps]]
+    puts [format "clock_period_ps = %.1f" [dict get $result period_ps]]
+    puts [format "strobe_delay_ps = %.1f" [dict get $result strobe_delay_ps]]
     set index 1
     foreach position [dict get $result positions] {
         puts "stop_position_$index = $position"

@@ -17,8 +17,60 @@ test pointer-good "correct pattern passes every strobe" -body {
     list [dict get $result strobes_ok] \
         [near [dict get $result spacing_min_ps] 1000 0.5] \
         [near [dict get $result spacing_max_ps] 1000 0.5] \
+        [near [dict get $result period_ps] 2000 0.5] \
+        [near [dict get $result strobe_delay_ps] 700 0.5] \
         [dict get $result positions]
-} -result {16 1 1 {0 3}}
+} -result {16 1 1 1 1 {0 1}}
+
+test pointer-fast-good "a 1 ns clock gives 1 ns strobes 500 ps apart" -body {
+    set result [pointer::check [case fast_good]]
+    list [dict get $result strobes_ok] \
+        [near [dict get $result spacing_min_ps] 500 0.5] \
+        [near [dict get $result spacing_max_ps] 500 0.5] \
+        [near [dict get $result period_ps] 1000 0.5] \
+        [near [dict get $result strobe_delay_ps] 700 0.5] \
+        [dict get $result positions]
+} -result {16 1 1 1 1 {0 1}}
+
+test pointer-clock-fast "strobes two clock periods wide fail" -body {
+    dict get [pointer::check [case clock_fast]] strobes_ok
+} -result 0
+
+test pointer-stop-inside "last strobe 10 ps inside half a period plus the strobe delay passes" -body {
+    dict get [pointer::check [case stop_inside]] strobes_ok
+} -result 16
+
+test pointer-stop-outside "last strobe 10 ps outside half a period plus the strobe delay fails" -body {
+    dict get [pointer::check [case stop_outside]] strobes_ok
+} -result 15
+
+test pointer-fast-stop-inside "the stop allowance follows a 1 ns clock, inside" -body {
+    dict get [pointer::check [case fast_stop_inside]] strobes_ok
+} -result 16
+
+test pointer-fast-stop-outside "the stop allowance follows a 1 ns clock, outside" -body {
+    dict get [pointer::check [case fast_stop_outside]] strobes_ok
+} -result 15
+
+test pointer-clock-held "a clock that stops cannot give the period" -body {
+    pointer::check [case clock_held]
+} -returnCodes error -match glob -result "*not periodic*"
+
+test pointer-no-clock "data without the clock fails" -setup {
+    set path [makeFile {} pointer_no_clock.txt]
+    set handle [open [case good] r]
+    set lines [split [string trim [read $handle]] "\n"]
+    close $handle
+    set handle [open $path w]
+    foreach line $lines {
+        puts $handle [lreplace $line 1 1]
+    }
+    close $handle
+} -body {
+    pointer::check $path
+} -cleanup {
+    removeFile pointer_no_clock.txt
+} -returnCodes error -match glob -result "*no column clkp*"
 
 test pointer-swapped "a swapped pair fails both strobes" -body {
     dict get [pointer::check [case swapped]] strobes_ok

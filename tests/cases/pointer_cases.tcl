@@ -1,7 +1,9 @@
 # writes the synthetic pointer bench outputs into tests/cases or a given folder: tclsh tests/cases/pointer_cases.tcl ?folder?
 #
-# The timeline follows the bench: clock edges on whole ns, run high from 6.5 to 23.5 ns and
-# from 30.5 to 34.5 ns, cell k of the first run rising at 8 + k ns and of the second at 32 + k ns.
+# The timeline follows the bench in ticks of half a clock period (1 ns at 500 MHz). clkp rises at
+# odd ticks and falls at even ones, run is high from 6.5 to 23.5 ticks and from 28.5 to 30.5 ticks,
+# and cell k of the first run rises one strobe delay (0.7 ns) after tick 8 + k, of the second after
+# tick 30 + k.
 
 set folder [file dirname [info script]]
 if {$argc > 0} {
@@ -11,10 +13,12 @@ file mkdir $folder
 
 set vdd 1.2
 set edge 50e-12
-set end 41e-9
+set delay 0.7e-9
+set tick 1e-9
 
-proc ns {value} {
-    expr {$value * 1e-9}
+proc ticks {value} {
+    global tick
+    expr {$value * $tick}
 }
 
 # one signal: starting level and a list of {time level} edges
@@ -39,20 +43,33 @@ proc value_at {wave when} {
     return $level
 }
 
-# strobes of one run: cells count from 0, first rising at first_rise
-proc run_pulses {first_rise count} {
+proc clock {count} {
+    global vdd
+    set edges {}
+    for {set k 1} {$k <= $count} {incr k} {
+        lappend edges [list [ticks $k] [expr {$k % 2 ? $vdd : 0}]]
+    }
+    waveform 0 $edges
+}
+
+# strobes of one run: cells count from 0, the first launched at tick first_edge
+proc run_pulses {first_edge count} {
+    global delay
     set result {}
     for {set k 0} {$k < $count} {incr k} {
-        lappend result [list [expr {$k % 16}] [ns [expr {$first_rise + $k}]] [ns [expr {$first_rise + $k + 2}]]]
+        set rise [expr {[ticks [expr {$first_edge + $k}]] + $delay}]
+        lappend result [list [expr {$k % 16}] $rise [expr {$rise + [ticks 2]}]]
     }
     return $result
 }
 
-proc good {{first_count 17}} {
+proc good {{first_count 17} {second_count 2}} {
     global vdd
-    set pulses [concat [run_pulses 8 $first_count] [run_pulses 32 4]]
+    set pulses [concat [run_pulses 8 $first_count] [run_pulses 30 $second_count]]
     set stop [expr {$first_count + 6.5}]
-    dict set signals run [waveform 0 [list [list [ns 6.5] $vdd] [list [ns $stop] 0] [list [ns 30.5] $vdd] [list [ns 34.5] 0]]]
+    set second_stop [expr {$second_count + 28.5}]
+    dict set signals clkp [clock 40]
+    dict set signals run [waveform 0 [list [list [ticks 6.5] $vdd] [list [ticks $stop] 0] [list [ticks 28.5] $vdd] [list [ticks $second_stop] 0]]]
     for {set i 0} {$i < 16} {incr i} {
         set edges($i) {}
     }
@@ -64,13 +81,13 @@ proc good {{first_count 17}} {
         dict set signals strb$i [waveform 0 $edges($i)]
     }
 
-    # position follows the newest rise and is cleared by rstb at 29.5 ns
+    # position follows the newest rise and is cleared by rstb at 28 ticks
     set changes {}
     foreach pulse $pulses {
         lassign $pulse cell rise
         lappend changes [list $rise $cell]
     }
-    lappend changes [list [ns 29.5] 0]
+    lappend changes [list [ticks 28] 0]
     dict set signals position [lsort -real -index 0 $changes]
     return $signals
 }
@@ -100,19 +117,20 @@ proc position_bits {signals} {
 }
 
 proc write_case {name signals} {
-    global edge end folder
+    global edge folder
     set signals [position_bits $signals]
-    set order {run}
+    set order {clkp run}
     for {set i 0} {$i < 16} {incr i} {
         lappend order strb$i
     }
     lappend order pos0 pos1 pos2 pos3
 
-    set times [list 0.0 $end]
+    # times rounded to the printed digits, so that sums that differ in the last bit merge
+    set times [list [format %.6e 0] [format %.6e [ticks 38]]]
     foreach key $order {
         foreach item [lindex [dict get $signals $key] 1] {
             set time [lindex $item 0]
-            lappend times [expr {$time - $edge / 2}] [expr {$time + $edge / 2}]
+            lappend times [format %.6e [expr {$time - $edge / 2}]] [format %.6e [expr {$time + $edge / 2}]]
         }
     }
     set times [lsort -real -unique $times]
@@ -124,7 +142,10 @@ proc write_case {name signals} {
     }
     puts $handle $header
     foreach time $times {
-        set row [list [format %.6e $time]]
+        if {$time > [ticks 38]} {
+            break
+        }
+        set row [list $time]
         foreach key $order {
             lappend row [format %.5g [value_at [dict get $signals $key] $time]]
         }
@@ -147,6 +168,29 @@ proc move_fall {signals cell old new} {
     return $signals
 }
 
+# first run stopped so that its last strobe, launched at tick 24, rises a given time after run falls.
+# Outside the allowance the stop lands on cell 15, where position stays, so the second run takes
+# three strobes to keep a stop on each phase.
+proc stop_case {latency {outside 0}} {
+    global vdd delay
+    set second_count [expr {$outside ? 3 : 2}]
+    set signals [good 17 $second_count]
+    set stop [expr {[ticks 24] + $delay - $latency}]
+    dict set signals run [waveform 0 [list [list [ticks 6.5] $vdd] [list $stop 0] [list [ticks 28.5] $vdd] [list [ticks [expr {28.5 + $second_count}]] 0]]]
+    if {$outside} {
+        set changes {}
+        foreach change [dict get $signals position] {
+            lassign $change time value
+            if {abs($time - [ticks 24] - $delay) < 1e-12} {
+                set value 15
+            }
+            lappend changes [list $time $value]
+        }
+        dict set signals position $changes
+    }
+    return $signals
+}
+
 # correct pattern
 write_case good [good]
 
@@ -162,22 +206,53 @@ set signals [good]
 dict set signals strb9 [waveform 0 {}]
 write_case missing $signals
 
-# position reads 2 after the second stop, where cell 3 is newest
+# position reads 3 after the second stop, where cell 1 is newest
 set signals [good]
-dict set signals position [concat [dict get $signals position] [list [list [ns 37.5] 2]]]
-dict set signals position [lsort -real -index 0 [dict get $signals position]]
+set late [expr {[ticks 33] + $delay + 0.2e-9}]
+dict set signals position [lsort -real -index 0 [concat [dict get $signals position] [list [list $late 3]]]]
 write_case wrong_position $signals
 
 # strobe 7 rises again after the first stop
 set signals [good]
 lassign [dict get $signals strb7] start edges
-lappend edges [list [ns 28] $vdd] [list [ns 30] 0]
+lappend edges [list [expr {[ticks 26] + $delay}] $vdd] [list [expr {[ticks 28] + $delay}] 0]
 dict set signals strb7 [waveform $start $edges]
 write_case after_stop $signals
 
 # sampling instant of cell 5 in the first turn 20 ps early, then 20 ps late
-write_case early [move_fall [good] 5 [ns 15] [ns 14.98]]
-write_case late [move_fall [good] 5 [ns 15] [ns 15.02]]
+set fall [expr {[ticks 15] + $delay}]
+write_case early [move_fall [good] 5 $fall [expr {$fall - 20e-12}]]
+write_case late [move_fall [good] 5 $fall [expr {$fall + 20e-12}]]
 
-# both stops on a slave: the first run stops one cell later
-write_case one_phase [good 18]
+# both stops on a master: the second run stops one cell later
+write_case one_phase [good 17 3]
+
+# last strobe of the first stop 10 ps inside and outside half a period plus the strobe delay
+write_case stop_inside [stop_case [expr {[ticks 1] + $delay - 10e-12}]]
+write_case stop_outside [stop_case [expr {[ticks 1] + $delay + 10e-12}] 1]
+
+# clock that stops low for four ticks
+set signals [good]
+lassign [dict get $signals clkp] start edges
+set kept {}
+foreach item $edges {
+    set time [lindex $item 0]
+    if {$time < [ticks 12.5] || $time > [ticks 16.5]} {
+        lappend kept $item
+    }
+}
+dict set signals clkp [waveform $start $kept]
+write_case clock_held $signals
+
+# good data with the clock at twice the rate, so every strobe is two periods wide
+set signals [good]
+set tick 0.5e-9
+dict set signals clkp [clock 80]
+set tick 1e-9
+write_case clock_fast $signals
+
+# 1 ns clock, where the strobe delay is longer than half a period
+set tick 0.5e-9
+write_case fast_good [good]
+write_case fast_stop_inside [stop_case [expr {[ticks 1] + $delay - 10e-12}]]
+write_case fast_stop_outside [stop_case [expr {[ticks 1] + $delay + 10e-12}] 1]
