@@ -254,6 +254,7 @@ proc pointer::check {path} {
     # order from cell 0, sampling instants, and the newest cell of each stop
     set spacings {}
     set newest {}
+    set stops {}
     foreach sequence $sequences window $windows {
         set sequence [lsort -real -index 0 $sequence]
         if {[llength $sequence] == 0} {
@@ -273,6 +274,27 @@ proc pointer::check {path} {
             incr position
         }
         lappend newest [list [lindex $sequence end 2] [lindex $sequence end 1]]
+
+        # how the stop went: strobes rising after run falls, and the clock edge after run falls
+        # (1 for the first) that launched the last of them
+        set stop [lindex $window 1]
+        set after 0
+        foreach pulse $sequence {
+            if {[lindex $pulse 0] > $stop} {
+                incr after
+            }
+        }
+        lassign [lindex $sequence end] rise fall cell
+        set launch [edge_before [expr {$cell % 2 ? $rising : $falling}] $rise]
+        set edge 0
+        foreach time [lsort -real [concat $rising $falling]] {
+            if {$time > $stop && $time <= $launch} {
+                incr edge
+            }
+        }
+        set offset [expr {$stop - [edge_before [lsort -real [concat $rising $falling]] $stop]}]
+        lappend stops [dict create after $after edge $edge offset_ps [expr {1e12 * $offset}] \
+            rise_ps [expr {1e12 * ($rise - $stop)}] fall_ps [expr {1e12 * ($fall - $stop)}]]
     }
     if {[llength $spacings] == 0} {
         error "no pair of sampling instants"
@@ -327,6 +349,8 @@ proc pointer::check {path} {
         spacing_max_ps [expr {1e12 * [tcl::mathfunc::max {*}$spacings]}] \
         period_ps [expr {1e12 * $period}] \
         strobe_delay_ps [expr {1e12 * $strobe_delay}] \
+        stop_latency_ps [expr {1e12 * $stop_latency}] \
+        stops $stops \
         positions $positions
 }
 
@@ -348,9 +372,15 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     puts [format "spacing_max_ps = %.2f" [dict get $result spacing_max_ps]]
     puts [format "clock_period_ps = %.1f" [dict get $result period_ps]]
     puts [format "strobe_delay_ps = %.1f" [dict get $result strobe_delay_ps]]
+    puts [format "stop_latency_ps = %.1f" [dict get $result stop_latency_ps]]
     set index 1
-    foreach position [dict get $result positions] {
+    foreach position [dict get $result positions] stop [dict get $result stops] {
         puts "stop_position_$index = $position"
+        puts [format "run_fall_after_edge_ps_$index = %.1f" [dict get $stop offset_ps]]
+        puts "strobes_after_stop_$index = [dict get $stop after]"
+        puts "last_launch_edge_$index = [dict get $stop edge]"
+        puts [format "last_rise_after_stop_ps_$index = %.1f" [dict get $stop rise_ps]]
+        puts [format "last_fall_after_stop_ps_$index = %.1f" [dict get $stop fall_ps]]
         incr index
     }
 }

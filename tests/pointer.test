@@ -22,6 +22,12 @@ test pointer-good "correct pattern passes every strobe" -body {
         [dict get $result positions]
 } -result {16 1 1 1 1 {0 1}}
 
+test pointer-stop-figures "two strobes rise after run falls, the last launched by the next edge" -body {
+    set stop [lindex [dict get [pointer::check [case good]] stops] 0]
+    list [dict get $stop after] [dict get $stop edge] \
+        [near [dict get $stop rise_ps] 1200 0.5] [near [dict get $stop fall_ps] 3200 0.5]
+} -result {2 1 1 1}
+
 test pointer-fast-good "a 1 ns clock gives 1 ns strobes 500 ps apart" -body {
     set result [pointer::check [case fast_good]]
     list [dict get $result strobes_ok] \
