@@ -28,6 +28,14 @@ test pointer-stop-figures "two strobes rise after run falls, the last launched b
         [near [dict get $stop rise_ps] 1200 0.5] [near [dict get $stop fall_ps] 3200 0.5]
 } -result {2 1 1 1}
 
+test pointer-slow-first "the strobe delay is the longest, found early in the turn" -body {
+    near [dict get [pointer::check [case slow_first]] strobe_delay_ps] 750 0.5
+} -result 1
+
+test pointer-slow-last "the strobe delay is the longest, found late in the turn" -body {
+    near [dict get [pointer::check [case slow_last]] strobe_delay_ps] 750 0.5
+} -result 1
+
 test pointer-fast-good "a 1 ns clock gives 1 ns strobes 500 ps apart" -body {
     set result [pointer::check [case fast_good]]
     list [dict get $result strobes_ok] \

@@ -154,7 +154,7 @@ proc write_case {name signals} {
     close $handle
 }
 
-proc move_fall {signals cell old new} {
+proc move_edge {signals cell old new} {
     lassign [dict get $signals strb$cell] start edges
     set moved {}
     foreach item $edges {
@@ -221,8 +221,14 @@ write_case after_stop $signals
 
 # sampling instant of cell 5 in the first turn 20 ps early, then 20 ps late
 set fall [expr {[ticks 15] + $delay}]
-write_case early [move_fall [good] 5 $fall [expr {$fall - 20e-12}]]
-write_case late [move_fall [good] 5 $fall [expr {$fall + 20e-12}]]
+write_case early [move_edge [good] 5 $fall [expr {$fall - 20e-12}]]
+write_case late [move_edge [good] 5 $fall [expr {$fall + 20e-12}]]
+
+# one strobe rising 50 ps late, early in the first turn and then late in it
+set rise [expr {[ticks 10] + $delay}]
+write_case slow_first [move_edge [good] 2 $rise [expr {$rise + 50e-12}]]
+set rise [expr {[ticks 22] + $delay}]
+write_case slow_last [move_edge [good] 14 $rise [expr {$rise + 50e-12}]]
 
 # both stops on a master: the second run stops one cell later
 write_case one_phase [good 17 3]
