@@ -4,7 +4,7 @@ namespace eval pointer {
     variable cells 16
     variable width_tolerance 0.15
 
-    # times below are in clock periods, taken from the clock in the data
+    # times in clock periods, the period taken from the clock in the data
 
     # power-up clearing is allowed before this time ahead of the first start
     variable quiet_before 1.5
@@ -175,6 +175,7 @@ proc pointer::check {path} {
     }
     set period [clock_period $rising]
     set width $period
+    set edges_both [lsort -real [concat $rising $falling]]
 
     # strobe delay from the launching edge, over the strobes that rise while run is high
     set strobe_delay ""
@@ -185,9 +186,9 @@ proc pointer::check {path} {
             if {$rise eq "start"} {
                 continue
             }
+            set edge [edge_before $edges $rise]
             foreach window $windows {
                 lassign $window start stop
-                set edge [edge_before $edges $rise]
                 if {$rise >= $start && $rise <= $stop && $edge ne ""} {
                     set delay [expr {$rise - $edge}]
                     if {$strobe_delay eq "" || $delay > $strobe_delay} {
@@ -286,13 +287,17 @@ proc pointer::check {path} {
         }
         lassign [lindex $sequence end] rise fall cell
         set launch [edge_before [expr {$cell % 2 ? $rising : $falling}] $rise]
+        set previous [edge_before $edges_both $stop]
+        if {$launch eq "" || $previous eq ""} {
+            error "a stop comes before the first clock edge"
+        }
         set edge 0
-        foreach time [lsort -real [concat $rising $falling]] {
+        foreach time $edges_both {
             if {$time > $stop && $time <= $launch} {
                 incr edge
             }
         }
-        set offset [expr {$stop - [edge_before [lsort -real [concat $rising $falling]] $stop]}]
+        set offset [expr {$stop - $previous}]
         lappend stops [dict create after $after edge $edge offset_ps [expr {1e12 * $offset}] \
             rise_ps [expr {1e12 * ($rise - $stop)}] fall_ps [expr {1e12 * ($fall - $stop)}]]
     }

@@ -23,10 +23,19 @@ test pointer-good "correct pattern passes every strobe" -body {
 } -result {16 1 1 1 1 {0 1}}
 
 test pointer-stop-figures "two strobes rise after run falls, the last launched by the next edge" -body {
-    set stop [lindex [dict get [pointer::check [case good]] stops] 0]
-    list [dict get $stop after] [dict get $stop edge] \
+    set result [pointer::check [case good]]
+    set stop [lindex [dict get $result stops] 0]
+    list [near [dict get $result stop_latency_ps] 1700 0.5] \
+        [near [dict get $stop offset_ps] 500 0.5] [dict get $stop after] [dict get $stop edge] \
         [near [dict get $stop rise_ps] 1200 0.5] [near [dict get $stop fall_ps] 3200 0.5]
-} -result {2 1 1 1}
+} -result {1 1 2 1 1 1}
+
+test pointer-stop-figures-fast "at a 1 ns clock the last strobe is still launched by the next edge" -body {
+    set result [pointer::check [case fast_stop_inside]]
+    set stop [lindex [dict get $result stops] 0]
+    list [near [dict get $result stop_latency_ps] 1200 0.5] [dict get $stop after] [dict get $stop edge] \
+        [near [dict get $stop rise_ps] 1190 0.5]
+} -result {1 3 1 1}
 
 test pointer-slow-first "the strobe delay is the longest, found early in the turn" -body {
     near [dict get [pointer::check [case slow_first]] strobe_delay_ps] 750 0.5
