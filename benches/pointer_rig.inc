@@ -35,7 +35,7 @@ xcpos3 pos3 0 cparasitic c=20f
 + v(strb8) v(strb9) v(strb10) v(strb11) v(strb12) v(strb13) v(strb14) v(strb15)
 + v(pos0) v(pos1) v(pos2) v(pos3) v(ph1) v(ph2) i(vring)
 
-* trapezoidal steps at reltol 2e-4 move no printed figure by 1 ps against the header's gear
-* at 1e-4, at half the cost. gear at 3e-4 moved the ss_cold gap by 1.2 ps, and trap at 3e-4
-* the tt spacing by 1.6 ps.
+* trapezoidal steps at reltol 2e-4 keep every timing figure within 1 ps of the header's gear at
+* 1e-4 (0.9 ps of spacing at ss_cold) at 57% of the steps. gear at 3e-4 moved the ss_cold gap by
+* 1.2 ps, trap at 3e-4 the tt spacing by 1.6 ps, and trtol=20 the spacing by 3 ps.
 .option method=trap reltol=2e-4 klu
