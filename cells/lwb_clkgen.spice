@@ -16,7 +16,7 @@ xmpalb xa xb vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.8
 * each nand takes the other's output ahead of its drivers, so the non-overlap gap is one nand fall.
 * the ratio of the 6u stack to the 8u pmos sets that fall. the devices are wide because the duty
 * cycle under mismatch follows the slow edges of this pair: at 3u/2u, one pmos made 20% wider
-* moved it by 27 ps at ss_cold, and here by 8 ps.
+* moved it by 27 ps at ss_cold, and at 6u/8u by about 10 ps.
 xmnn1a n1 xb k1 vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xmnn1b k1 n2 vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xmpn1a n1 xb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
