@@ -2,17 +2,15 @@
 
 namespace eval pointer {
     variable cells 16
-    variable width 2e-9
     variable width_tolerance 0.15
 
-    # a strobe may still rise this long after run falls (retiming on the next clock edge)
-    variable stop_latency 1.5e-9
+    # times in clock periods, the period taken from the clock in the data
 
     # power-up clearing is allowed before this time ahead of the first start
-    variable quiet_before 3e-9
+    variable quiet_before 1.5
 
     # position is read at these delays after the last strobe falls
-    variable position_delays {1e-9 3e-9}
+    variable position_delays {0.25 0.5}
 }
 
 proc pointer::read_table {path} {
@@ -90,6 +88,33 @@ proc pointer::pulses {times values level} {
     return $result
 }
 
+# clock period from the rising crossings, which must be evenly spaced
+proc pointer::clock_period {rising} {
+    if {[llength $rising] < 3} {
+        error "the clock has fewer than three rising edges"
+    }
+    set intervals {}
+    foreach earlier [lrange $rising 0 end-1] later [lrange $rising 1 end] {
+        lappend intervals [expr {$later - $earlier}]
+    }
+    set period [lindex [lsort -real $intervals] [expr {[llength $intervals] / 2}]]
+    foreach interval $intervals {
+        if {abs($interval - $period) > 0.05 * $period} {
+            error "the clock is not periodic"
+        }
+    }
+    return $period
+}
+
+# latest of the sorted edges at or before a time, or an empty string
+proc pointer::edge_before {edges when} {
+    set index [lsearch -sorted -real -bisect $edges $when]
+    if {$index < 0} {
+        return ""
+    }
+    lindex $edges $index
+}
+
 proc pointer::value_at {times values when} {
     set index [lsearch -sorted -real -bisect $times $when]
     if {$index < 0 || $index >= [llength $times] - 1} {
@@ -104,14 +129,12 @@ proc pointer::value_at {times values when} {
 
 proc pointer::check {path} {
     variable cells
-    variable width
     variable width_tolerance
-    variable stop_latency
     variable quiet_before
     variable position_delays
 
     array set columns [read_table $path]
-    set needed {time run}
+    set needed {time clkp run}
     for {set i 0} {$i < $cells} {incr i} {
         lappend needed strb$i
     }
@@ -137,7 +160,53 @@ proc pointer::check {path} {
         }
         lappend windows [list $rise $fall]
     }
-    set quiet_start [expr {[lindex $windows 0 0] - $quiet_before}]
+
+    # clock edges; masters (even cells) open as clkp falls, slaves as it rises
+    set rising {}
+    set falling {}
+    foreach pulse [pulses $times $columns(clkp) $level] {
+        lassign $pulse rise fall
+        if {$rise ne "start"} {
+            lappend rising $rise
+        }
+        if {$fall ne "end"} {
+            lappend falling $fall
+        }
+    }
+    set period [clock_period $rising]
+    set width $period
+    set edges_both [lsort -real [concat $rising $falling]]
+
+    # strobe delay from the launching edge, over the strobes that rise while run is high
+    set strobe_delay ""
+    for {set i 0} {$i < $cells} {incr i} {
+        set edges [expr {$i % 2 ? $rising : $falling}]
+        foreach pulse [pulses $times $columns(strb$i) $level] {
+            set rise [lindex $pulse 0]
+            if {$rise eq "start"} {
+                continue
+            }
+            set edge [edge_before $edges $rise]
+            foreach window $windows {
+                lassign $window start stop
+                if {$rise >= $start && $rise <= $stop && $edge ne ""} {
+                    set delay [expr {$rise - $edge}]
+                    if {$strobe_delay eq "" || $delay > $strobe_delay} {
+                        set strobe_delay $delay
+                    }
+                }
+            }
+        }
+    }
+    if {$strobe_delay eq ""} {
+        error "no strobe rises while run is high"
+    }
+
+    # run is retimed on both clock edges, so after it falls the first edge can still launch
+    # one strobe, which rises one strobe delay later
+    set stop_latency [expr {0.5 * $period + $strobe_delay}]
+
+    set quiet_start [expr {[lindex $windows 0 0] - $quiet_before * $period}]
     if {$quiet_start < [lindex $times 0]} {
         error "no quiet time before the first start"
     }
@@ -186,6 +255,7 @@ proc pointer::check {path} {
     # order from cell 0, sampling instants, and the newest cell of each stop
     set spacings {}
     set newest {}
+    set stops {}
     foreach sequence $sequences window $windows {
         set sequence [lsort -real -index 0 $sequence]
         if {[llength $sequence] == 0} {
@@ -205,6 +275,31 @@ proc pointer::check {path} {
             incr position
         }
         lappend newest [list [lindex $sequence end 2] [lindex $sequence end 1]]
+
+        # how the stop went: strobes rising after run falls, and the clock edge after run falls
+        # (1 for the first) that launched the last of them
+        set stop [lindex $window 1]
+        set after 0
+        foreach pulse $sequence {
+            if {[lindex $pulse 0] > $stop} {
+                incr after
+            }
+        }
+        lassign [lindex $sequence end] rise fall cell
+        set launch [edge_before [expr {$cell % 2 ? $rising : $falling}] $rise]
+        set previous [edge_before $edges_both $stop]
+        if {$launch eq "" || $previous eq ""} {
+            error "a stop comes before the first clock edge"
+        }
+        set edge 0
+        foreach time $edges_both {
+            if {$time > $stop && $time <= $launch} {
+                incr edge
+            }
+        }
+        set offset [expr {$stop - $previous}]
+        lappend stops [dict create after $after edge $edge offset_ps [expr {1e12 * $offset}] \
+            rise_ps [expr {1e12 * ($rise - $stop)}] fall_ps [expr {1e12 * ($fall - $stop)}]]
     }
     if {[llength $spacings] == 0} {
         error "no pair of sampling instants"
@@ -220,7 +315,7 @@ proc pointer::check {path} {
         set next_start [expr {$index + 1 < [llength $windows] ? [lindex $windows $index+1 0] : $end}]
         set read {}
         foreach delay $position_delays {
-            set when [expr {$last_fall + $delay}]
+            set when [expr {$last_fall + $delay * $period}]
             if {$when >= $next_start} {
                 error "no time to read the position after stop [expr {$index + 1}]"
             }
@@ -257,6 +352,10 @@ proc pointer::check {path} {
     dict create strobes_ok $count \
         spacing_min_ps [expr {1e12 * [tcl::mathfunc::min {*}$spacings]}] \
         spacing_max_ps [expr {1e12 * [tcl::mathfunc::max {*}$spacings]}] \
+        period_ps [expr {1e12 * $period}] \
+        strobe_delay_ps [expr {1e12 * $strobe_delay}] \
+        stop_latency_ps [expr {1e12 * $stop_latency}] \
+        stops $stops \
         positions $positions
 }
 
@@ -276,9 +375,17 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     puts "strobes_ok = [dict get $result strobes_ok]"
     puts [format "spacing_min_ps = %.2f" [dict get $result spacing_min_ps]]
     puts [format "spacing_max_ps = %.2f" [dict get $result spacing_max_ps]]
+    puts [format "clock_period_ps = %.1f" [dict get $result period_ps]]
+    puts [format "strobe_delay_ps = %.1f" [dict get $result strobe_delay_ps]]
+    puts [format "stop_latency_ps = %.1f" [dict get $result stop_latency_ps]]
     set index 1
-    foreach position [dict get $result positions] {
+    foreach position [dict get $result positions] stop [dict get $result stops] {
         puts "stop_position_$index = $position"
+        puts [format "run_fall_after_edge_ps_$index = %.1f" [dict get $stop offset_ps]]
+        puts "strobes_after_stop_$index = [dict get $stop after]"
+        puts "last_launch_edge_$index = [dict get $stop edge]"
+        puts [format "last_rise_after_stop_ps_$index = %.1f" [dict get $stop rise_ps]]
+        puts [format "last_fall_after_stop_ps_$index = %.1f" [dict get $stop fall_ps]]
         incr index
     }
 }
