@@ -49,7 +49,7 @@ plots:
 
 # each block's shortest bench at the crossings of corners/crossed.toml, outside ci; the table records
 # a missed row too, so a miss does not stop the target
-CROSSED_BENCHES := pointer readout bandwidth droop ota_loop startup
+CROSSED_BENCHES := pointer pointer_1ns readout bandwidth droop ota_loop startup supply_order overrange
 CROSSINGS = $(shell awk '/^\[\[corner\]\]/ {inside = 1; next} inside && /^name/ {gsub(/"/, "", $$3); printf "%s%s", sep, $$3; sep = ","; inside = 0}' corners/crossed.toml)
 JOBS ?= 4
 

@@ -148,7 +148,9 @@ found R6 to R9. R1 and R2 concern the sequencer, which is not built yet.
      - With a 1 ns clock at ss_cold the phases are high for only 240 ps behind a 260 ps non-overlap
        gap, no strobe fires and the 1 is lost. A 1.25 ns clock works.
      - high
-     - CLOCKGEN_FIX
+     - The clock generator is a cross-coupled NAND pair with its feedback taken ahead of the drivers,
+       so the gap is one NAND fall: 44 ps at ff_hot to 83 ps at ss_cold, each phase high at least 416 ps
+       at a 1 ns clock.
      - row clock_1ns: the pointer bench at a 1 ns clock at every corner
    * - H2
      - VDDHV up with VDD at 0 leaves every select low, the precharge on and both mux gates on (IN
@@ -168,7 +170,9 @@ found R6 to R9. R1 and R2 concern the sequencer, which is not built yet.
      - The pointer check allowed strobes up to 1.5 ns after RUN falls, but a correct strobe rises up to
        1.68 ns after at ss_cold when RUN falls just after an edge.
      - medium
-     - POINTER_FIX
+     - The allowance is half a clock period plus the strobe delay measured in the run (1.62 ns at
+       ss_cold, where the latest correct strobe rises 1.47 ns after RUN falls). A whole period would also
+       pass one strobe too many, which rises half a period after the correct last one.
      - tests/pointer.test at the boundary, both clock periods
    * - R3
      - Droop is judged at VDD 1.32 V at ff_hot, where the off PMOS has 0.24 V more reverse bias than at

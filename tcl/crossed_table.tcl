@@ -2,7 +2,7 @@
 # writes the crossed-corner table from a signoff sim run: crossed_table.tcl CONFIG RUN_FOLDER ?OUTPUT?
 
 namespace eval crossed {
-    variable columns {crossed_pointer clock_1ns crossed_read bandwidth droop stability startup supply_order}
+    variable columns {crossed_pointer clock_1ns crossed_read bandwidth droop stability startup supply_order supply_current input_range}
 }
 
 # corner blocks of our own configuration file, one key = value a line

@@ -114,6 +114,26 @@ removes. The row stays pending with 14 as its figure. Two fixes are open: read e
 bench, or a follower with about twice the gate area, which needs the MIM cut to keep the storage node
 under 126 fF at cap wcs.
 
+## Ring dead at a 1 ns clock
+
+At ss_cold with a 1 ns clock no strobe fired and the 1 was lost, because the phases were high for only
+about 240 ps behind a 260 ps non-overlap gap. The NOR gates took their feedback from the phase
+outputs, so the loop held a NOR and two driver stages. The generator is now a cross-coupled NAND pair
+with the feedback taken ahead of the drivers. A 2u/2u pair gave a 136 ps gap at ss_cold, over the
+100 ps target, and a 4u stack 29 ps at ff_hot, under the 30 ps target. The first pair that met both
+spread the duty cycle by -20.7 to +9.6 ps in 5 mismatch samples at ss_cold (against -4.2 to +5.9 ps
+for the old generator on the same seeds), because its slow edges made the duty cycle move 27 ps for
+20% more width on one PMOS. The final 6u/8u pair with 4u/8u input inverters gives a gap of 44 to 83 ps,
+phases high for at least 416 ps at 1 ns, and -12.8 to +3.9 ps of duty error in those 5 samples
+(pointer and pointer_1ns benches, schematic). It draws 0.08 mW more than the old one at tt.
+
+## Stop allowance of the pointer check
+
+A fixed allowance of 1.5 ns after RUN falls failed a correct stop at ss_cold, where the strobe that
+the retimer still launches rose 1.68 ns after RUN with the old generator. The allowance is now half a
+clock period plus the strobe delay measured in the same run. Trapezoidal integration with trtol 20 cut
+the pointer bench's steps by 31% but moved the spacing and the gap by about 3 ps, so it was refused.
+
 ## Read path under mismatch (row mismatch_read, attempt 2)
 
 The readout check now judges each cell against its own written level, so that a neighbour's pedestal
