@@ -14,11 +14,11 @@ benches/%_stimulus.inc: tcl/channel_stimulus.tcl tcl/channel_plan.tcl
 	tclsh tcl/channel_stimulus.tcl $*
 
 # whole channel at one corner, then its readback table
-channel: $(STIMULI)
+channel: $(STIMULI) build/layout/lwb_array.gds
 	$(SIGNOFF) sim $(CONFIG) channel --corner $(CORNER)
 	@cat build/signoff/lynwavebuffer.sim.channel/spec/channel/$(CORNER)/channel_reads.txt
 
-pulse: $(STIMULI)
+pulse: $(STIMULI) build/layout/lwb_array.gds
 	$(SIGNOFF) sim $(CONFIG) pulse --corner $(CORNER)
 	@cat build/signoff/lynwavebuffer.sim.pulse/spec/pulse/$(CORNER)/pulse_readback.txt
 
@@ -53,7 +53,7 @@ CROSSED_BENCHES := pointer pointer_1ns readout bandwidth droop ota_loop startup 
 CROSSINGS = $(shell awk '/^\[\[corner\]\]/ {inside = 1; next} inside && /^name/ {gsub(/"/, "", $$3); printf "%s%s", sep, $$3; sep = ","; inside = 0}' corners/crossed.toml)
 JOBS ?= 4
 
-crossed: $(STIMULI)
+crossed: $(STIMULI) build/layout/lwb_array.gds
 	-$(SIGNOFF) sim corners/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossed
 	tclsh tcl/crossed_table.tcl corners/crossed.toml build/crossed doc/crossed_corners.md
 

@@ -6,9 +6,10 @@ read path, sixteen preset cells read in turn
 
 * loose tolerance and klu
 * together they cut the cpu time to about 40% of a reltol=1e-4 run, and no read value
-* moves by more than 0.08 mv at tt or ss_cold. this line overrides the header's reltol. chgtol
-* 1e-13 takes another 37% off and moves no read by 0.1 mv at tt.
-.option reltol=1e-3 chgtol=1e-13 klu
+* moves by more than 0.08 mv at tt or ss_cold. this line overrides the header's reltol. a looser
+* chgtol (1e-13 or 3e-14) would take another 37% off, but the run then stops on a timestep error at
+* ff, -20 c and 1.32 v.
+.option reltol=1e-3 klu
 
 vhv vddhv 0 {vddhv}
 vlv vdd 0 {vdd}

@@ -55,43 +55,69 @@ oldest sample sits in cell POS + 1 (mod 16).
 While RUN is high the ring shifts its 1 on every clock edge. Each strobe is high for one clock period
 and overlaps its neighbour by half a period, so every cell tracks for 2 ns and samples on the falling
 edge of its own strobe. RUN is retimed on both clock edges, and each retimed copy enables one bank of
-latches and changes only while that bank is opaque. When RUN falls, the latch that would take the 1 next
-takes a 0, both high strobes fall at their own edges, and POS keeps the index of the last strobe to fall.
-A stop can land on either clock phase, so all 16 positions are reachable. While RUN is low no strobe is
-high, and RSTB only loads a start latch that drives no cell. The latches power up in any state and clear
-within three clock edges, so the clock must run for four edges before RSTB is asserted.
+latches and changes only while that bank is opaque. A stop can land on either clock phase, so all 16
+positions are reachable. RSTB only loads a start latch that drives no cell. The latches power up in any
+state and clear within three clock edges, so the clock must run for four edges before RSTB is asserted.
+The ring runs from any clock period down to 1 ns.
+
+A stop takes three clock edges. The first edge after RUN falls still launches one strobe, and no later
+edge does. A strobe launched just before RUN fell may also rise after it, so one or two strobes rise
+after RUN falls, the latest 1.47 ns after it at ss_cold. The last strobe falls on the third edge after
+RUN falls (2.4 to 3.5 ns at 500 MHz), and POS then holds the index of that cell. From then on no strobe
+rises until the next start.
+
+The ring is static, so once those three edges have passed CLKP and CLKN may be held at either level
+while the cells are read. The clock must be restarted for four edges before the next RSTB. RUN must not
+fall while the clock is held: the two high strobes would then stay high and their cells keep tracking
+through the hold, and a third strobe rises on the first edge after it.
 
 A read slot lasts 50 ns. RADDR changes while REN is low, PRE holds the read bus at VPRE for 5 ns, REN
 then selects the cell, the follower and the bus load settle RBUS, and the external ADC samples OUT 45 ns
 into the slot. PRE is held high between reads so that RBUS and OUT wait at VPRE. A deselected follower
 has its source clamped to VSS, so the charge frozen at the sampling instant does not depend on the read
-history of the cell.
+history of the cell. The ADC's input range must cover the read span plus 50 mV of untrimmed pedestal on
+either side, the window in which the readout bench judges every cell.
 
 In test mode a tester sets VTEST, runs at least 48 clock edges after any level change, stops, reads POS
 and all 16 cells, and repeats at a second level.
 
+VDD and VDDHV may come up in either order. A VDD detector on VDDHV in the decoder and in the input mux
+holds every level shifter in its safe state until VDD passes 0.74 to 0.87 V: every RSELB high, PREB high
+and both mux gates off. On the way up VDDHV draws at most 1.25 times its quiescent current averaged over
+any 50 ns (2.2 times at its peak, for a few ns, as RBUS first drops to VPRE).
+
+The absolute maximum on IN and VTEST is 0.997 V at ff, 85 C and VDD 1.08 V (1.23 V at VDD 1.32 V). Above
+it the off PMOS of a held cell conducts and moves the held sample by more than 5 mV in 500 ns, because
+its gate and well sit at VDD. The limit holds while any cell holds a sample, through the last turn of a
+capture and the whole readout. INBUS is neither clamped nor isolated yet (see Open items).
+
 ## Running
 
-The project needs ngspice 45 with the OSDI models of the IHP SG13G2 PDK under `$PDK_ROOT`, Tcl 8.6,
-GNU make and `signoff`, the sign-off command installed on the design machines. `.ci/run` installs Tcl
-and make where they are missing.
+The project needs ngspice 45 with the OSDI models of the IHP SG13G2 PDK under `$PDK_ROOT`, Magic and
+KLayout with the kit's set-up, Tcl 8.6, GNU make, GNU time and `signoff`, the sign-off command installed
+on the design machines. `.ci/run` installs Tcl, make and time where they are missing.
 
 | Command | What it does |
 |---|---|
-| `make channel` | The whole channel in transistors at tt: five passes sampled and read back, then the readback table (volts at OUT, one row a cell in address order). |
-| `make check` | The unit tests of the project's measurements, a check that the committed stimuli match their generator, then `signoff run signoff/lynwavebuffer.toml` and the pending list. This is what CI runs. |
+| `make channel` | The whole channel in transistors at tt, on the extracted array: five passes sampled and read back, then the readback table (volts at OUT, one row a cell in address order). |
+| `make check` | The unit tests of the project's measurements, a check that the committed stimuli and test cases match their generators, the array's GDS, then `signoff run` on signoff/lwb_array.toml and on signoff/lynwavebuffer.toml, and the pending list. This is what CI runs. |
 
-`make pulse` samples a SiPM-like pulse (1 ns rise from 0.70 to 0.95 V, 4 ns fall) and prints the 16
-reads in sampling order, and `make plots` redraws the figures in doc/ from that run (gnuplot).
+`make layout` draws the array into build/layout/lwb_array.gds, and `make layout-plot` redraws
+doc/lwb_array.png from it (Magic, and pnmtopng from Debian's netpbm). `make pulse` samples a SiPM-like
+pulse (1 ns rise from 0.70 to 0.95 V, 4 ns fall) and prints the 16 reads in sampling order, and `make
+plots` redraws the pulse figures in doc/ from that run (gnuplot). `make crossed` runs every block's
+shortest bench at the crossings of corners/crossed.toml and writes doc/crossed_corners.md.
 
 ## Sign-off
 
 `signoff` is the project's sign-off tool: the project cannot be signed off without it, and only a run
-whose last line reads SIGNOFF PASS is signed off. It runs every bench of signoff/lynwavebuffer.toml at
-the corners and mismatch samples of the locked limits (signoff/lynwavebuffer.limits.toml, an unchanged
-copy of the locked file) and holds each figure to its row. A row that is not met, or a part of the
-specification not built yet, stands in signoff/pending with its reason, and the verdict is then SIGNOFF
-OPEN. No release is cut while a row stands there.
+whose last line reads SIGNOFF PASS is signed off. signoff/lynwavebuffer.toml (kind models) runs every
+bench at the corners and mismatch samples of the locked limits (signoff/lynwavebuffer.limits.toml, an
+unchanged copy of the locked file) and holds each figure to its row. It simulates the array's extracted
+netlist and the other blocks' schematics. signoff/lwb_array.toml (kind analog) holds the drawn array to
+zero DRC errors, an LVS match and its own row, the storage-node capacitance. A row that is not met, or a
+part of the specification not built yet, stands in signoff/pending with its reason, and the verdict is
+then SIGNOFF OPEN. No release is cut while a row stands there.
 
 | Corner | Process | VDD (V) | VDDHV (V) | Temperature (C) | Passives |
 |---|---|---|---|---|---|
@@ -99,6 +125,21 @@ OPEN. No release is cut while a row stands there.
 | ss_cold | ss | 1.08 | 3.00 | -20 | wcs |
 | ff_hot | ff | 1.32 | 3.60 | 85 | bcs |
 | sf_cold | sf | 1.08 | 3.60 | -20 | typical |
+
+Beside the locked rows the configuration holds rows of its own, for cases that the locked corners
+leave out:
+
+| Row | Figure | Limit | Where |
+|---|---|---|---|
+| clock_1ns | pointer_1ns.strobes_ok, the ring from a 1 ns clock | at least 16 | every corner |
+| supply_order | supply_order.orders_ok, safe state until VDD is up in three supply orders | at least 3 | tt, ss_cold, sf_cold |
+| supply_current | supply_order.ihv_ratio, worst 50 ns mean of VDDHV current over its quiescent value | at most 1.5 | tt, ss_cold, sf_cold |
+| input_range | overrange.abs_max_v, absolute maximum on IN and VTEST | at least 0.95 V | ff_hot at VDD 1.08 V |
+
+Two planted faults are [[fault]] entries, each applied by signoff to a copy of the project:
+tests/faults/ota_short_nulling_resistor.patch (the OTA's nulling resistor 1 um long instead of 8 um,
+caught by the stability row) and tests/faults/follower_well_on_vddhv.patch (every follower's n-well
+strapped to VDDHV in the layout, caught by LVS).
 
 ## Results
 
