@@ -38,6 +38,4 @@ xcpos3 pos3 0 cparasitic c=20f
 * trapezoidal steps at reltol 2e-4 keep every timing figure within 1 ps of the header's gear at
 * 1e-4 (0.9 ps of spacing at ss_cold) at 57% of the steps. gear at 3e-4 moved the ss_cold gap by
 * 1.2 ps, trap at 3e-4 the tt spacing by 1.6 ps, and trtol=20 the spacing by 3 ps.
-* chgtol 1e-13 halves the steps again for the 30 mismatch samples. At ss_cold it moves the spacing by
-* 3 ps, the gap by 4 ps and the strobe delay by 14 ps, against a 15% width window in the check.
-.option method=trap reltol=2e-4 chgtol=1e-13 klu
+.option method=trap reltol=2e-4 klu

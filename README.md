@@ -217,18 +217,24 @@ previous netlist (14.4 to 16.6 mV). The power figure at gear 1e-3 was not compar
 | Folder | Content |
 |---|---|
 | cells/ | one SPICE subcircuit a block, lwb_channel.spice connects them |
-| benches/ | the ngspice decks, channel_rig.inc (the channel's sources and loads) and the generated stimuli |
-| tcl/ | the project's measurements (run by signoff after a deck), the stimulus generator and the plots |
-| tests/ | tcltest tests of the measurements, tests/cases/ their inputs and generators |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review, design failures, plots |
+| layout/ | the array's Magic script and the script of its plot |
+| benches/ | the ngspice decks, channel_rig.inc and pointer_rig.inc (sources and loads), and the generated stimuli |
+| tcl/ | the project's measurements (run by signoff after a deck), the stimulus generator, the crossed-corner table and the plots |
+| tests/ | tcltest tests of the measurements, tests/cases/ their inputs and generators, tests/faults/ the planted faults |
+| signoff/ | the two configurations, the locked limits and the pending list |
+| corners/ | the crossed corners, run outside CI |
+| doc/ | design review, design failures, crossed corners, plots |
 
 The stimuli in benches/*_stimulus.inc are written by `tclsh tcl/channel_stimulus.tcl PLAN` from the
 timeline in tcl/channel_plan.tcl, and `make test` fails when a committed stimulus differs from it.
+doc/crossed_corners.md is written by `make crossed`.
 
 ## Open items
 
-signoff/pending lists every row not met and every part not built yet: the real-number model, the
-sequencer and its flow, the array layout and extraction (so bandwidth and droop are still schematic
-figures), the datasheet, the four planted faults and the 2 GS/s stretch bench. The read path misses its
-mismatch row in 2 of 30 samples (doc/failures.md).
+signoff/pending lists every row not met and every part not built yet. The storage node of the drawn
+array is 127.4 fF at ss_cold against 126 fF after three layout attempts. The absolute maximum on IN and
+VTEST lies below VDD at ff, 85 C and VDD 1.08 V, and INBUS is neither clamped nor isolated. The
+supply-order check misjudges two cases found in review and at three crossings, and the ring misses one
+stop at a 1 ns clock at one crossing. The real-number model, the sequencer and its flow, the datasheet,
+the model and logic faults and the 2 GS/s stretch bench are not built. The channel bench takes about 20
+CPU-minutes a corner against a plan of 12 (doc/failures.md).

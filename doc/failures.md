@@ -101,6 +101,25 @@ At the header's gear integration and reltol 1e-4 the channel bench took about 80
 by up to 3.5 mV against 1 mV, so it was refused. The bench now runs trapezoidal at reltol 2e-4 with KLU,
 and the normal-mode passes stop after 21, 24 and 27 edges instead of 37, 42 and 29.
 
+## Channel bench over its CPU budget
+
+The plan gives the channel bench 12 CPU-minutes a corner, on the assumption that the first bench kept
+the 500 MHz clock running through its reads. It did not: its clock already stopped a few edges after
+every stop, and the 29 to 32 minutes went into two places. At tt each pass spent 1 900 to 3 600 steps
+sampling (about 52 steps a ns while the clock runs, because the two tracking cells settle with a time
+constant of about 240 ps) and about 194 steps in each of its 16 read slots (five control edges through
+the kit buffers, the decoder, the level shifters and the OTA). A 2.5 ns maximum step instead of
+0.5 ns, slower source edges on the read controls and a shorter start and end of every pass saved 16%
+of the steps (29 672 at tt). Newton iterations cost about 12 ms each with the channel's 1 050
+transistors, 3.8 of them a time point and 36% of the time points rejected. A looser charge tolerance
+(chgtol 3e-14) with reltol 5e-4 cuts the rejections and brings the bench to 15 733 steps and about
+20 CPU-minutes at tt, moving no read by more than 1.6 mV on the same netlist. A run that kept the
+500 MHz clock going through the 16 reads of one pass added 41 steps a ns, about 33 000 steps for one
+pass, so the bench instead toggles the clock once in each read slot of the normal_high pass. The
+read slots set the floor: at the default tolerances 80 slots of about 190 steps already take about
+14 CPU-minutes a corner, so the 12-minute aim cannot be met without fewer transistors in the bench, a
+cheaper device evaluation or a looser tolerance than the ramp pass allows.
+
 ## Read path under mismatch (row mismatch_read, attempt 1)
 
 In the first 30-sample run at ss_cold, 28 samples read all 16 cells correctly and samples 10 and 21
