@@ -1,7 +1,7 @@
 output buffer loop gain into the pad, at the idle read level and at both ends of the read range
 * The loop is broken by Middlebrook voltage injection at the inverting gate: the gate's impedance
 * is many times the output's over the whole band, so the return ratio is -v(out)/v(fb).
-* The input comes from the read bus as in a read: precharged to vpre while idle, then driven by the
+* the input comes from the read bus as in a read: precharged to vpre while idle, then driven by the
 * follower of cell 5 with its storage node held at the bottom and the top of the span.
 
 vhv vddhv 0 {vddhv}

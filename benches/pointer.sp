@@ -1,9 +1,9 @@
 pointer ring and clock generator into the array, 500 mhz clock
 .include pointer_rig.inc
 
-* chgtol 1e-13 halves the steps of the 30 mismatch samples. At ss_cold it moves the spacing by 3 ps,
-* the gap by 4 ps and the strobe delay by 14 ps, against a 15% width window in the check. The 1 ns
-* deck keeps the default, because there it moved a stop by one edge at ss_cold.
+* chgtol 1e-13 halves the steps of the 30 mismatch samples. at ss_cold it moves the spacing by 3 ps,
+* the gap by 4 ps and the strobe delay by 14 ps, against a 15% width window in the check. the 1 ns
+* deck keeps the default, because there it changed where a stop at ss_cold landed.
 .option chgtol=1e-13
 
 * clock crossings on whole ns, rising at odd ns

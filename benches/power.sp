@@ -4,7 +4,7 @@ lynwavebuffer sampling power, both supplies, at 1 GS/s
 .include power_stimulus.inc
 
 .save i(vdd) i(vddhv) v(vdd) v(vddhv) v(xdut.strb0)
-* chgtol 1e-13 loosens the step control on small device charges. It takes 40% off the cpu time
+* chgtol 1e-13 loosens the step control on small device charges. it takes 40% off the cpu time
 * and moves the figure by 0.25% at tt.
 .option reltol=1e-3 chgtol=1e-13 klu
 .tran 5p 62n 0 50p

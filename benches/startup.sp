@@ -7,7 +7,7 @@ bias start-up from a cold read supply
 vhv vddhv 0 dc {vddhv} pwl(0 0 {ramp} {vddhv})
 xbias vbn vbp vbpc vpre vddhv 0 lwb_bias
 
-* real loads: the core supply ramps with the read supply and pre is low. The selected cell is a copy
+* real loads: the core supply ramps with the read supply and pre is low. the selected cell is a copy
 * of the lwb_cell follower and select switch, because with the whole array on the bus the 100 us ramp
 * stops on a timestep error near 1.46 V of vddhv.
 vlv vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})

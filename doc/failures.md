@@ -110,15 +110,24 @@ sampling (about 52 steps a ns while the clock runs, because the two tracking cel
 constant of about 240 ps) and about 194 steps in each of its 16 read slots (five control edges through
 the kit buffers, the decoder, the level shifters and the OTA). A 2.5 ns maximum step instead of
 0.5 ns, slower source edges on the read controls and a shorter start and end of every pass saved 16%
-of the steps (29 672 at tt). Newton iterations cost about 12 ms each with the channel's 1 050
-transistors, 3.8 of them a time point and 36% of the time points rejected. A looser charge tolerance
-(chgtol 3e-14) with reltol 5e-4 cuts the rejections and brings the bench to 15 733 steps and about
-20 CPU-minutes at tt, moving no read by more than 1.6 mV on the same netlist. A run that kept the
-500 MHz clock going through the 16 reads of one pass added 41 steps a ns, about 33 000 steps for one
-pass, so the bench instead toggles the clock once in each read slot of the normal_high pass. The
-read slots set the floor: at the default tolerances 80 slots of about 190 steps already take about
-14 CPU-minutes a corner, so the 12-minute aim cannot be met without fewer transistors in the bench, a
-cheaper device evaluation or a looser tolerance than the ramp pass allows.
+of the steps (29 672 at tt), and Newton iterations cost about 12 ms each with the channel's 1 050
+transistors, 3.8 of them a time point, with 36% of the time points rejected.
+
+Looser tolerances were tried on the same netlist at tt against reltol 2e-4. Reltol 5e-4 gave 21 119
+steps and moved no read by more than 0.7 mV, but saved only 12% of the CPU. A charge tolerance of
+1e-13 halved the CPU but moved reads by up to 2.4 mV and spread the ramp steps to 12.5 to 19.5 mV.
+Chgtol 3e-14 at reltol 5e-4 saved 32% and moved reads by 1.6 mV at tt, but in the CI run it spread the
+reads of one DC level over 4 mV at ss_cold (13 of 16 cells) and stopped on timestep errors at the IN pin
+at ff_hot and sf_cold. The same tolerance in the readout bench stopped on a timestep error at ff, -20 C
+and 1.32 V. The channel, pulse and readout benches therefore keep the default charge tolerance, and only
+the 500 MHz pointer deck and the power bench use 1e-13 (the pointer's 30 mismatch samples all read 16
+with it, and the power figure moves by 0.25%).
+
+A run that kept the 500 MHz clock going through the 16 reads of one pass added 41 steps a ns, about
+33 000 steps for that pass, so the bench instead toggles the clock once in each read slot of the
+normal_high pass. The read slots set the floor: 80 slots of about 190 steps take about 14 CPU-minutes
+a corner, so the 12-minute aim cannot be met without fewer transistors in the bench or a cheaper
+device evaluation.
 
 ## Read path under mismatch (row mismatch_read, attempt 1)
 
