@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # readout bench check: per-slot read value, settling, select pattern, and each cell against its written level
 
+source [file join [file dirname [info script]] waves.tcl]
+
 namespace eval readout {
     variable first_slot 10e-9
     variable slot 50e-9
@@ -13,47 +15,22 @@ namespace eval readout {
     variable pedestal_window 0.050
 }
 
-# wrdata table with one time column and a header of vector names
+# the bench's waves, with the extracted array's storage nodes (x<i>_store) under their schematic names
 proc readout::load {path} {
-    set fh [open $path r]
-    set lines [split [string trim [read $fh]] \n]
-    close $fh
-    set names [lindex $lines 0]
-    set columns {}
-    set index 0
-    foreach name $names {
-        dict set columns $name $index
-        incr index
-    }
-    foreach needed [list time v(vddhv) v(out)] {
-        if {![dict exists $columns $needed]} { error "$path: no column $needed" }
-    }
     variable cells
+    set data [waves::load $path]
+    set columns [dict get $data columns]
+    set needed [list time v(vddhv) v(out)]
     for {set i 0} {$i < $cells} {incr i} {
-        # the extracted array names the storage node x<i>_store
         set extracted v(xarr.x${i}_store)
         if {![dict exists $columns v(xarr.x$i.store)] && [dict exists $columns $extracted]} {
             dict set columns v(xarr.x$i.store) [dict get $columns $extracted]
         }
-        foreach needed [list v(rselb$i) v(xarr.x$i.store)] {
-            if {![dict exists $columns $needed]} { error "$path: no column $needed" }
-        }
+        lappend needed v(rselb$i) v(xarr.x$i.store)
     }
-    set rows {}
-    set last -1
-    foreach line [lrange $lines 1 end] {
-        set row [string trim $line]
-        if {[llength $row] != [llength $names]} { error "$path: short row: $line" }
-        foreach value $row {
-            if {![string is double -strict $value]} { error "$path: not a number: $value" }
-        }
-        set time [lindex $row 0]
-        if {$time < $last} { error "$path: time runs backwards at $time" }
-        set last $time
-        lappend rows $row
-    }
-    if {[llength $rows] < 2} { error "$path: no data" }
-    return [dict create columns $columns rows $rows]
+    dict set data columns $columns
+    waves::require $path $data $needed
+    return $data
 }
 
 proc readout::column {data name} {

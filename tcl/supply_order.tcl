@@ -3,6 +3,8 @@
 # absent, every output obeys its idle input once both supplies are up, and the vddhv current stays
 # near its quiescent value on the way
 
+source [file join [file dirname [info script]] waves.tcl]
+
 namespace eval supply_order {
     variable orders {hv_first lv_first together}
     variable cells 16
@@ -16,38 +18,16 @@ namespace eval supply_order {
     variable least_current 10e-6
 }
 
-# wrdata table with one time column and a header of vector names
+# the bench's waves of one order
 proc supply_order::load {path} {
     variable cells
-    set fh [open $path r]
-    set lines [split [string trim [read $fh]] \n]
-    close $fh
-    set names [lindex $lines 0]
+    set data [waves::load $path]
     set needed [list time v(vdd) v(vddhv) i(vhv) v(preb) v(xmux.gsig) v(xmux.gtst)]
     for {set i 0} {$i < $cells} {incr i} {
         lappend needed v(rselb$i)
     }
-    set columns {}
-    foreach name $needed {
-        set index [lsearch -exact $names $name]
-        if {$index < 0} { error "$path: no column $name" }
-        dict set columns $name $index
-    }
-    set rows {}
-    set last -1
-    foreach line [lrange $lines 1 end] {
-        set row [string trim $line]
-        if {[llength $row] != [llength $names]} { error "$path: short row: $line" }
-        foreach value $row {
-            if {![string is double -strict $value]} { error "$path: not a number: $value" }
-        }
-        set time [lindex $row 0]
-        if {$time < $last} { error "$path: time runs backwards at $time" }
-        set last $time
-        lappend rows $row
-    }
-    if {[llength $rows] < 2} { error "$path: no data" }
-    return [dict create columns $columns rows $rows]
+    waves::require $path $data $needed
+    return $data
 }
 
 # state checks of one order: 1 when every rule holds, and the lowest vdd at which the precharge

@@ -2,9 +2,10 @@
 
 lynwavebuffer is a 16-cell analog waveform memory for one channel of a SiPM timing-readout chip on
 IHP SG13G2. It samples its input at 1 GS/s, holds the leading edge of a photodetector pulse on MIM
-capacitors (97 fF nominal, about 114 fF on the storage node at tt), and reads the cells back one at a
-time through PMOS source followers and an OTA into a 2 pF pad at 20 MS/s. A test mode puts a DC level from a tester pin on the input bus, so that every cell
-and the stop position can be checked without a signal source.
+capacitors (97 fF nominal, 117.5 fF on the extracted storage node at tt), and reads the cells back one
+at a time through PMOS source followers and an OTA into a 2 pF pad at 20 MS/s. A test mode puts a DC
+level from a tester pin on the input bus, so that every cell and the stop position can be checked
+without a signal source.
 
 Sampling is fully synchronous. An 8-stage ring of static master-slave latches holds a single 1, and
 both the master and the slave output of every stage strobe a cell through identical, equally loaded
@@ -83,8 +84,8 @@ and all 16 cells, and repeats at a second level.
 
 VDD and VDDHV may come up in either order. A VDD detector on VDDHV in the decoder and in the input mux
 holds every level shifter in its safe state until VDD passes 0.74 to 0.87 V: every RSELB high, PREB high
-and both mux gates off. On the way up VDDHV draws at most 1.25 times its quiescent current averaged over
-any 50 ns (2.2 times at its peak, for a few ns, as RBUS first drops to VPRE).
+and both mux gates off. On the way up VDDHV draws at most 1.42 times its quiescent current averaged over
+any 50 ns (up to 3.3 times at its peak, for a few ns, as RBUS first drops to VPRE).
 
 The absolute maximum on IN and VTEST is 0.997 V at ff, 85 C and VDD 1.08 V (1.23 V at VDD 1.32 V). Above
 it the off PMOS of a held cell conducts and moves the held sample by more than 5 mV in 500 ns, because
@@ -143,74 +144,117 @@ strapped to VDDHV in the layout, caught by LVS).
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/lynwavebuffer.toml` in a fresh clone (the
-command that CI runs, here through `.ci/run`), on the schematic with estimated wire loads. Two such runs
-gave the same figures. Nothing is extracted yet, and no
-figure comes from the model.
+The figures below come from one run of `.ci/run` in a fresh clone on this machine (8 cores), which ran
+`signoff run` on both configurations. Every bench that holds the array simulates its extracted netlist
+(Magic, capacitance only) with the other blocks as schematics, so bandwidth, droop and every row below
+on the array are extracted figures. The schematic columns of bandwidth and droop are `signoff sim
+--schematic` runs of the same benches on the same commit, without wire loads, which left the array's
+schematic with the layout. No figure comes from the model.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | Status |
 |---|---|---|---|---|---|---|
 | function_typical, cells read back in both modes | at least 16 | 16 | | | | met |
 | function, cells read back at every corner | at least 16 | 16 | 16 | 16 | 16 | met |
 | mismatch_pointer, 30 samples | at least 16 | | 16 in all 30 | | | met |
-| mismatch_read, 30 samples | at least 16 | | 14 in 2 samples, 16 in 28 | | | pending |
-| bandwidth, 50 ohm to the far cell at 0.70 V (MHz) | at least 400 | 890 | 561 | 1320 | 1075 | met |
-| inl, 7 levels after gain and offset fit (mV) | at most 2.5 | 1.86 | 1.31 | 2.31 | 2.28 | met |
-| noise, kT/C plus .noise estimate (mV rms) | at most 0.8 | 0.47 | 0.41 | 0.54 | 0.43 | met |
-| droop over 500 ns (mV) | at most 5 | 0.10 | 0.02 | 0.36 | 0.15 | met |
-| power while sampling, both supplies (mW) | at most 3.5 | 1.73 | | | | met |
-| stability, phase margin into 2 pF (deg) | at least 60 | 71.4 | 72.3 | 69.8 | 71.6 | met |
-| startup, bias settled after 90% of VDDHV (us) | at most 2 | 0.66 | 0.84 | 0.49 | 0.64 | met |
+| mismatch_read, 30 samples | at least 16 | | 16 in all 30 | | | met |
+| bandwidth, 50 ohm to the far cell at 0.70 V (MHz), extracted | at least 400 | 891 | 554 | 1351 | 1084 | met |
+| bandwidth, schematic (MHz) | | 922 | 571 | 1407 | 1121 | |
+| inl, 7 levels after gain and offset fit (mV) | at most 2.5 | 1.72 | 1.25 | 2.22 | 2.20 | met |
+| noise, kT/C plus .noise estimate (mV rms) | at most 0.8 | 0.48 | 0.42 | 0.56 | 0.44 | met |
+| droop over 500 ns (mV), extracted | at most 5 | 0.086 | 0.020 | 0.262 | 0.122 | met |
+| droop, schematic (mV) | | 0.104 | 0.023 | 0.360 | 0.147 | |
+| power while sampling, both supplies (mW) | at most 3.5 | 1.80 | | | | met |
+| stability, worst phase margin over three read levels (deg) | at least 60 | 74.7 | 75.7 | 72.8 | 74.7 | met |
+| startup, bias settled after 90% of VDDHV (us) | at most 2 | 0.65 | 0.83 | 0.49 | 0.64 | met |
+| clock_1ns, ring from a 1 ns clock | at least 16 | 16 | 15 | 16 | 16 | pending |
+| supply_order, three supply orders | at least 3 | 3 | 2 | | 3 | pending |
+| supply_current, VDDHV over quiescent, worst 50 ns | at most 1.5 | 1.25 | 1.21 | | 1.42 | met |
+| input_range, absolute maximum on IN and VTEST at VDD 1.08 V (V) | at least 0.95 | | | 0.998 | | met |
+| storage, node capacitance of every cell (fF), lwb_array | at most 126 | 117.5 | 127.4 | 107.8 | 117.6 | pending |
 | model, logic and flow rows | | | | | | not built, pending |
 
-The channel's read gain from IN to OUT is 1.014 to 1.020 at tt and 0.991 to 1.038 over the corners,
-against a window of 0.80 to 1.05. Its ramp pass rises 14.8 to 16.4 mV a cell against 15.6 +- 5 mV.
-Power splits into 0.46 mW from VDD and 1.27 mW from VDDHV at tt. Under mismatch at ss_cold the sampling
-instants stay 976 to 1025 ps apart, and the follower offsets spread over up to 27 mV within one sample.
-The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are
-silent in a transient. The droop figures are small but real (they hold at reltol 1e-6), so the bench
-lists droop_mv under `as_printed` to keep signoff from reading it as a unit slip.
+The array passes DRC with zero errors and matches its schematic in LVS (7 600 um2), and both planted
+faults are caught. The channel's read gain from IN to OUT is 0.988 to 0.995 at tt and 0.962 to 1.016
+over the corners, against a window of 0.80 to 1.05, and its ramp pass rises 14.2 to 17.0 mV a cell
+against 15.6 +- 5 mV. Power splits into 0.52 mW from VDD and 1.27 mW from VDDHV at tt. Under mismatch at
+ss_cold the sampling instants stay 971 to 1030 ps apart, the follower offsets spread over 13 to 27 mV
+within one sample, and every read lies within 14.8 mV of the line through its level's median. The loop
+gain crosses unity at 63 to 106 MHz. The noise figure is an estimate, because ngspice has no periodic
+noise analysis and its devices are silent in a transient. The droop figures are small but real (they
+hold at reltol 1e-6), so the bench lists droop_mv under `as_printed` to keep signoff from reading it as
+a unit slip. The supply_current figure is the worst 50 ns mean, because every precharge and select
+edge of a normal read already draws 1.9 times the quiescent current for a few ns; the instantaneous
+peak on the way up is 2.5 times at tt and 3.3 times at sf_cold.
+
+The two pending project rows are at ss_cold. At a 1 ns clock the ring runs with its strobes 498 to
+501 ps apart, but the deck's first stop lands one edge early: RUN reaches the retimer at its phase
+edge, and moving RUN left a runt strobe instead (doc/failures.md). The supply-order check calls the
+test gate on at 0.41 V while VDDHV passes 0.6 V, where its source sits at VTEST (0.70 V) and it cannot
+conduct. doc/crossed_corners.md gives every block's shortest bench at 13 crossings of the ranges.
 
 ![pulse read back](doc/pulse_readback.png)
 
-The plot above is the pulse bench at tt (`make pulse`, schematic): a SiPM-like pulse from a 50 ohm
-source, stopped 10 ns after its onset and read back oldest cell first. The plot below is OUT through the
-16 read slots of the same run.
+The plot above is the pulse bench at tt (`make pulse`, extracted array): a SiPM-like pulse from a
+50 ohm source, stopped 10 ns after its onset and read back oldest cell first. The plot below is OUT
+through the 16 read slots of the same run.
 
 ![read slots](doc/readout_slots.png)
+
+## Layout
+
+![array layout](doc/lwb_array.png)
+
+layout/lwb_array.tcl draws lwb_cell once from the kit's device generators and places it 18 times at a
+10.4 um pitch in one orientation, cells 0 to 15 between one end dummy on each side. INBUS runs along
+the top on Metal3, 4.5 um wide, and RBUS along the bottom on Metal4, with VSS rails between them. By
+hand INBUS has 3.7 ohm end to end (41.6 squares at 0.088 ohm/sq, 4.3 ohm at the high corner), under a
+tenth of the 50 ohm source, because extraction gives capacitance only. The strobes enter from the ring
+side (top) and the selects from the decoder side (bottom). The MIM sits below the sampling switches
+with TopMetal1 to VSS over its top plate only, and no strobe line runs near its bottom plate, the
+storage node. Each follower has its own n-well tied to its source, and the thick-oxide marker comes
+with every hv device from the generator.
 
 ## Benches
 
 Each bench is a plain ngspice deck in benches/, whose transients give their maximum step and print
-`steps = N`. Steps and CPU time are from the tt run of the same `signoff run` (one sample for the
-mismatch benches, at ss_cold).
+`steps = N`. Steps are from the final CI run. CPU is the wall time of each run in that run, where at
+most 8 runs shared 8 cores, so that the sum matches the CPU that .ci/run printed.
 
-| Bench | Holds | Prints | Steps | CPU |
-|---|---|---|---|---|
-| channel | lwb_channel | cells_ok over five passes, POS of each, gains, ramp steps | 35 455 | 32 min |
-| power | lwb_channel | sampling_mw over two turns after the first | 2 635 | 2.8 min |
-| pointer | clkgen, ring, array | strobes_ok, spacing_min_ps, spacing_max_ps | 2 033 | 1.3 min |
-| readout | array, decoder, readbus, ota, bias | cells_ok, read offsets | 2 698 | 0.8 min |
-| bandwidth | inmux, array | f3db_mhz (.ac) | | 0.3 s |
-| inl | inmux, array, read side | inl_pp_mv | 8 176 | 1.9 min |
-| noise | array, read side | input_noise_mv (.noise) | | 8 s |
-| droop | inmux, array | droop_mv | 729 | 4 s |
-| ota_loop | ota, bias, readbus, decoder | phase_margin_deg | | 4 s |
-| startup | bias, readbus, ota, decoder | settle_us (0.2 and 100 us ramps) | 1 187 and 2 233 | 19 s |
-| pulse | lwb_channel | the 16 reads of a pulse, for the plot (no row, so not in CI) | 6 839 (`make pulse`) | |
+| Bench | Holds | Prints | Runs | Steps a run | CPU a run | CPU in all |
+|---|---|---|---|---|---|---|
+| channel | lwb_channel | cells_ok over five passes, POS of each, gains, ramp steps | 4 | 27 316 to 29 426 | 29 to 31 min | 118.5 min |
+| readout | array, decoder, readbus, ota, bias | cells_ok, residuals, offsets | 30 | 2 381 to 2 394 | 1.1 min | 32.4 min |
+| pointer | clkgen, ring, array | strobes_ok, spacing, gap, duty error, stop figures | 30 | 844 to 846 | 0.6 min | 19.4 min |
+| inl | inmux, array, read side | inl_pp_mv | 4 | 3 441 to 3 577 | 1.5 min | 6.1 min |
+| pointer_1ns | clkgen, ring, array | strobes_ok at a 1 ns clock | 4 | 1 577 to 1 814 | 1.1 min | 4.4 min |
+| supply_order | inmux, array, decoder, readbus, ota, bias | orders_ok, ihv_ratio (three orders) | 3 | 689 to 854 an order | 0.8 min | 2.3 min |
+| startup | bias, readbus, ota, decoder | settle_us (0.2 and 100 us ramps) | 4 | 1 175 to 2 266 | 0.5 min | 1.9 min |
+| power | lwb_channel | sampling_mw over two turns after the first | 1 | 1 694 | 1.5 min | 1.5 min |
+| ota_loop | array, decoder, bias, readbus, ota | phase margin at three read levels | 4 | | 0.3 min | 1.3 min |
+| noise | array, read side | input_noise_mv (.noise) | 4 | | 0.3 min | 1.1 min |
+| overrange | inmux, array | abs_max_v, droop_top_mv (ten levels) | 1 | 444 to 473 a level | 0.5 min | 0.5 min |
+| droop | inmux, array | droop_mv | 4 | 711 to 717 | 5 s | 0.3 min |
+| bandwidth | inmux, array | f3db_mhz (.ac) | 4 | | 1 s | 0.1 min |
+| storage (lwb_array) | array | storage_max_ff (.ac) | 4 | | 6 s | 0.4 min |
 
-The channel bench is over its plan of 35 000 steps and 15 minutes: it takes 29 to 32 minutes of CPU
-at each corner, and the whole CI run took 32 minutes (1921 s) on 8 cores. Its five passes are two normal-mode DC passes (0.70 and
-0.95 V, stops after 21 and 24 edges), two test-mode passes (48 and 49 edges, each following the other
-level) and a normal-mode 250 mV ramp over 16 ns (27 edges). After every stop the input steps by 250 mV
-before the first read. The clock runs four edges before RSTB, because the ring clears its power-up state
-within three. The channel, pulse and pointer benches run trapezoidal integration at reltol 2e-4 and the
-readout and power benches gear at reltol 1e-3, all with KLU, where signoff's default is gear at 1e-4.
-The pointer choice was compared with gear at 1e-4 on the same netlist (every timing figure within 1 ps),
-and so was the readout choice (every read within 0.1 mV). The channel choice was not compared on the
-same netlist. Gear at 1e-3 was refused for it because it scattered the ramp steps by up to 3.5 mV, and its
-ramp steps at trapezoidal 2e-4 (14.8 to 16.4 mV) are as tight as those of an earlier gear 1e-4 run on a
-previous netlist (14.4 to 16.6 mV). The power figure at gear 1e-3 was not compared.
+The runs add up to about 190 minutes and .ci/run printed 181 CPU-minutes (10 852 s user and 29 s
+system) in 32 minutes of wall time. That is over the 150 CPU-minutes that keep CI inside its time on a
+2-core machine, and the channel bench takes 29 to 31 minutes a corner against a plan of 12. The read
+slots set its floor (about 190 steps each, 80 of them, at about 12 ms a Newton iteration), and looser
+tolerances spread its reads or stopped it on timestep errors at fast corners (doc/failures.md), so the
+overrun stays open in signoff/pending.
+
+The channel bench runs five passes: two normal-mode DC passes (0.70 and 0.95 V, stops after 21 and 24
+edges), two test-mode passes (48 and 49 edges, each following the other level) and a normal-mode 250 mV
+ramp over 16 ns (27 edges). After every stop the input steps by 250 mV before the first read. The clock
+runs four edges before RSTB and six after RUN falls, and is held through the reads, except in the
+normal_high pass, where it toggles 40 ns into every read slot so that each read settles after a clock
+edge. Keeping the 500 MHz clock through one pass of reads would add about 33 000 steps a corner. The
+channel, pulse and pointer benches run trapezoidal integration at reltol 2e-4, and the readout and
+power benches gear at reltol 1e-3, all with KLU, where signoff's default is gear at 1e-4. The 500 MHz
+pointer deck and the power bench also loosen the charge tolerance to 1e-13. Each choice was compared
+with the tighter setting on the same netlist: the pointer within 4 ps of spacing and gap, the readout
+within 0.1 mV, the power figure within 0.25%, and the inl bench's 2.5 ns maximum step within 0.01 mV.
 
 ## Files
 
@@ -236,5 +280,5 @@ array is 127.4 fF at ss_cold against 126 fF after three layout attempts. The abs
 VTEST lies below VDD at ff, 85 C and VDD 1.08 V, and INBUS is neither clamped nor isolated. The
 supply-order check misjudges two cases found in review and at three crossings, and the ring misses one
 stop at a 1 ns clock at one crossing. The real-number model, the sequencer and its flow, the datasheet,
-the model and logic faults and the 2 GS/s stretch bench are not built. The channel bench takes about 20
-CPU-minutes a corner against a plan of 12 (doc/failures.md).
+the model and logic faults and the 2 GS/s stretch bench are not built. The whole CI run takes 181
+CPU-minutes against 150, and the channel bench 29 to 31 a corner against a plan of 12 (doc/failures.md).

@@ -197,8 +197,10 @@ the channel's read gain above 1 (1.038 at ss_cold in the channel bench) comes fr
 the sample switch, and the select switch's drop pulls it back. A wider select switch would halve its
 INL, but it would also lift the read gain past the 1.05 edge at ss_cold unless the sample switch's
 gain error is cut first (a larger NMOS share in the transmission gate or resized dummies). Both change
-the cell, so they were not made while its layout was being drawn; both margins stay as they are
-(INL 2.31 mV against 2.5 mV, gain 1.038 against 1.05).
+the cell, so they were not made while its layout was being drawn. On the extracted array the storage
+node is larger, so the charge-injection gain falls: the channel's read gain is 1.011 to 1.016 at
+ss_cold and the INL 2.22 mV at ff_hot (final CI run), so the gain has its margin back and the INL
+stays at 11% below its limit.
 
 The phase margin was 69.8 deg at ff_hot. The nulling resistor is now 8 um long instead of 7 um, which
 gives 73.9 to 77.2 deg over the corners and over the idle, lowest and highest read levels (ota_loop,
