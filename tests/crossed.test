@@ -44,8 +44,9 @@ test crossed-settings "a row run with settings lands at its corner and names the
 
 test crossed-whole "the whole file carries the verdict table" -body {
     set text [exec tclsh $::script [file join $::cases crossed.toml] $::cases]
-    list [string match "*| Hold droop over 500 ns | at most 5 | 4.2 |*" $text] [string match "*| hot_low | ff | 1.08 | 3.0 | 85 | bcs |*" $text]
-} -result {1 1}
+    list [string match "*| Hold droop over 500 ns | at most 5 | 4.2 |*" $text] [string match "*| hot_low | ff | 1.08 | 3.0 | 85 | bcs |*" $text] \
+        [string match "*Extracted from the layout in these runs: lwb_array.*" $text]
+} -result {1 1 1}
 
 test crossed-no-value "a row without a value at a corner says so" -body {
     set corners [crossed::corners [file join $::cases crossed.toml]]
@@ -53,6 +54,10 @@ test crossed-no-value "a row without a value at a corner says so" -body {
     set text [crossed::table $corners $values source]
     list [cell_of $text cold_high droop] [cell_of $text hot_low droop] [cell_of $text hot_low bandwidth]
 } -result {{no value} 1.0 {no value}}
+
+test crossed-extracted "cells simulated from a layout are named" -body {
+    list [crossed::extracted $::cases] [crossed::extracted [file join $::cases absent]]
+} -result {lwb_array {}}
 
 test crossed-missing "a run folder without values fails" -body {
     exec tclsh $::script [file join $::cases crossed.toml] [file join $::cases absent]

@@ -59,7 +59,8 @@ edge of its own strobe. RUN is retimed on both clock edges, and each retimed cop
 latches and changes only while that bank is opaque. A stop can land on either clock phase, so all 16
 positions are reachable. RSTB only loads a start latch that drives no cell. The latches power up in any
 state and clear within three clock edges, so the clock must run for four edges before RSTB is asserted.
-The ring runs from any clock period down to 1 ns.
+The ring shifts from a held clock up to a 1 ns clock period, but a stop at 1 ns is not yet reliable
+at ss_cold (see Results).
 
 A stop takes three clock edges. The first edge after RUN falls still launches one strobe, and no later
 edge does. A strobe launched just before RUN fell may also rise after it, so one or two strobes rise
