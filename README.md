@@ -184,14 +184,17 @@ gain crosses unity at 63 to 106 MHz. The noise figure is an estimate, because ng
 noise analysis and its devices are silent in a transient. The droop figures are small but real (they
 hold at reltol 1e-6), so the bench lists droop_mv under `as_printed` to keep signoff from reading it as
 a unit slip. The supply_current figure is the worst 50 ns mean, because every precharge and select
-edge of a normal read already draws 1.9 times the quiescent current for a few ns; the instantaneous
+edge of a normal read already draws 1.9 times the quiescent current for a few ns. The instantaneous
 peak on the way up is 2.5 times at tt and 3.3 times at sf_cold.
 
 The two pending project rows are at ss_cold. At a 1 ns clock the ring runs with its strobes 498 to
 501 ps apart, but the deck's first stop lands one edge early: RUN reaches the retimer at its phase
 edge, and moving RUN left a runt strobe instead (doc/failures.md). The supply-order check calls the
 test gate on at 0.41 V while VDDHV passes 0.6 V, where its source sits at VTEST (0.70 V) and it cannot
-conduct. doc/crossed_corners.md gives every block's shortest bench at 13 crossings of the ranges.
+conduct. doc/crossed_corners.md gives every block's shortest bench at 13 crossings of the ranges
+(extracted array). There only the same two cases miss: the supply-order call at three ss crossings and
+the 1 ns stop at ss, 1.08 V and 3.6 V. The lowest bandwidth there is 448 MHz (ss, -20 C, high
+supplies), the largest droop 1.73 mV (ff, 85 C, VDD 1.08 V) and the lowest phase margin 70.9 deg.
 
 ![pulse read back](doc/pulse_readback.png)
 

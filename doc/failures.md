@@ -155,6 +155,17 @@ for the old generator on the same seeds), because its slow edges made the duty c
 phases high for at least 416 ps at 1 ns, and -12.8 to +3.9 ps of duty error in those 5 samples
 (pointer and pointer_1ns benches, schematic). It draws 0.08 mW more than the old one at tt.
 
+## Stop at a 1 ns clock at ss_cold (row clock_1ns)
+
+On the extracted array the 1 ns pointer deck reads 15 of 16 at ss_cold (16 on the schematic, and 16
+at tt, ff_hot and sf_cold). RUN, launched 0.3 ns after a clock edge, reaches the retiming latch within
+a few ps of its closing phase edge, which comes 0.10 to 0.32 ns after each clock edge over the
+corners, so the first stop lands one edge early and cell 15 never fires in the deck. RUN launched
+0.11 and 0.15 ns before an edge instead gave 16 at tt, ff_hot and sf_cold but a runt strobe of 826 ps
+on cell 14 and 14 of 16 at ss_cold, because the retimed enable then changes while the next bank opens.
+At a 1 ns clock and ss_cold the retimer leaves no RUN timing clear of both, so the row stays pending.
+Widening that window needs a change to the retimer, which was not tried.
+
 ## Stop allowance of the pointer check
 
 A fixed allowance of 1.5 ns after RUN falls failed a correct stop at ss_cold, where the strobe that
