@@ -161,8 +161,9 @@ On the extracted array the 1 ns pointer deck reads 15 of 16 at ss_cold (16 on th
 at tt, ff_hot and sf_cold). RUN, launched 0.3 ns after a clock edge, reaches the retiming latch within
 a few ps of its closing phase edge, which comes 0.10 to 0.32 ns after each clock edge over the
 corners, so the first stop lands one edge early and cell 15 never fires in the deck. RUN launched
-0.11 and 0.15 ns before an edge instead gave 16 at tt, ff_hot and sf_cold but a runt strobe of 826 ps
-on cell 14 and 14 of 16 at ss_cold, because the retimed enable then changes while the next bank opens.
+before an edge gave 16 at tt, ff_hot and sf_cold, but at ss_cold 0.11 ns before left both stops of the
+deck on one phase, and 0.15 ns before left a runt strobe of 826 ps on cell 14 and 14 of 16, because
+the retimed enable then changes while the next bank opens.
 At a 1 ns clock and ss_cold the retimer leaves no RUN timing clear of both, so the row stays pending.
 Widening that window needs a change to the retimer, which was not tried.
 
