@@ -240,6 +240,7 @@ most 8 runs shared 8 cores, so that the sum matches the CPU that .ci/run printed
 | droop | inmux, array | droop_mv | 4 | 711 to 717 | 5 s | 0.3 min |
 | bandwidth | inmux, array | f3db_mhz (.ac) | 4 | | 1 s | 0.1 min |
 | storage (lwb_array) | array | storage_max_ff (.ac) | 4 | | 6 s | 0.4 min |
+| pulse (`make pulse`, not in CI) | lwb_channel | the 16 reads of a pulse, for the plots | 1 | 6 332 | 6.0 min | |
 
 The runs add up to about 190 minutes and .ci/run printed 181 CPU-minutes (10 852 s user and 29 s
 system) in 32 minutes of wall time. That is over the 150 CPU-minutes that keep CI inside its time on a
