@@ -195,7 +195,7 @@ found R6 to R9. R1 and R2 concern the sequencer, which is not built yet.
      - Held clocks, shorter mismatch runs and looser tolerances where a comparison on the same netlist
        allowed them. The pointer and readout samples take 19 and 32 CPU-minutes, but the channel bench
        still takes 29 to 31 a corner, because its 80 read slots set a floor of about 14, and the whole
-       run 181, over the ceiling. Open.
+       run 181 to 183, over the ceiling. Open.
      - CPU sum printed by .ci/run; README bench table
    * - R6
      - On the extracted array the absolute maximum is 1.0 V at ff, 85 C and VDD 1.08 V, below VDD, and

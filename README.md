@@ -145,8 +145,8 @@ strapped to VDDHV in the layout, caught by LVS).
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a fresh clone on this machine (8 cores), which ran
-`signoff run` on both configurations. Every bench that holds the array simulates its extracted netlist
+The figures below come from a run of `.ci/run` in a fresh clone on this machine (8 cores), which ran
+`signoff run` on both configurations. A second such run gave the same figures. Every bench that holds the array simulates its extracted netlist
 (Magic, capacitance only) with the other blocks as schematics, so bandwidth, droop and every row below
 on the array are extracted figures. The schematic columns of bandwidth and droop are `signoff sim
 --schematic` runs of the same benches on the same commit, without wire loads, which left the array's
@@ -242,8 +242,9 @@ most 8 runs shared 8 cores, so that the sum matches the CPU that .ci/run printed
 | storage (lwb_array) | array | storage_max_ff (.ac) | 4 | | 6 s | 0.4 min |
 | pulse (`make pulse`, not in CI) | lwb_channel | the 16 reads of a pulse, for the plots | 1 | 6 332 | 6.0 min | |
 
-The runs add up to about 190 minutes and .ci/run printed 181 CPU-minutes (10 852 s user and 29 s
-system) in 32 minutes of wall time. That is over the 150 CPU-minutes that keep CI inside its time on a
+The runs add up to about 190 minutes. Two runs of .ci/run in fresh clones printed 181 and 183
+CPU-minutes (10 852 s and 10 943 s user, 29 s and 28 s system) in 32 and 31 minutes of wall time, and
+gave the same figures. That is over the 150 CPU-minutes that keep CI inside its time on a
 2-core machine, and the channel bench takes 29 to 31 minutes a corner against a plan of 12. The read
 slots set its floor (about 190 steps each, 80 of them, at about 12 ms a Newton iteration), and looser
 tolerances spread its reads or stopped it on timestep errors at fast corners (doc/failures.md), so the
@@ -285,5 +286,5 @@ array is 127.4 fF at ss_cold against 126 fF after three layout attempts. The abs
 VTEST lies below VDD at ff, 85 C and VDD 1.08 V, and INBUS is neither clamped nor isolated. The
 supply-order check misjudges two cases found in review and at three crossings, and the ring misses one
 stop at a 1 ns clock at one crossing. The real-number model, the sequencer and its flow, the datasheet,
-the model and logic faults and the 2 GS/s stretch bench are not built. The whole CI run takes 181
-CPU-minutes against 150, and the channel bench 29 to 31 a corner against a plan of 12 (doc/failures.md).
+the model and logic faults and the 2 GS/s stretch bench are not built. The whole CI run takes 181 to
+183 CPU-minutes against 150, and the channel bench 29 to 31 a corner against a plan of 12 (doc/failures.md).
