@@ -5,14 +5,11 @@ lynwavebuffer channel at one corner: four dc passes and a ramp, each read back
 
 .save v(out) v(pos0) v(pos1) v(pos2) v(pos3) v(run) v(rstb)
 + v(xdut.strb0) v(xdut.strb1) v(xdut.strb2) v(xdut.strb3) v(xdut.strb4) v(xdut.strb5) v(xdut.strb6) v(xdut.strb7) v(xdut.strb8) v(xdut.strb9) v(xdut.strb10) v(xdut.strb11) v(xdut.strb12) v(xdut.strb13) v(xdut.strb14) v(xdut.strb15)
-* trapezoidal at reltol 2e-4 costs about half of the header's gear at 1e-4. looser settings were
-* refused: gear at 1e-3 scattered the ramp steps by 3.5 mv, and chgtol 3e-14 at reltol 5e-4 spread the
-* reads of one dc level over 4 mv at ss_cold and stopped on timestep errors at ff_hot and sf_cold.
-.option method=trap reltol=2e-4 klu
-.tran 10p 4400n 0 2.5n
+* the control block in the stimulus sets the tolerances of each phase and runs the transient
+.option method=trap klu
+.tran 10p 4400n 0 10n
 
 .control
-run
 wrdata channel.txt v(out) v(pos0) v(pos1) v(pos2) v(pos3) v(run) v(rstb)
 + v(xdut.strb0) v(xdut.strb1) v(xdut.strb2) v(xdut.strb3) v(xdut.strb4) v(xdut.strb5) v(xdut.strb6) v(xdut.strb7) v(xdut.strb8) v(xdut.strb9) v(xdut.strb10) v(xdut.strb11) v(xdut.strb12) v(xdut.strb13) v(xdut.strb14) v(xdut.strb15)
 let steps = length(time)

@@ -9,6 +9,17 @@ namespace eval channel {
     variable low 0.70
     variable high 0.95
 
+    # tolerances: tight while a waveform is sampled, loose while levels are sampled and cells read.
+    # the loose set damps the trapezoidal steps (xmu 0.3), because undamped steps of that size ring
+    # into the held levels by up to 3 mv.
+    variable tolerances {
+        tight {reltol=2e-4 chgtol=1e-14 xmu=0.5}
+        loose {reltol=1e-3 chgtol=1e-13 xmu=0.3}
+    }
+
+    # plans whose benches read the cells back and run in phases of tolerance
+    variable phased {channel pulse}
+
     # passes whose reads see the clock toggle 40 ns into every slot
     variable clocked_reads {normal_high}
     variable clocked_edge 40e-9
@@ -76,12 +87,26 @@ proc channel::times {index} {
     set run_fall [expr {$run_rise + $count * 1e-9}]
     set last_edge [expr {$run_fall + 0.5e-9}]
     set read [expr {$start + round(($run_fall - $start) * 1e9 + 10.5) * 1e-9}]
+
     dict create name $name mode $mode level $level count $count start $start \
         clock_start [expr {$start + 0.5e-9}] clock_stop [expr {$run_fall + 6.5e-9}] \
         reset_fall [expr {$start + 4.6e-9}] reset_rise [expr {$start + 6e-9}] \
         run_rise $run_rise run_fall $run_fall last_edge $last_edge \
         ramp_start [expr {$last_edge - 12.9e-9}] ramp_end [expr {$last_edge + 3.1e-9}] \
         input_step [expr {$last_edge + 4e-9}] read $read
+}
+
+# tolerance changes {time name} over the plan, the first at time 0. a pass runs tight from 16 ns
+# before run falls to 4 ns after it, so that the last turn of writes and the stop are tight, and loose
+# elsewhere. the last strobe of a stop falls 3.3 ns after run at ss_cold. a cell whose last write ran
+# at loose tolerances reads up to 3 mv off, because the steps across its switch's turn-off are too long.
+proc channel::phases {} {
+    set changes [list [list 0 loose]]
+    for {set index 0} {$index < [count]} {incr index} {
+        set run_fall [dict get [times $index] run_fall]
+        lappend changes [list [expr {$run_fall - 16e-9}] tight] [list [expr {$run_fall + 4e-9}] loose]
+    }
+    return $changes
 }
 
 proc channel::count {} {

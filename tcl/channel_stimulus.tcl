@@ -106,14 +106,15 @@ for {set index 0} {$index < [channel::count]} {incr index} {
         lappend input [list $input_step $after]
     }
 
-    # read slots in address order: ren low, address, 5 ns precharge, ren high
+    # read slots in address order: ren low and precharge on, address at 1 ns, ren high as the
+    # precharge ends at 6 ns. three control events a slot instead of five save a third of the steps.
     for {set cell 0} {$cell < $channel::slots} {incr cell} {
         set slot [expr {$read + $cell * $channel::slot}]
         for {set bit 0} {$bit < 4} {incr bit} {
             lset address $bit end+1 [list [expr {$slot + 1e-9}] [expr {($cell >> $bit) & 1}]]
         }
-        lappend precharge [list [expr {$slot + 2e-9}] 1] [list [expr {$slot + 7e-9}] 0]
-        lappend enable [list [expr {$slot + 8e-9}] 1] [list [expr {$slot + $channel::slot}] 0]
+        lappend precharge [list $slot 1] [list [expr {$slot + 6e-9}] 0]
+        lappend enable [list [expr {$slot + 6e-9}] 1] [list [expr {$slot + $channel::slot}] 0]
     }
 
     # precharge held between passes, so that rbus and out wait at vpre and not at vddhv
@@ -139,4 +140,20 @@ for {set bit 0} {$bit < 4} {incr bit} {
 }
 puts $out [card vin in_source 0 [level_pwl $input]]
 puts $out [card vvtest vtest_source 0 [level_pwl $tester]]
+
+# run in phases of tolerance
+if {$plan in $channel::phased} {
+    set phases [channel::phases]
+    puts $out ".control"
+    puts $out "option [dict get $channel::tolerances [lindex $phases 0 1]]"
+    foreach change [lrange $phases 1 end] {
+        puts $out "stop when time=[ns [lindex $change 0]]"
+    }
+    puts $out "run"
+    foreach change [lrange $phases 1 end] {
+        puts $out "option [dict get $channel::tolerances [lindex $change 1]]"
+        puts $out "resume"
+    }
+    puts $out ".endc"
+}
 close $out
