@@ -38,6 +38,14 @@ xdtr gtst vddlow vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps
 xdtp2 gtst tstb tstp vddhv sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xdtp3 tstp vddlow vddhv vddhv sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
+* gate holds from the vdd side
+* with vdd up first, neither the detector nor the drivers conduct until vddhv nears 0.7 v, and the
+* off test gate floated up to 0.41 v at ss_cold. test and testb are already valid then, so each gate
+* gets a pull-down that agrees with its driver and draws no static current. 0.3u sinks 7 ua at
+* ss_cold and fights the 4u driver stack only for the shifter delay after test changes.
+xdsl gsig test vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdtl gtst testb vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
 * pass gates
 xsig inbus gsig in vss sg13_hv_nmos w=40u l=0.45u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 xtst inbus gtst vtest vss sg13_hv_nmos w=6u l=0.45u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u

@@ -229,11 +229,18 @@ found R6 to R9. R1 and R2 concern the sequencer, which is not built yet.
    * - R9
      - With both supplies ramping together over 0.2 us at sf_cold, PREB and the selects lag VDDHV by just
        over 0.4 V while VDDHV is near 1.1 V. The check's fixed 0.4 V margin counts that as on, although
-       the select PMOS has under 0.3 V of Vsg and cannot conduct.
+       the select PMOS has under 0.3 V of Vsg and cannot conduct. With VDD up first the off test gate
+       likewise floated up to 0.41 V while VDDHV passed 0.6 V (2 of 3 at ss_cold and at three ss
+       crossings), with VTEST at 0.70 V on its source.
      - low
-     - Judge only once VDDHV is above about 1.5 V, or compare RBUS minus RSELB with the device
-       threshold. Not done.
-     - pending item supply_order_ramps
+     - Each mux gate has a 0.3 um pull-down gated from the VDD side (TESTB on the test gate, TEST on
+       the signal gate), which holds the off gate low while VDDHV is too low for the detector. The test
+       gate now stays under 0.21 V with VDD first. The 0.2 us case is not fixed, as PREB still lags
+       VDDHV by 0.409 V at VDDHV 1.12 V (supply_order deck with 0.2 us ramps, sf_cold, extracted
+       array).
+     - row supply_order at tt, ss_cold and sf_cold, 3 of 3, and at the crossings ss_cold_high,
+       ss_cold_mixed and ss_cold_bcs (doc/crossed_corners.md); pending item supply_order_ramps for the
+       0.2 us ramp
 
 Cases worked through that held: the shifter reset against a normal flip at sf_cold (the reset gate
 sits at 0 V in operation); a brown-out of VDD with VDDHV up (the reset returns at VDD 0.646 V at ff_hot

@@ -231,6 +231,28 @@ current (741 uA, 1.92 times quiescent, VDDHV first at tt), and RSELB dipped at 1
 detector now has 60 mV of hysteresis, a MIM capacitor to VDDHV and two squaring inverters, and trips
 at VDD 0.74 to 0.87 V.
 
+## Test gate over the check's line with VDD first (row supply_order, attempt 1)
+
+The supply_order bench at ss_cold (extracted array) read orders_ok = 2 of 3. With VDD up first, the
+off test gate floated up with VDDHV to 0.414 V at VDDHV 0.64 V, over the check's 0.4 V line, before
+its driver pulled it down near 0.7 V. The detector and the NOR driver run from VDDHV and conduct
+nothing that low, and the gate already sat at 0.28 V when VDDHV began to rise. The same order missed at
+the crossings ss_cold_high, ss_cold_mixed and ss_cold_bcs. With TEST high the signal gate reached
+0.397 V the same way (supply_order deck with TEST high, VDD first, ss_cold, extracted array). Once VDD
+is up, TEST and its complement are valid, so each mux gate now has a 0.3 um hv NMOS pull-down gated
+from the VDD side (TESTB on the test gate, TEST on the signal gate). It always agrees with the gate
+driver, so it draws no static current (22 pA of leakage at ff_hot), and it overlaps the driver only
+for the shifter delay after TEST changes. Toggling TEST on the mux alone (MOS models, supplies and
+temperatures of tt, ss_cold and ff_hot) moved the gate edges by under 25 ps, and the overlap of the two
+gates fell from 0.20 V to 0.15 V at ff_hot.
+
+With VDD first the test gate now stays under 0.21 V, all of it before VDDHV starts, and the row reads
+3 of 3 at tt, ss_cold and sf_cold (ihv_ratio 1.249, 1.214 and 1.417) and at all 13 crossings of
+doc/crossed_corners.md. The closest call left is the test gate with both supplies ramping together at
+ss_cold, 0.353 V at VDDHV 0.86 V, where VDD is still absent and only the detector can act. The inl,
+droop, bandwidth, overrange and startup benches at tt and ss_cold and the over-range bench at ff_hot
+gave the same figures as before.
+
 ## Input absolute maximum below VDD
 
 The over-range bench at ff_hot with VDD 1.08 V gives an absolute maximum of 0.997 V on IN and VTEST: a
