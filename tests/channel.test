@@ -210,4 +210,47 @@ test channel-age-order-range {a pos outside 0 to 15 is refused} -body {
     channel::age_order 16
 } -returnCodes error -match glob -result {*not a cell index*}
 
+# every pass is tight from a turn before its stop until its last strobe has fallen
+proc tight_windows {} {
+    set windows {}
+    set from {}
+    foreach change [channel::phases] {
+        lassign $change time name
+        if {$name eq "tight"} {
+            set from $time
+        } elseif {$from ne ""} {
+            lappend windows [list $from $time]
+            set from {}
+        }
+    }
+    return $windows
+}
+
+test channel-phases-start {the run starts loose} -body {
+    lindex [channel::phases] 0
+} -result {0 loose}
+
+test channel-phases-cover {each pass is tight over its last turn and its stop, before its reads} -body {
+    set missed {}
+    foreach window [tight_windows] index {0 1 2 3 4} {
+        set times [channel::times $index]
+        lassign $window from to
+        set last_edge [dict get $times last_edge]
+        if {$from > $last_edge - 15e-9 || $to < $last_edge + 3.3e-9 || $to >= [dict get $times read]} {
+            lappend missed [dict get $times name]
+        }
+    }
+    list [llength [tight_windows]] $missed
+} -result {5 {}}
+
+test channel-phases-pulse {the pulse plan is tight over its pulse} -setup {
+    channel::use pulse
+} -body {
+    set times [channel::times 0]
+    lassign [lindex [tight_windows] 0] from to
+    expr {$from <= [dict get $times last_edge] - 12e-9 && $to > [dict get $times last_edge] + 3.3e-9}
+} -cleanup {
+    channel::use channel
+} -result 1
+
 cleanupTests

@@ -73,9 +73,11 @@ while the cells are read. The clock must be restarted for four edges before the 
 fall while the clock is held: the two high strobes would then stay high and their cells keep tracking
 through the hold, and a third strobe rises on the first edge after it.
 
-A read slot lasts 50 ns. RADDR changes while REN is low, PRE holds the read bus at VPRE for 5 ns, REN
-then selects the cell, the follower and the bus load settle RBUS, and the external ADC samples OUT 45 ns
-into the slot. PRE is held high between reads so that RBUS and OUT wait at VPRE. A deselected follower
+A read slot lasts 50 ns. RADDR changes while REN is low, PRE holds the read bus at VPRE for at least
+5 ns after the address has changed, REN rises no earlier than PRE falls and selects the cell, the
+follower and the bus load settle RBUS, and the external ADC samples OUT 45 ns into the slot. The
+channel bench drops REN and raises PRE at the start of the slot, changes RADDR at 1 ns and swaps PRE for
+REN at 6 ns. The readout bench changes RADDR at 1 ns, holds PRE from 2 to 7 ns and raises REN at 8 ns. PRE is held high between reads so that RBUS and OUT wait at VPRE. A deselected follower
 has its source clamped to VSS, so the charge frozen at the sampling instant does not depend on the read
 history of the cell. The ADC's input range must cover the read span plus 50 mV of untrimmed pedestal on
 either side, the window in which the readout bench judges every cell.
@@ -261,12 +263,20 @@ edges), two test-mode passes (48 and 49 edges, each following the other level) a
 ramp over 16 ns (27 edges). After every stop the input steps by 250 mV before the first read. The clock
 runs four edges before RSTB and six after RUN falls, and is held through the reads, except in the
 normal_high pass, where it toggles 40 ns into every read slot so that each read settles after a clock
-edge. Keeping the 500 MHz clock through one pass of reads would add about 33 000 steps a corner. The
-channel, pulse and pointer benches run trapezoidal integration at reltol 2e-4, and the readout and
-power benches gear at reltol 1e-3, all with KLU, where signoff's default is gear at 1e-4. The 500 MHz
-pointer deck and the power bench also loosen the charge tolerance to 1e-13. Each choice was compared
-with the tighter setting on the same netlist: the pointer within 4 ps of spacing and gap, the readout
-within 0.1 mV, the power figure within 0.25%, and the inl bench's 2.5 ns maximum step within 0.01 mV.
+edge. Keeping the 500 MHz clock through one pass of reads would add about 33 000 steps a corner.
+
+The channel and pulse benches change their tolerances with the phase of the run. A control block at
+the end of the generated stimulus sets damped trapezoidal steps at reltol 1e-3 and chgtol 1e-13
+(xmu 0.3), stops the transient 16 ns before each RUN falls, runs plain trapezoidal steps at reltol
+2e-4 through the last turn of writes and the stop, and loosens again 4 ns after RUN falls, before the
+input step and the reads. Every final write of a cell is thus taken at the tight setting, and the
+loose steps, which would put a cell written under them up to 3 mV off, only carry the bench between
+stops. ngspice reports each stop as "simulation interrupted" before it resumes. The readout bench runs
+the damped loose steps throughout, the pointer deck trapezoidal steps at reltol 2e-4 with chgtol 1e-13,
+and the power bench gear at reltol 1e-3 with chgtol 1e-13, all with KLU, where signoff's default is
+gear at 1e-4. Each choice was compared with the tighter setting on the same netlist: the channel's
+reads within 0.7 mV of a run at reltol 5e-5, the pointer within 4 ps of spacing and gap, the readout
+within 0.2 mV, the power figure within 0.25%, and the inl bench's 2.5 ns maximum step within 0.01 mV.
 
 ## Files
 

@@ -129,6 +129,21 @@ normal_high pass. The read slots set the floor: 80 slots of about 190 steps take
 a corner, so the 12-minute aim cannot be met without fewer transistors in the bench or a cheaper
 device evaluation.
 
+The tolerances now change with the phase of the run (ngspice applies `option` on `resume`). Runs of
+the first pass at tt against a reference at reltol 5e-5 showed where each setting goes wrong. Loose
+steps (reltol 1e-3, chgtol 1e-13) on plain trapezoidal integration ring into the held levels and put
+the reads 3 mV high with 1.5 mV of jitter over the slot. The same steps damped (xmu 0.3) kept every
+read within 0.1 mV of the tight run and cut a read slot from 136 to 47 steps. Damped loose steps while
+the cells track are fine until the last turn, but a cell whose last write ran loose read up to 3 mV
+off at 0.95 V, and any damping in that turn (xmu 0.3 at reltol 2e-4 to 1e-3) moved the levels by 1.9
+to 3.6 mV. Each pass therefore runs reltol 2e-4 undamped from 16 ns before RUN falls to 4 ns after,
+and damped loose steps everywhere else. The read slot also went from five control events to three
+(REN low with PRE on, the address at 1 ns, PRE off with REN high at 6 ns), which took another third
+off its steps. The bench now takes 11 628 steps and 11.0 CPU-minutes at tt, against 29 672 steps and
+29 minutes, and its gains (0.9883 to 0.9945) and ramp steps (14.42 to 17.01 mV) match the old run's.
+The readout bench, which never samples, runs the damped loose steps throughout: 1 401 steps against
+2 392 at ss_cold, with every offset within 0.2 mV of gear at reltol 1e-3.
+
 ## Read path under mismatch (row mismatch_read, attempt 1)
 
 In the first 30-sample run at ss_cold, 28 samples read all 16 cells correctly and samples 10 and 21
