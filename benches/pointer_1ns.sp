@@ -1,5 +1,6 @@
 pointer ring and clock generator into the array, 1 ghz clock
 .include pointer_rig.inc
+.save v(xring.rundelayed)
 
 * clock crossings on whole and half ns, rising at half ns
 vclkp clkp_source 0 pulse(0 {vdd} 0.475n 50p 50p 450p 1n)
@@ -26,6 +27,20 @@ let gap_ps = 1e12 * min(ph2_rise - ph1_fall, ph1_rise - ph2_fall)
 let phase_high_ps = 1e12 * min(ph1_fall - ph1_rise_before, ph2_fall - ph2_rise)
 let duty_error_ps = 1e12 * (ph2_rise - ph1_rise_before - 0.5e-9)
 print gap_ps phase_high_ps duty_error_ps
+
+* run margin, from run at the retiming latches to the nearest phase edge that closes one of them
+let run_margin = 1
+let crossing = 1
+while crossing <= 4
+  meas tran run_arrival when v(xring.rundelayed)=$&half cross=$&crossing
+  let window = run_arrival - 0.5e-9
+  meas tran ph1_close when v(ph1)=$&half fall=1 td=$&window
+  meas tran ph2_close when v(ph2)=$&half fall=1 td=$&window
+  let run_margin = min(run_margin, min(abs(ph1_close - run_arrival), abs(ph2_close - run_arrival)))
+  let crossing = crossing + 1
+end
+let run_margin_ps = 1e12 * run_margin
+print run_margin_ps
 
 rusage all
 set wr_singlescale

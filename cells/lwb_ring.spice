@@ -3,9 +3,11 @@
 * the enable pull-up is split into one pmos across each series pull-up, because a single enable
 * pmos from vdd to nd added drive while a stop gated the data. that moved the last two sampling
 * instants of a stop 10 ps early at tt, and the split leaves 7 ps.
-xmnen nd en m1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmnd m1 d vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmnaux m1 aux vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* the pull-down stack is 1.2u because at 0.6u a rising input took longer than half of a 1 ns clock
+* to pull nd and x down at ss_cold, so the 1 arrived later at every stage and was lost in the first turn.
+xmnen nd en m1 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmnd m1 d vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmnaux m1 aux vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xmpd nd d m2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmpend nd en m2 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmpaux m2 aux vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -24,6 +26,22 @@ xmnka x cb k2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u 
 xmnkb k2 q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 .ends lwb_ring_latch
+
+.subckt lwb_ring_sampler d c cb x q vdd vss
+* an inverter in place of the ring latch's input gate, so the latch settles sooner before it closes
+xmnin nd d vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmpin nd d vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmntg nd c x vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmptg nd cb x vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmnout q x vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmpout q x vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+
+* keeper, off while transparent
+xmpka k1 q vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmpkb x c k1 vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmnka x cb k2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmnkb k2 q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+.ends lwb_ring_sampler
 
 .subckt lwb_ring_driver x q strb strbb vdd vss
 * strb comes from the storage node and strbb from the output, one inverter later.
@@ -99,12 +117,27 @@ xcph1b ph1b vss cparasitic c=20f
 xcph2 ph2 vss cparasitic c=20f
 xcph2b ph2b vss cparasitic c=20f
 
+* run delay
+* run reaches the retiming latches through two inverters whose delay follows the clock generator's
+* over the corners, so the latches sample run close after each clock edge instead of up to 0.23 ns
+* later. a run launched a quarter period after an edge then arrives midway between the closing edges.
+xmnrunb runb run vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmprunb runb run vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmnrundelayed rundelayed runb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmprundelayed rundelayed runb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+
 * run retimed on both edges
 * enm moves only while ph1 is high and ens only while ph2 is high, so an enable never changes under an open bank.
-xrm1 vdd run vss ph2 ph2b rmx runm vdd vss lwb_ring_latch
+xrm1 rundelayed ph2 ph2b rmx runm vdd vss lwb_ring_sampler
 xrm2 vdd runm vss ph1 ph1b enmx enm vdd vss lwb_ring_latch
-xrs1 vdd run vss ph1 ph1b rsx runs vdd vss lwb_ring_latch
+xrs1 rundelayed ph1 ph1b rsx runs vdd vss lwb_ring_sampler
 xrs2 vdd runs vss ph2 ph2b ensx ens vdd vss lwb_ring_latch
+
+* enable drivers beside the latch outputs, for the wider enable gates of a bank
+xmnenm enm enmx vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmpenm enm enmx vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xmnens ens ensx vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmpens ens ensx vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 xcenm enm vss cparasitic c=20f
 xcens ens vss cparasitic c=20f
 

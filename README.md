@@ -59,14 +59,19 @@ edge of its own strobe. RUN is retimed on both clock edges, and each retimed cop
 latches and changes only while that bank is opaque. A stop can land on either clock phase, so all 16
 positions are reachable. RSTB only loads a start latch that drives no cell. The latches power up in any
 state and clear within three clock edges, so the clock must run for four edges before RSTB is asserted.
-The ring shifts from a held clock up to a 1 ns clock period, but a stop at 1 ns is not yet reliable
-at ss_cold (see Results).
+The ring shifts and stops from a held clock up to a 1 ns clock period.
+
+RUN reaches the retiming latches through two inverters whose delay follows the clock generator over
+the corners, so it is sampled 7 to 30 ps after each clock edge (pointer_edge bench). RUN should
+therefore change a quarter period after a clock edge, which at a 1 ns clock leaves at least 220 ps to
+the sampling instant on either side.
 
 A stop takes three clock edges. The first edge after RUN falls still launches one strobe, and no later
 edge does. A strobe launched just before RUN fell may also rise after it, so one or two strobes rise
-after RUN falls, the latest 1.47 ns after it at ss_cold. The last strobe falls on the third edge after
-RUN falls (2.4 to 3.5 ns at 500 MHz), and POS then holds the index of that cell. From then on no strobe
-rises until the next start.
+after RUN falls, the latest 1.52 ns after it at ss_cold. The last strobe falls on the third edge after
+RUN falls (2.2 to 3.6 ns at 500 MHz, pointer_stop and pointer_edge benches), and POS then holds the
+index of that cell. A RUN that falls between a clock edge and the sampling instant just after it
+counts as falling before that edge. From then on no strobe rises until the next start.
 
 The ring is static, so once those three edges have passed CLKP and CLKN may be held at either level
 while the cells are read. The clock must be restarted for four edges before the next RSTB. RUN must not
@@ -171,7 +176,7 @@ schematic with the layout. No figure comes from the model.
 | power while sampling, both supplies (mW) | at most 3.5 | 1.80 | | | | met |
 | stability, worst phase margin over three read levels (deg) | at least 60 | 74.7 | 75.7 | 72.8 | 74.7 | met |
 | startup, bias settled after 90% of VDDHV (us) | at most 2 | 0.65 | 0.83 | 0.49 | 0.64 | met |
-| clock_1ns, ring from a 1 ns clock | at least 16 | 16 | 15 | 16 | 16 | pending |
+| clock_1ns, ring from a 1 ns clock | at least 16 | 16 | 16 | 16 | 16 | met |
 | supply_order, three supply orders | at least 3 | 3 | 3 | | 3 | met |
 | supply_current, VDDHV over quiescent, worst 50 ns | at most 1.5 | 1.25 | 1.21 | | 1.42 | met |
 | input_range, absolute maximum on IN and VTEST at VDD 1.08 V (V) | at least 0.95 | | | 0.998 | | met |
@@ -191,18 +196,7 @@ a unit slip. The supply_current figure is the worst 50 ns mean, because every pr
 edge of a normal read already draws 1.9 times the quiescent current for a few ns. The instantaneous
 peak on the way up is 2.5 times at tt and 3.3 times at sf_cold.
 
-The supply_order and supply_current figures come from `signoff sim` runs of that bench after each mux
-gate gained a pull-down from the VDD side (doc/failures.md), and the inl, droop, bandwidth, overrange
-and startup benches gave the same figures as above after that change at tt and ss_cold. The channel
-and power benches, which hold the whole channel, have not been rerun since.
-
-The pending project row is at ss_cold. At a 1 ns clock the ring runs with its strobes 498 to 501 ps
-apart, but the deck's first stop lands one edge early: RUN reaches the retimer at its phase edge, and
-moving RUN left a runt strobe instead (doc/failures.md). doc/crossed_corners.md gives every block's
-shortest bench at 13 crossings of the ranges (extracted array). There only the 1 ns stop at ss, 1.08 V
-and 3.6 V misses, and the supply-order row reads 3 of 3 at every crossing. The lowest bandwidth there
-is 448 MHz (ss, -20 C, high supplies), the largest droop 1.73 mV (ff, 85 C, VDD 1.08 V) and the lowest
-phase margin 70.9 deg.
+CROSSED_PARAGRAPH
 
 ![pulse read back](doc/pulse_readback.png)
 

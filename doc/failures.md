@@ -178,9 +178,39 @@ a few ps of its closing phase edge, which comes 0.10 to 0.32 ns after each clock
 corners, so the first stop lands one edge early and cell 15 never fires in the deck. RUN launched
 before an edge gave 16 at tt, ff_hot and sf_cold, but at ss_cold 0.11 ns before left both stops of the
 deck on one phase, and 0.15 ns before left a runt strobe of 826 ps on cell 14 and 14 of 16, because
-the retimed enable then changes while the next bank opens.
-At a 1 ns clock and ss_cold the retimer leaves no RUN timing clear of both, so the row stays pending.
-Widening that window needs a change to the retimer, which was not tried.
+the retimed enable then changes while the next bank opens. No RUN timing in the deck cleared both.
+
+Attempt 1, ring latch. With RUN held high through the whole deck the ring at ss_cold still lost its 1
+after cell 14, so RUN was not the cause. RUN had reached xrs1 at that latch's opening edge, which does
+no harm. Each stage passed the 1 later than the one before (strobe 0 rose 596 ps after its clock
+edge, strobe 14 665 ps after), and slave 7 missed its phase. A rising input had to pull nd and the
+storage node down through two 0.6u NMOS in series, which took longer than half a 1 ns period at
+ss_cold. The input pull-down stack of lwb_ring_latch is now 1.2u wide. At ss_cold the strobe delay
+then holds at 523 ps through the turn, and the ring still shifts from a 0.8 ns clock (1 ns deck, and
+the same deck with its clock period changed, extracted array). The wider enable gates slowed enm from
+315 to 345 ps after its phase opens, so each enable got a 1.2u/2.4u driver beside its latch output,
+which brings it to 312 ps.
+
+Attempt 2, RUN delay into the ring latches. The retiming latches sampled RUN about 60 ps after each
+clock edge at tt (sweep below), so a RUN launched a quarter period after an edge sat 190 ps after one
+sampling instant and 310 ps before the next. Two inverters (0.3u/0.6u and 0.6u/1.2u) ahead of xrm1
+and xrs1 delayed RUN by 82 ps at tt and 125 to 133 ps at ss_cold (the inverters and their latch loads
+alone), in step with the 149 and 228 ps from a clock edge to the closing phase edge. pointer_1ns read
+16 at every corner with RUN 211 to 219 ps from the nearest closing edge. A sweep of RUN's fall across a clock edge (clock generator and ring without
+the array, tt) then showed RUN sampled 43 to 52 ps ahead of the edge, because the ring latch, with its
+wider pull-down on nd, needs about 115 ps of setup. A RUN falling just ahead of an edge then let the
+second edge after it launch a strobe, which breaks the stop rule in the README, so this was refused.
+
+Attempt 3, sampling latches. xrm1 and xrs1 are now lwb_ring_sampler, a ring latch with an inverter in
+place of its input gate, which needs about 70 ps of setup at tt and 115 ps at ss_cold, and both delay
+inverters are 0.6u/1.2u. pointer_edge shows RUN sampled 7 to 30 ps after each clock edge over the
+four corners, so the first edge after RUN falls still launches one strobe and no later edge does.
+pointer_1ns reads 16 at all four corners (extracted array), and RUN reaches the retiming latches 174
+ps (ss_cold), 187 ps (sf_cold), 195 ps (tt) and 203 ps (ff_hot) after the nearest closing phase edge
+and 265 to 326 ps before the next. The 200 ps goal is missed at three corners because the latch's
+setup time counts against the margin on one side. A longer RUN delay would move the sampling instant
+ahead of the clock edge, as in attempt 2. Measured from the sampling instant, a RUN launched exactly a
+quarter period after an edge has at least 220 ps on either side at a 1 ns clock.
 
 ## Stop allowance of the pointer check
 
