@@ -4,10 +4,11 @@ read path, sixteen preset cells read in turn
 * The bus idles precharged (pre high until the first slot). With pre low while idle, rbus and
 * out sit near vddhv and the first read needs about 35 ns of slewing.
 
-* loose tolerances on damped trapezoidal steps
-* against gear at reltol 1e-3 they take 44% off the cpu time and move no offset by more than 0.2 mv at
-* ss_cold. undamped trapezoidal steps this loose ring into the held levels by up to 3 mv.
-.option method=trap reltol=1e-3 chgtol=1e-13 xmu=0.3 klu
+* loose tolerance on damped trapezoidal steps
+* against gear at reltol 1e-3 they take half off the cpu time and move no offset by more than 0.2 mv at
+* ss_cold. undamped trapezoidal steps this loose ring into the held levels by up to 3 mv, and a charge
+* tolerance of 1e-13 stopped on a timestep error at inbus at ss, -20 c, 1.08 v and 3.6 v.
+.option method=trap reltol=1e-3 xmu=0.3 klu
 
 vhv vddhv 0 {vddhv}
 vlv vdd 0 {vdd}
