@@ -4,11 +4,12 @@ read path, sixteen preset cells read in turn
 * The bus idles precharged (pre high until the first slot). With pre low while idle, rbus and
 * out sit near vddhv and the first read needs about 35 ns of slewing.
 
-* loose tolerance on damped trapezoidal steps
-* against gear at reltol 1e-3 they take half off the cpu time and move no offset by more than 0.2 mv at
-* ss_cold. undamped trapezoidal steps this loose ring into the held levels by up to 3 mv, and a charge
-* tolerance of 1e-13 stopped on a timestep error at inbus at ss, -20 c, 1.08 v and 3.6 v.
-.option method=trap reltol=1e-3 xmu=0.3 klu
+* loose tolerance and klu
+* together they cut the cpu time to about 40% of a reltol=1e-4 run, and no read value
+* moves by more than 0.08 mv at tt or ss_cold. this line overrides the header's reltol. a looser
+* chgtol (1e-13 or 3e-14) would take another 37% off, but the run then stops on a timestep error at
+* ff, -20 c and 1.32 v.
+.option reltol=1e-3 klu
 
 vhv vddhv 0 {vddhv}
 vlv vdd 0 {vdd}

@@ -266,11 +266,12 @@ the end of the generated stimulus sets damped trapezoidal steps at reltol 1e-3 a
 input step and the reads. Every final write of a cell is thus taken at the tight setting, and the
 loose steps, which would put a cell written under them up to 3 mV off, only carry the bench between
 stops. ngspice reports each stop as "simulation interrupted" before it resumes. The readout bench runs
-damped trapezoidal steps at reltol 1e-3 throughout, the pointer deck trapezoidal steps at reltol 2e-4 with chgtol 1e-13,
+gear at reltol 1e-3, because trapezoidal steps, even damped, stopped on timestep errors at INBUS
+behind its 50 ohm source. The pointer deck runs trapezoidal steps at reltol 2e-4 with chgtol 1e-13,
 and the power bench gear at reltol 1e-3 with chgtol 1e-13, all with KLU, where signoff's default is
 gear at 1e-4. Each choice was compared with the tighter setting on the same netlist: the channel's
 reads within 0.7 mV of a run at reltol 5e-5, the pointer within 4 ps of spacing and gap, the readout
-within 0.2 mV, the power figure within 0.25%, and the inl bench's 2.5 ns maximum step within 0.01 mV.
+within 0.1 mV, the power figure within 0.25%, and the inl bench's 2.5 ns maximum step within 0.01 mV.
 
 ## Files
 

@@ -141,10 +141,11 @@ and damped loose steps everywhere else. The read slot also went from five contro
 (REN low with PRE on, the address at 1 ns, PRE off with REN high at 6 ns), which took another third
 off its steps. The bench now takes 11 628 steps and 11.0 CPU-minutes at tt, against 29 672 steps and
 29 minutes, and its gains (0.9883 to 0.9945) and ramp steps (14.42 to 17.01 mV) match the old run's.
-The readout bench, which never samples, runs damped trapezoidal steps at reltol 1e-3 throughout. With
-chgtol 1e-13 as well it took 1 401 steps against 2 392 at ss_cold, but it stopped on a timestep error
-at INBUS at the crossing ss_cold_mixed, so it keeps the default charge tolerance: 1 856 steps at
-ss_cold, with every offset within 0.2 mV of gear at reltol 1e-3.
+The readout bench, which never samples, was tried on the damped loose steps too. With chgtol 1e-13 it
+took 1 401 steps against 2 392 at ss_cold, but it stopped on a timestep error at INBUS at the crossing
+ss_cold_mixed, and at the default charge tolerance (1 856 steps) mismatch sample 3 at ss_cold stopped
+the same way in CI. INBUS sits behind 50 ohm, a time constant of tens of ps, and trapezoidal steps of
+nanoseconds are not stable there even damped. The readout bench therefore stays on gear at reltol 1e-3.
 
 ## Read path under mismatch (row mismatch_read, attempt 1)
 
