@@ -28,7 +28,8 @@ xmnkb k2 q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u
 .ends lwb_ring_latch
 
 .subckt lwb_ring_sampler d c cb x q vdd vss
-* an inverter in place of the ring latch's input gate, so the latch settles sooner before it closes
+* an inverter in place of the ring latch's input gate, which needs less setup ahead of the closing
+* phase edge and so leaves run more margin
 xmnin nd d vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmpin nd d vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xmntg nd c x vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -118,9 +119,10 @@ xcph2 ph2 vss cparasitic c=20f
 xcph2b ph2b vss cparasitic c=20f
 
 * run delay
-* run reaches the retiming latches through two inverters whose delay follows the clock generator's
-* over the corners, so the latches sample run close after each clock edge instead of up to 0.23 ns
-* later. a run launched a quarter period after an edge then arrives midway between the closing edges.
+* the two inverters delay run by the clock generator's delay less the sampler's setup, over the
+* corners, so run is sampled 7 to 30 ps after each clock edge and a run launched a quarter period
+* after an edge lands midway between two sampling instants. keep the delay short of that: a sampling
+* instant ahead of the edge lets a second edge launch a strobe after run falls.
 xmnrunb runb run vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmprunb runb run vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xmnrundelayed rundelayed runb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u

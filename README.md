@@ -155,7 +155,8 @@ strapped to VDDHV in the layout, caught by LVS).
 ## Results
 
 The figures below come from a run of `.ci/run` in a fresh clone on this machine (8 cores), which ran
-`signoff run` on both configurations. A second such run gave the same figures. Every bench that holds the array simulates its extracted netlist
+`signoff run` on both configurations. An earlier run of the same design gave the same figures except
+mismatch_read, whose readout bench then ran trapezoidal steps and stopped in one sample (doc/failures.md). Every bench that holds the array simulates its extracted netlist
 (Magic, capacitance only) with the other blocks as schematics, so bandwidth, droop and every row below
 on the array are extracted figures. The schematic columns of bandwidth and droop are `signoff sim
 --schematic` runs of the same benches on the same commit, without wire loads, which left the array's
@@ -184,9 +185,9 @@ schematic with the layout. No figure comes from the model.
 | model, logic and flow rows | | | | | | not built, pending |
 
 The array passes DRC with zero errors and matches its schematic in LVS (7 600 um2), and both planted
-faults are caught. The channel's read gain from IN to OUT is 0.988 to 0.995 at tt and 0.962 to 1.016
-over the corners, against a window of 0.80 to 1.05, and its ramp pass rises 14.2 to 17.0 mV a cell
-against 15.6 +- 5 mV. Power splits into 0.52 mW from VDD and 1.27 mW from VDDHV at tt. Under mismatch at
+faults are caught. The channel's read gain from IN to OUT is 0.983 to 0.990 at tt and 0.961 to 1.015
+over the corners, against a window of 0.80 to 1.05, and its ramp pass rises 14.2 to 17.6 mV a cell
+against 15.6 +- 5 mV. Power splits into 0.53 mW from VDD and 1.27 mW from VDDHV at tt. Under mismatch at
 ss_cold the sampling instants stay 971 to 1030 ps apart, the follower offsets spread over 13 to 27 mV
 within one sample, and every read lies within 14.8 mV of the line through its level's median. The loop
 gain crosses unity at 63 to 106 MHz. The noise figure is an estimate, because ngspice has no periodic
@@ -223,34 +224,34 @@ with every hv device from the generator.
 ## Benches
 
 Each bench is a plain ngspice deck in benches/, whose transients give their maximum step and print
-`steps = N`. Steps are from the final CI run. CPU is the wall time of each run in that run, where at
-most 8 runs shared 8 cores, so that the sum matches the CPU that .ci/run printed.
+`steps = N`. Steps and CPU are from the final CI run (8 cores, with a crossed-corner run sharing the
+machine). ngspice prints wall time only, so each run's analysis time is scaled by one factor (0.775)
+so that the runs add up to the CPU that .ci/run printed, which also holds DRC, LVS, extraction and the
+fault run. The CPU figures are therefore estimates.
 
 | Bench | Holds | Prints | Runs | Steps a run | CPU a run | CPU in all |
 |---|---|---|---|---|---|---|
-| channel | lwb_channel | cells_ok over five passes, POS of each, gains, ramp steps | 4 | 27 316 to 29 426 | 29 to 31 min | 118.5 min |
-| readout | array, decoder, readbus, ota, bias | cells_ok, residuals, offsets | 30 | 2 381 to 2 394 | 1.1 min | 32.4 min |
-| pointer | clkgen, ring, array | strobes_ok, spacing, gap, duty error, stop figures | 30 | 844 to 846 | 0.6 min | 19.4 min |
-| inl | inmux, array, read side | inl_pp_mv | 4 | 3 441 to 3 577 | 1.5 min | 6.1 min |
-| pointer_1ns | clkgen, ring, array | strobes_ok at a 1 ns clock | 4 | 1 577 to 1 814 | 1.1 min | 4.4 min |
-| supply_order | inmux, array, decoder, readbus, ota, bias | orders_ok, ihv_ratio (three orders) | 3 | 689 to 854 an order | 0.8 min | 2.3 min |
-| startup | bias, readbus, ota, decoder | settle_us (0.2 and 100 us ramps) | 4 | 1 175 to 2 266 | 0.5 min | 1.9 min |
-| power | lwb_channel | sampling_mw over two turns after the first | 1 | 1 694 | 1.5 min | 1.5 min |
-| ota_loop | array, decoder, bias, readbus, ota | phase margin at three read levels | 4 | | 0.3 min | 1.3 min |
-| noise | array, read side | input_noise_mv (.noise) | 4 | | 0.3 min | 1.1 min |
-| overrange | inmux, array | abs_max_v, droop_top_mv (ten levels) | 1 | 444 to 473 a level | 0.5 min | 0.5 min |
-| droop | inmux, array | droop_mv | 4 | 711 to 717 | 5 s | 0.3 min |
-| bandwidth | inmux, array | f3db_mhz (.ac) | 4 | | 1 s | 0.1 min |
-| storage (lwb_array) | array | storage_max_ff (.ac) | 4 | | 6 s | 0.4 min |
-| pulse (`make pulse`, not in CI) | lwb_channel | the 16 reads of a pulse, for the plots | 1 | 6 332 | 6.0 min | |
+| channel | lwb_channel | cells_ok over five passes, POS of each, gains, ramp steps | 4 | 11 392 to 11 712 | 12.2 min | 48.7 min |
+| readout | array, decoder, readbus, ota, bias | cells_ok, residuals, offsets | 30 | 2 348 to 2 408 | 0.9 min | 27.5 min |
+| pointer | clkgen, ring, array | strobes_ok, spacing, gap, duty error, stop figures | 30 | 863 to 875 | 0.7 min | 21.5 min |
+| inl | inmux, array, read side | inl_pp_mv | 4 | 3 441 to 3 577 | 1.6 min | 6.5 min |
+| pointer_1ns | clkgen, ring, array | strobes_ok and run_margin_ps at a 1 ns clock | 4 | 1 561 to 1 802 | 1.1 min | 4.2 min |
+| power | lwb_channel | sampling_mw over two turns after the first | 1 | 1 694 | 1.8 min | 1.8 min |
+| ota_loop | array, decoder, bias, readbus, ota | phase margin at three read levels | 4 | | 0.4 min | 1.4 min |
+| startup | bias, readbus, ota, decoder | settle_us (0.2 and 100 us ramps) | 4 | 1 175 to 2 266 | 0.3 min | 1.4 min |
+| noise | array, read side | input_noise_mv (.noise) | 4 | | 0.2 min | 0.9 min |
+| supply_order | inmux, array, decoder, readbus, ota, bias | orders_ok, ihv_ratio (three orders) | 3 | 680 to 859 an order | 0.2 min | 0.6 min |
+| droop | inmux, array | droop_mv | 4 | 711 to 717 | 4 s | 0.2 min |
+| overrange | inmux, array | abs_max_v, droop_top_mv (ten levels) | 1 | 444 to 473 a level | 2 s | 0.0 min |
+| bandwidth | inmux, array | f3db_mhz (.ac) | 4 | | 1 s | 0.0 min |
+| storage (lwb_array) | array | storage_max_ff (.ac) | 4 | | 1 s | 0.0 min |
+| pulse (`make pulse`, not in CI) | lwb_channel | the 16 reads of a pulse, for the plots | 1 | 3 593 | 3.2 min | |
 
-The runs add up to about 190 minutes. Two runs of .ci/run in fresh clones printed 181 and 183
-CPU-minutes (10 852 s and 10 943 s user, 29 s and 28 s system) in 32 and 31 minutes of wall time, and
-gave the same figures. That is over the 150 CPU-minutes that keep CI inside its time on a
-2-core machine, and the channel bench takes 29 to 31 minutes a corner against a plan of 12. The read
-slots set its floor (about 190 steps each, 80 of them, at about 12 ms a Newton iteration), and looser
-tolerances spread its reads or stopped it on timestep errors at fast corners (doc/failures.md), so the
-overrun stays open in signoff/pending.
+The final run of .ci/run in a fresh clone printed 6 860 s of user and 25 s of system CPU, 115
+CPU-minutes, in 20 minutes of wall time, and ended in SIGNOFF OPEN on both configurations. That is
+within the 125 CPU-minutes that leave room for the model, the flow and the stretch bench under the 150
+that keep CI inside its time on a 2-core machine. The channel bench took 11.0 CPU-minutes at tt when
+run alone (`/usr/bin/time` around `signoff sim`) and about 12.2 a corner in CI by the scaled estimate.
 
 The channel bench runs five passes: two normal-mode DC passes (0.70 and 0.95 V, stops after 21 and 24
 edges), two test-mode passes (48 and 49 edges, each following the other level) and a normal-mode 250 mV
@@ -296,7 +297,5 @@ signoff/pending lists every row not met and every part not built yet. The storag
 array is 127.4 fF at ss_cold against 126 fF after three layout attempts. The absolute maximum on IN and
 VTEST lies below VDD at ff, 85 C and VDD 1.08 V, and INBUS is neither clamped nor isolated. The
 supply-order check misjudges two ramps found in review and left out of its row (100 us at ff_hot and
-0.2 us at sf_cold), and the ring misses one stop at a 1 ns clock at one crossing. The real-number
-model, the sequencer and its flow, the datasheet, the model and logic faults and the 2 GS/s stretch
-bench are not built. The whole CI run takes 181 to 183 CPU-minutes against 150, and the channel bench
-29 to 31 a corner against a plan of 12 (doc/failures.md).
+0.2 us at sf_cold). The real-number model, the sequencer and its flow, the datasheet, the model and
+logic faults and the 2 GS/s stretch bench are not built.

@@ -191,7 +191,7 @@ storage node down through two 0.6u NMOS in series, which took longer than half a
 ss_cold. The input pull-down stack of lwb_ring_latch is now 1.2u wide. At ss_cold the strobe delay
 then holds at 523 ps through the turn, and the ring still shifts from a 0.8 ns clock (1 ns deck, and
 the same deck with its clock period changed, extracted array). The wider enable gates slowed enm from
-315 to 345 ps after its phase opens, so each enable got a 1.2u/2.4u driver beside its latch output,
+315 to 345 ps after its phase opens at ss_cold, so each enable got a 1.2u/2.4u driver beside its latch output,
 which brings it to 312 ps.
 
 Attempt 2, RUN delay into the ring latches. The retiming latches sampled RUN about 60 ps after each
@@ -199,21 +199,28 @@ clock edge at tt (sweep below), so a RUN launched a quarter period after an edge
 sampling instant and 310 ps before the next. Two inverters (0.3u/0.6u and 0.6u/1.2u) ahead of xrm1
 and xrs1 delayed RUN by 82 ps at tt and 125 to 133 ps at ss_cold (the inverters and their latch loads
 alone), in step with the 149 and 228 ps from a clock edge to the closing phase edge. pointer_1ns read
-16 at every corner with RUN 211 to 219 ps from the nearest closing edge. A sweep of RUN's fall across a clock edge (clock generator and ring without
-the array, tt) then showed RUN sampled 43 to 52 ps ahead of the edge, because the ring latch, with its
-wider pull-down on nd, needs about 115 ps of setup. A RUN falling just ahead of an edge then let the
-second edge after it launch a strobe, which breaks the stop rule in the README, so this was refused.
+16 at every corner with RUN 211 to 219 ps from the nearest closing edge. A sweep of RUN's fall across
+a clock edge (clock generator and ring without the array, tt) then showed RUN sampled 43 to 52 ps
+ahead of the edge, because the ring latch, with its wider pull-down on nd, needs about 115 ps of
+setup. A RUN falling just ahead of an edge then let the second edge after it launch a strobe, which
+breaks the stop rule in the README, so this was refused.
 
 Attempt 3, sampling latches. xrm1 and xrs1 are now lwb_ring_sampler, a ring latch with an inverter in
 place of its input gate, which needs about 70 ps of setup at tt and 115 ps at ss_cold, and both delay
-inverters are 0.6u/1.2u. pointer_edge shows RUN sampled 7 to 30 ps after each clock edge over the
-four corners, so the first edge after RUN falls still launches one strobe and no later edge does.
-pointer_1ns reads 16 at all four corners (extracted array), and RUN reaches the retiming latches 174
-ps (ss_cold), 187 ps (sf_cold), 195 ps (tt) and 203 ps (ff_hot) after the nearest closing phase edge
-and 265 to 326 ps before the next. The 200 ps goal is missed at three corners because the latch's
-setup time counts against the margin on one side. A longer RUN delay would move the sampling instant
-ahead of the clock edge, as in attempt 2. Measured from the sampling instant, a RUN launched exactly a
-quarter period after an edge has at least 220 ps on either side at a 1 ns clock.
+inverters are 0.6u/1.2u. The new pointer_edge bench, which stops the ring close to clock edges, shows
+RUN sampled 7 to 30 ps after each edge over the four corners, so the first edge after RUN falls still
+launches one strobe and no later edge does. pointer_1ns reads 16 at all four corners (extracted
+array), and RUN reaches the retiming latches 174 ps (ss_cold), 187 ps (sf_cold), 195 ps (tt) and
+203 ps (ff_hot) after the nearest closing phase edge and 288 to 326 ps before the next. The 200 ps
+goal is missed at three corners because the latch's setup time counts against the margin on one side,
+and a longer RUN delay would move the sampling instant ahead of the clock edge, as in attempt 2.
+Measured from the sampling instant, a RUN launched exactly a quarter period after an edge has at
+least 220 ps on either side at a 1 ns clock. pointer_1ns also reads 16 at all 13 crossings of
+corners/crossed.toml, with 172 to 205 ps of RUN margin. The 500 MHz pointer bench reads 16 at the four
+corners and in all 30 mismatch samples at ss_cold, and the channel bench 16 at the four corners. Its
+read gain at tt moved from 0.988 to 0.995 (earlier ring) down to 0.984 to 0.990. Each latch output now
+drives a wider input, and STRBB rises 115 ps after STRB falls instead of 110 ps (1 ns deck, tt), which
+is the likely cause.
 
 ## Stop allowance of the pointer check
 
