@@ -197,7 +197,11 @@ a unit slip. The supply_current figure is the worst 50 ns mean, because every pr
 edge of a normal read already draws 1.9 times the quiescent current for a few ns. The instantaneous
 peak on the way up is 2.5 times at tt and 3.3 times at sf_cold.
 
-CROSSED_PARAGRAPH
+doc/crossed_corners.md gives every block's shortest bench at 13 crossings of the ranges (extracted
+array, the `make crossed` run of the same design as the CI run). Every row holds there: the ring
+stops from a 1 ns clock and the 500 MHz pointer reads 16, the supply-order row reads 3 of 3 and the
+readout 16 at every crossing. The lowest bandwidth there is 448 MHz (ss, -20 C, high supplies), the
+largest droop 1.73 mV (ff, 85 C, VDD 1.08 V) and the lowest phase margin 70.9 deg.
 
 ![pulse read back](doc/pulse_readback.png)
 
