@@ -193,9 +193,9 @@ found R6 to R9. R1 and R2 concern the sequencer, which is not built yet.
        rows alone take about 63 CPU-minutes.
      - medium
      - Held clocks, shorter mismatch runs and looser tolerances where a comparison on the same netlist
-       allowed them. The pointer and readout samples take 19 and 32 CPU-minutes, but the channel bench
-       still takes 29 to 31 a corner, because its 80 read slots set a floor of about 14, and the whole
-       run 181 to 183, over the ceiling. Open.
+       allowed them. The channel and pulse benches run loose, damped steps except over the last turn
+       and stop of every pass, and a read slot has three control events instead of five. The channel
+       bench takes about 12 CPU-minutes a corner and the whole run 115, within 125.
      - CPU sum printed by .ci/run; README bench table
    * - R6
      - On the extracted array the absolute maximum is 1.0 V at ff, 85 C and VDD 1.08 V, below VDD, and
