@@ -9,7 +9,7 @@ namespace eval channel {
     variable low 0.70
     variable high 0.95
 
-    # tolerances: tight while a waveform is sampled, loose while levels are sampled and cells read.
+    # tolerances: tight over the last turn of writes and the stop of a pass, loose elsewhere.
     # the loose set damps the trapezoidal steps (xmu 0.3), because undamped steps of that size ring
     # into the held levels by up to 3 mv.
     variable tolerances {
@@ -87,7 +87,6 @@ proc channel::times {index} {
     set run_fall [expr {$run_rise + $count * 1e-9}]
     set last_edge [expr {$run_fall + 0.5e-9}]
     set read [expr {$start + round(($run_fall - $start) * 1e9 + 10.5) * 1e-9}]
-
     dict create name $name mode $mode level $level count $count start $start \
         clock_start [expr {$start + 0.5e-9}] clock_stop [expr {$run_fall + 6.5e-9}] \
         reset_fall [expr {$start + 4.6e-9}] reset_rise [expr {$start + 6e-9}] \
