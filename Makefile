@@ -3,22 +3,30 @@ CONFIG := signoff/lynwavebuffer.toml
 CORNER ?= tt
 PLANS := channel pulse power
 STIMULI := $(PLANS:%=benches/%_stimulus.inc)
+PROGRAMS := $(PLANS:%=benches/%_program.svh)
+SEQUENCER ?= rtl/lwb_sequencer.sv
+COSIM := $(PLANS:%=build/cosim/%.vvp)
 
 .PHONY: all channel pulse test signoff check stimulus plots crossed layout layout-plot clean
 
 all: check
 
-stimulus: $(STIMULI)
+stimulus: $(STIMULI) $(COSIM)
 
-benches/%_stimulus.inc: tcl/channel_stimulus.tcl tcl/channel_plan.tcl
+benches/%_stimulus.inc benches/%_program.svh: tcl/channel_stimulus.tcl tcl/channel_plan.tcl
 	tclsh tcl/channel_stimulus.tcl $*
 
+# the tester's logic of each plan for d_cosim: the sequencer, its clocks and the plan's passes
+build/cosim/%.vvp: benches/%_program.svh benches/channel_driver.sv $(SEQUENCER)
+	@mkdir -p build/cosim
+	iverilog -g2012 -DPROGRAM='"benches/$*_program.svh"' -o $@ benches/channel_driver.sv $(SEQUENCER)
+
 # whole channel at one corner, then its readback table
-channel: $(STIMULI) build/layout/lwb_array.gds
+channel: $(STIMULI) $(COSIM) build/layout/lwb_array.gds
 	$(SIGNOFF) sim $(CONFIG) channel --corner $(CORNER)
 	@cat build/signoff/lynwavebuffer.sim.channel/spec/channel/$(CORNER)/channel_reads.txt
 
-pulse: $(STIMULI) build/layout/lwb_array.gds
+pulse: $(STIMULI) $(COSIM) build/layout/lwb_array.gds
 	$(SIGNOFF) sim $(CONFIG) pulse --corner $(CORNER)
 	@cat build/signoff/lynwavebuffer.sim.pulse/spec/pulse/$(CORNER)/pulse_readback.txt
 
@@ -36,7 +44,7 @@ test:
 	tclsh tests/all.tcl
 
 # every configuration in signoff/, the drawn array first
-signoff: $(STIMULI) build/layout/lwb_array.gds
+signoff: $(STIMULI) $(COSIM) build/layout/lwb_array.gds
 	$(SIGNOFF) run signoff/lwb_array.toml; array=$$?; \
 	$(SIGNOFF) run $(CONFIG); channel=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; \

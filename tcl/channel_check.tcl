@@ -4,7 +4,7 @@
 source [file join [file dirname [info script]] channel_plan.tcl]
 
 namespace eval channel {
-    variable signals {out pos0 pos1 pos2 pos3 run rstb
+    variable signals {out pos0 pos1 pos2 pos3 run rstb ren rundelayed ph1 ph2
         strb0 strb1 strb2 strb3 strb4 strb5 strb6 strb7
         strb8 strb9 strb10 strb11 strb12 strb13 strb14 strb15}
 }
@@ -167,6 +167,83 @@ proc channel::pointer {waves times threshold} {
         last [expr {$last eq "" ? -1 : [lindex $last 1]}]
 }
 
+# crossings as crossings does, each at the time interpolated between its two points
+proc channel::edges {waves name from to threshold} {
+    set times [dict get $waves time]
+    set values [dict get $waves $name]
+    lmap crossing [crossings $waves $name $from $to $threshold] {
+        lassign $crossing t kind
+        set i [locate $times $t]
+        set t0 [lindex $times $i-1]
+        set v0 [lindex $values $i-1]
+        set v1 [lindex $values $i]
+        list [expr {$t0 + ($t - $t0) * ($threshold - $v0) / ($v1 - $v0)}] $kind
+    }
+}
+
+# the sequencer's read slots against the plan: ren rises 6 ns into every slot, give or take the
+# bridge and the buffer. the reads are taken from the plan, so a slot out of place voids the run.
+proc channel::check_slots {waves times threshold} {
+    dict with times {}
+    set rises [lmap crossing [edges $waves ren $read [expr {$read + $channel::slots * $channel::slot}] $threshold] {
+        if {[lindex $crossing 1] ne "rise"} continue
+        lindex $crossing 0
+    }]
+    if {[llength $rises] != $channel::slots} {
+        error "pass $name: ren rose [llength $rises] times in the read slots, expected $channel::slots"
+    }
+    foreach rise $rises cell [lsearch -all [lrepeat $channel::slots x] x] {
+        set expected [expr {$read + $cell * $channel::slot + 6e-9}]
+        if {abs($rise - $expected) > 0.5e-9} {
+            error "pass $name: ren rose at [format %.3f [expr {$rise * 1e9}]] ns in slot $cell, expected [format %.3f [expr {$expected * 1e9}]] ns"
+        }
+    }
+}
+
+# distance from each run edge at the retiming latches to the nearest edge of ph1 or ph2 that closes
+# one of them (a falling edge), within a clock period
+proc channel::run_margin {waves times threshold} {
+    dict with times {}
+    set margin {}
+    foreach crossing [edges $waves rundelayed [expr {$run_rise - 1e-9}] [expr {$run_fall + 2e-9}] $threshold] {
+        set t [lindex $crossing 0]
+        foreach phase {ph1 ph2} {
+            foreach edge [edges $waves $phase [expr {$t - 2e-9}] [expr {$t + 2e-9}] $threshold] {
+                if {[lindex $edge 1] eq "fall"} {
+                    set distance [expr {abs([lindex $edge 0] - $t)}]
+                    if {$margin eq "" || $distance < $margin} {
+                        set margin $distance
+                    }
+                }
+            }
+        }
+    }
+    if {$margin eq ""} {
+        error "pass $name: no run edge at the retiming latches with a phase edge beside it"
+    }
+    return $margin
+}
+
+# accepted time points a ns through the reads of the passes whose clock is held
+proc channel::held_steps {waves} {
+    variable clocked_reads
+    set times [dict get $waves time]
+    set points 0
+    set span 0
+    for {set index 0} {$index < [count]} {incr index} {
+        set pass [times $index]
+        if {[dict get $pass name] in $clocked_reads} continue
+        set from [dict get $pass read]
+        set to [expr {$from + $channel::slots * $channel::slot}]
+        incr points [expr {[locate $times $to] - [locate $times $from]}]
+        set span [expr {$span + ($to - $from) * 1e9}]
+    }
+    if {$span == 0} {
+        error "no pass reads with its clock held"
+    }
+    expr {$points / $span}
+}
+
 # cells from oldest to newest: the oldest sits at pos + 1
 proc channel::age_order {pos} {
     if {![string is integer -strict $pos] || $pos < 0 || $pos > 15} {
@@ -191,8 +268,10 @@ proc channel::judge {waves vdd} {
     for {set index 0} {$index < [count]} {incr index} {
         set times [times $index]
         set name [dict get $times name]
+        check_slots $waves $times $threshold
         set facts [pointer $waves $times $threshold]
         dict set report $name pointer $facts
+        dict set report $name run_margin [run_margin $waves $times $threshold]
         if {[dict get $facts stray] || [dict get $facts first] != 0 || [dict get $facts last] != [dict get $facts pos]} {
             set pointer_ok 0
         }
@@ -265,7 +344,8 @@ proc channel::judge {waves vdd} {
             }
         }
     }
-    dict create cells_ok [tcl::mathop::+ {*}$ok] ok $ok pointer_ok $pointer_ok reads $reads gains $gains steps $steps report $report
+    dict create cells_ok [tcl::mathop::+ {*}$ok] ok $ok pointer_ok $pointer_ok reads $reads gains $gains steps $steps report $report \
+        held_steps [held_steps $waves]
 }
 
 # readback table: one row a cell in address order, volts per pass, then ok
@@ -284,6 +364,9 @@ proc channel::summary {result} {
     dict for {name facts} [dict get $result report] {
         lappend lines "pos_$name = [dict get $facts pointer pos]"
     }
+    set margins [lmap facts [dict values [dict get $result report]] {dict get $facts run_margin}]
+    lappend lines [format "run_margin_ps = %.0f" [expr {1e12 * [tcl::mathfunc::min {*}$margins]}]]
+    lappend lines [format "held_read_steps_per_ns = %.2f" [dict get $result held_steps]]
     set gains [dict get $result gains]
     lappend lines [format "gain_min = %.4f" [tcl::mathfunc::min {*}$gains]] [format "gain_max = %.4f" [tcl::mathfunc::max {*}$gains]]
     set steps [lsearch -all -inline -not [dict get $result steps] nan]

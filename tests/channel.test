@@ -5,7 +5,8 @@ source [file join [file dirname [file normalize [info script]]] .. tcl channel_c
 
 # an ideal channel's waves, with one slip applied where asked
 proc ideal_waves {args} {
-    array set slip {swap {} track -1 pos_offset 0 reset_strobe -1 gain 0.9 unsettled -1 first 0 invert 0 stuck -1}
+    array set slip {swap {} track -1 pos_offset 0 reset_strobe -1 gain 0.9 unsettled -1 first 0 invert 0 stuck -1
+        run_delay 0.1e-9 ren_offset 0}
     array set slip $args
     set vdd 1.2
     set corners [dict create]
@@ -61,6 +62,16 @@ proc ideal_waves {args} {
         dict lappend corners run [list $run_rise 0] [list [expr {$run_rise + $edge}] $vdd] [list $run_fall $vdd] [list [expr {$run_fall + $edge}] 0]
         dict lappend corners rstb [list $reset_fall $vdd] [list [expr {$reset_fall + $edge}] 0] [list $reset_rise 0] [list [expr {$reset_rise + $edge}] $vdd]
 
+        # run at the retiming latches, and the phases closing 20 ps after whole-ns clock edges
+        set delay $slip(run_delay)
+        dict lappend corners rundelayed [list [expr {$run_rise + $delay}] 0] [list [expr {$run_rise + $delay + $edge}] $vdd] \
+            [list [expr {$run_fall + $delay}] $vdd] [list [expr {$run_fall + $delay + $edge}] 0]
+        for {set t [expr {$run_rise - 3.5e-9}]; set k 0} {$t < $run_fall + 4e-9} {set t [expr {$t + 1e-9}]; incr k} {
+            set phase [expr {$k % 2 ? "ph2" : "ph1"}]
+            dict lappend corners $phase [list [expr {$t - 0.6e-9}] 0] [list [expr {$t - 0.6e-9 + $edge}] $vdd] \
+                [list [expr {$t + 20e-12}] $vdd] [list [expr {$t + 20e-12 + $edge}] 0]
+        }
+
         # reads: settle within 10 ns of the slot start
         for {set cell 0} {$cell < 16} {incr cell} {
             set sampled [expr {$cell == $slip(track) ? [lindex $input end end] : [pwl $input [lindex $held $cell]]}]
@@ -68,6 +79,9 @@ proc ideal_waves {args} {
             set slot [expr {$read + $cell * $channel::slot}]
             set settled [expr {$slot + ($cell == $slip(unsettled) ? 48e-9 : 10e-9)}]
             dict lappend corners out [list [expr {$slot + 8e-9}] 1.6] [list $settled $level] [list [expr {$slot + $channel::slot - $edge}] $level]
+            set enable [expr {$slot + 6e-9 + $slip(ren_offset)}]
+            dict lappend corners ren [list $enable 0] [list [expr {$enable + $edge}] $vdd] \
+                [list [expr {$slot + $channel::slot - $edge}] $vdd] [list [expr {$slot + $channel::slot}] 0]
         }
     }
     grid $corners
@@ -175,6 +189,55 @@ test channel-inverted {an inverting read path fails} -body {
 test channel-unsettled {a read still moving in the last 5 ns fails that cell} -body {
     cells unsettled 4
 } -result 15
+
+test channel-run-margin {run 100 ps after its quarter period lies 420 ps before the next closing edge} -body {
+    format %.0f [expr {1e12 * [dict get [channel::judge [ideal_waves] 1.2] report ramp run_margin]}]
+} -result 420
+
+test channel-run-margin-late {run 450 ps after its quarter period lies 70 ps before the next closing edge} -body {
+    set result [channel::judge [ideal_waves run_delay 0.45e-9] 1.2]
+    list [format %.0f [expr {1e12 * [dict get $result report normal_low run_margin]}]] \
+        [string match "*run_margin_ps = 70*" [channel::summary $result]]
+} -result {70 1}
+
+test channel-run-margin-after {run 530 ps after its quarter period lies 10 ps after the closing edge} -body {
+    format %.0f [expr {1e12 * [dict get [channel::judge [ideal_waves run_delay 0.53e-9] 1.2] report test_high run_margin]}]
+} -result 10
+
+test channel-slot-late {a read slot 1 ns late against the plan voids the run} -body {
+    channel::judge [ideal_waves ren_offset 1e-9] 1.2
+} -returnCodes error -match glob -result {*ren rose at*slot 0*}
+
+# waves with a time point every 0.5 ns, and every 0.25 ns where asked
+proc even_waves {dense} {
+    set times {}
+    set t 0.0
+    set stop [channel::stop_time]
+    while {$t <= $stop} {
+        lappend times $t
+        set inside 0
+        foreach window $dense {
+            if {$t >= [lindex $window 0] && $t < [lindex $window 1]} {
+                set inside 1
+            }
+        }
+        set t [expr {$t + ($inside ? 0.25e-9 : 0.5e-9)}]
+    }
+    dict create time $times
+}
+
+test channel-held-steps {two points a ns through the held reads} -body {
+    format %.2f [channel::held_steps [even_waves {}]]
+} -result 2.00
+
+test channel-held-steps-clocked {dense reads in the clocked pass do not count, dense held reads do} -body {
+    set clocked [channel::times 1]
+    set held [channel::times 2]
+    set window [list [dict get $clocked read] [expr {[dict get $clocked read] + 800e-9}]]
+    set first [format %.2f [channel::held_steps [even_waves [list $window]]]]
+    set window [list [dict get $held read] [expr {[dict get $held read] + 800e-9}]]
+    list $first [format %.2f [channel::held_steps [even_waves [list $window]]]]
+} -result {2.00 2.50}
 
 test channel-missing-file {a missing wave file is an error} -body {
     channel::read_waves [file join [file dirname [info script]] cases no_such_file.txt]
