@@ -1,3 +1,4 @@
+`timescale 1ps/1fs
 module lwb_sequencer (
     input  logic       clk,
     input  logic       clk_run,
