@@ -21,12 +21,15 @@ module sequencer_tb;
 
     logic clkp, clkn, rstb, run, test, level, ren, pre, busy, done, pos_error;
     logic [3:0] raddr, pos, pos_expected, pos_read;
+    logic [3:0] pos_flip = 4'd0;
+    logic [3:0] pos_seen;
     real in_v = LEVEL_LOW;
     real vtest_v;
     real out_v;
 
     always #(PERIOD / 2) clk = ~clk;
     always @(clk) clk_run <= #(PERIOD / 4) clk;
+    assign pos_seen = pos ^ pos_flip;
     always @(level) vtest_v = level === 1'b1 ? LEVEL_HIGH : LEVEL_LOW;
 
     lwb_sequencer sequencer (
@@ -34,7 +37,7 @@ module sequencer_tb;
         .test_mode(test_mode), .level_high(level_high), .stop_count(stop_count),
         .stop_phase(stop_phase), .read_clock(read_clock),
         .clkp(clkp), .clkn(clkn), .rstb(rstb), .run(run), .test(test), .level(level),
-        .raddr(raddr), .ren(ren), .pre(pre), .pos(pos),
+        .raddr(raddr), .ren(ren), .pre(pre), .pos(pos_seen),
         .busy(busy), .done(done), .pos_expected(pos_expected), .pos_read(pos_read),
         .pos_error(pos_error)
     );
@@ -142,9 +145,12 @@ module sequencer_tb;
         foreach (wrong[i]) judge(!wrong[i], {name, ": timeline of ", signals[i]});
     endtask
 
+    // pedestal + gain x sampled level - droop x hold time, from the parameters the model holds
     function automatic real cell_level(input int index, input real level_v, input realtime sampled,
                                        input realtime read_time);
-        return level_v;
+        realtime held = read_time - sampled - channel.offset_ps[index];
+        return channel.pedestal_v[index] + channel.gain[index] * level_v
+            - channel.droop_v_per_s[index] * held * 1.0e-12;
     endfunction
 
     // cell reads, 45 ns into each slot
@@ -180,7 +186,7 @@ module sequencer_tb;
     endtask
 
     task automatic run_sequence(input bit test_setting, input bit high, input int edge_count,
-                                input bit clock_in_reads);
+                                input bit clock_in_reads, input logic [3:0] flip);
         int stop = edge_count / 2;
         real level_v = high ? LEVEL_HIGH : LEVEL_LOW;
 
@@ -189,11 +195,13 @@ module sequencer_tb;
         read_clock_bit = clock_in_reads;
         test_bit = test_setting;
         target_high = high;
-        name = $sformatf("%s %s N=%0d", test_setting ? "test" : "normal", high ? "0.95 V" : "0.70 V",
-                         edge_count);
+        name = $sformatf("%s N=%0d", high ? "0.95 V" : "0.70 V", edge_count);
+        if (test_setting) name = {"test ", name};
+        else name = {"normal ", name};
         if (clock_in_reads) name = {name, " read_clock"};
 
         // the level the cells should hold comes from IN in normal mode and VTEST in test mode
+        pos_flip = flip;
         in_v = test_setting ? (high ? LEVEL_LOW : LEVEL_HIGH) : level_v;
 
         @(negedge clk);
@@ -223,8 +231,8 @@ module sequencer_tb;
 
         judge(pos_expected === 4'((edge_count - 2) % 16), $sformatf("%s: pos_expected %0d", name, pos_expected));
         judge(pos === 4'((edge_count - 2) % 16), $sformatf("%s: model POS %0d", name, pos));
-        judge(pos_read === pos, $sformatf("%s: pos_read %0d against POS %0d", name, pos_read, pos));
-        judge(pos_error === 1'b0, $sformatf("%s: pos_error set", name));
+        judge(pos_read === (pos ^ flip), $sformatf("%s: pos_read %0d against POS %0d", name, pos_read, pos ^ flip));
+        judge(pos_error === (flip != 4'd0), $sformatf("%s: pos_error %b", name, pos_error));
 
         raddr_before = raddr;
         done_before = done;
@@ -241,7 +249,11 @@ module sequencer_tb;
         for (int mode = 0; mode < 2; mode++)
             for (int high = 0; high < 2; high++)
                 for (int n = FIRST_EDGES; n < FIRST_EDGES + 16; n++)
-                    run_sequence(mode, high, n, (n + mode) % 2);
+                    run_sequence(mode, high, n, (n + mode) % 2, 4'd0);
+
+        // a channel that stops elsewhere must raise pos_error
+        run_sequence(0, 1, 53, 0, 4'd5);
+        run_sequence(0, 0, 52, 0, 4'd0);
 
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);

@@ -6,6 +6,7 @@ namespace eval sequencer {
     variable design rtl/lwb_sequencer.sv
     variable bench benches/sequencer_tb.sv
     variable reset_bench benches/sequencer_reset_tb.sv
+    variable parameters benches/sequencer_model.txt
 }
 
 # the single count printed as "NAME = N" in a simulation log
@@ -22,7 +23,7 @@ proc sequencer::figure {log name} {
 }
 
 # compile and run one testbench in dir, keeping its log there
-proc sequencer::simulate {dir name sources} {
+proc sequencer::simulate {dir name sources {plusargs {}}} {
     variable root
     set paths {}
     foreach source $sources {
@@ -36,7 +37,7 @@ proc sequencer::simulate {dir name sources} {
     }
     set here [pwd]
     cd $dir
-    set failed [catch {exec vvp -n $image 2>@1} log]
+    set failed [catch {exec vvp -n $image {*}$plusargs 2>@1} log]
     cd $here
     set fh [open [file join $dir $name.log] w]
     puts $fh $log
@@ -49,6 +50,8 @@ proc sequencer::main {model} {
     variable design
     variable bench
     variable reset_bench
+    variable parameters
+    variable root
     if {![info exists ::env(SIGNOFF_DIR)]} { error "SIGNOFF_DIR is not set" }
     set dir [file normalize $::env(SIGNOFF_DIR)]
     file mkdir $dir
@@ -56,7 +59,9 @@ proc sequencer::main {model} {
     set log [simulate $dir sequencer_reset [list $reset_bench $design]]
     set unknown [figure $log unknown_outputs]
 
-    set log [simulate $dir sequencer_bench [list $bench $design $model]]
+    set parameter_file [file join $root $parameters]
+    if {![file exists $parameter_file]} { error "$parameters is missing" }
+    set log [simulate $dir sequencer_bench [list $bench $design $model] [list +lwb_params=$parameter_file]]
     set checks [figure $log checks]
     if {$checks == 0} { error "the testbench made no checks" }
     set failures [figure $log failures]

@@ -366,3 +366,16 @@ own poly; and the 0.3 um lv dummy's diffusion vias crowded its gate via, so it i
 The first extraction also showed 2.85 fF from INBUS to the storage node, mostly from the long source
 and drain stubs of the 6.4 um switch side by side. The stubs are now short and at opposite ends, which
 gives 1.9 fF.
+
+## Sequencer outputs unknown with reset held from time zero
+
+The first reset test gave 84 unknown output bits, every register of the two sequencers whose clocks
+were held. rst_n was low from time zero, so the asynchronous reset never saw a falling edge and the
+registers kept their power-up X until a clock edge. The testbench now starts rst_n unknown and drives
+it low, as a reset pin does at power-up. Any simulation that holds rst_n low from time zero, d_cosim
+included, must do the same or clock the sequencer during reset.
+
+## Kit clock gate instance named with a keyword
+
+Yosys read_slang refused the first RTL because the sg13g2_lgcp_1 instance was named `cell`, a
+SystemVerilog keyword that Icarus accepts. The instance is now `kit_gate`.
