@@ -6,8 +6,6 @@ module sequencer_reset_tb;
     // one sequencer with its clocks running, one with them held low, one held high
     logic clk_running = 1'b0;
     logic clk_run_running = 1'b0;
-    logic clk_held_low = 1'b0;
-    logic clk_held_high = 1'b1;
     logic rst_n;
     logic start = 1'b0;
     logic [3:0] pos = 4'd0;
@@ -16,39 +14,25 @@ module sequencer_reset_tb;
     always #(PERIOD / 2) clk_running = ~clk_running;
     always @(clk_running) clk_run_running <= #(PERIOD / 4) clk_running;
 
-    logic [22:0] outputs_running;
-    logic [22:0] outputs_low;
-    logic [22:0] outputs_high;
+    logic [2:0] clk;
+    logic [2:0] clk_run;
+    logic [22:0] outputs [3];
+    string labels [3] = '{"running", "held low", "held high"};
 
-    lwb_sequencer running (
-        .clk(clk_running), .clk_run(clk_run_running), .rst_n(rst_n), .start(start),
-        .test_mode(1'b0), .level_high(1'b0), .stop_count(8'd24), .stop_phase(1'b0), .read_clock(1'b0),
-        .clkp(outputs_running[0]), .clkn(outputs_running[1]), .rstb(outputs_running[2]),
-        .run(outputs_running[3]), .test(outputs_running[4]), .level(outputs_running[5]),
-        .raddr(outputs_running[9:6]), .ren(outputs_running[10]), .pre(outputs_running[11]), .pos(pos),
-        .busy(outputs_running[12]), .done(outputs_running[13]), .pos_expected(outputs_running[17:14]),
-        .pos_read(outputs_running[21:18]), .pos_error(outputs_running[22])
-    );
+    assign clk = {1'b1, 1'b0, clk_running};
+    assign clk_run = {1'b1, 1'b0, clk_run_running};
 
-    lwb_sequencer held_low (
-        .clk(clk_held_low), .clk_run(clk_held_low), .rst_n(rst_n), .start(start),
-        .test_mode(1'b0), .level_high(1'b0), .stop_count(8'd24), .stop_phase(1'b0), .read_clock(1'b0),
-        .clkp(outputs_low[0]), .clkn(outputs_low[1]), .rstb(outputs_low[2]),
-        .run(outputs_low[3]), .test(outputs_low[4]), .level(outputs_low[5]),
-        .raddr(outputs_low[9:6]), .ren(outputs_low[10]), .pre(outputs_low[11]), .pos(pos),
-        .busy(outputs_low[12]), .done(outputs_low[13]), .pos_expected(outputs_low[17:14]),
-        .pos_read(outputs_low[21:18]), .pos_error(outputs_low[22])
-    );
-
-    lwb_sequencer held_high (
-        .clk(clk_held_high), .clk_run(clk_held_high), .rst_n(rst_n), .start(start),
-        .test_mode(1'b0), .level_high(1'b0), .stop_count(8'd24), .stop_phase(1'b0), .read_clock(1'b0),
-        .clkp(outputs_high[0]), .clkn(outputs_high[1]), .rstb(outputs_high[2]),
-        .run(outputs_high[3]), .test(outputs_high[4]), .level(outputs_high[5]),
-        .raddr(outputs_high[9:6]), .ren(outputs_high[10]), .pre(outputs_high[11]), .pos(pos),
-        .busy(outputs_high[12]), .done(outputs_high[13]), .pos_expected(outputs_high[17:14]),
-        .pos_read(outputs_high[21:18]), .pos_error(outputs_high[22])
-    );
+    for (genvar i = 0; i < 3; i++) begin : sequencers
+        lwb_sequencer sequencer (
+            .clk(clk[i]), .clk_run(clk_run[i]), .rst_n(rst_n), .start(start),
+            .test_mode(1'b0), .level_high(1'b0), .stop_count(8'd24), .stop_phase(1'b0), .read_clock(1'b0),
+            .clkp(outputs[i][0]), .clkn(outputs[i][1]), .rstb(outputs[i][2]),
+            .run(outputs[i][3]), .test(outputs[i][4]), .level(outputs[i][5]),
+            .raddr(outputs[i][9:6]), .ren(outputs[i][10]), .pre(outputs[i][11]), .pos(pos),
+            .busy(outputs[i][12]), .done(outputs[i][13]), .pos_expected(outputs[i][17:14]),
+            .pos_read(outputs[i][21:18]), .pos_error(outputs[i][22])
+        );
+    end
 
     function automatic int count_unknown(input logic [22:0] bits);
         int count = 0;
@@ -64,18 +48,19 @@ module sequencer_reset_tb;
     endtask
 
     // rst_n starts unknown, as at power-up, and is then driven low
+    task automatic check_all(input string when);
+        for (int i = 0; i < 3; i++) check({labels[i], ", ", when}, outputs[i]);
+    endtask
+
+    // rst_n starts unknown, as at power-up, and is then driven low
     initial begin
         #100.0 rst_n = 1'b0;
         #(10 * PERIOD + 200.0);
-        check("running, in reset", outputs_running);
-        check("held low, in reset", outputs_low);
-        check("held high, in reset", outputs_high);
+        check_all("in reset");
 
         rst_n = 1'b1;
         #(10 * PERIOD);
-        check("running, released", outputs_running);
-        check("held low, released", outputs_low);
-        check("held high, released", outputs_high);
+        check_all("released");
 
         // reset again in mid-sequence, with the clocks running
         @(negedge clk_running) start = 1'b1;
@@ -83,10 +68,10 @@ module sequencer_reset_tb;
         #(20 * PERIOD + 100.0);
         rst_n = 1'b0;
         #(PERIOD);
-        check("running, reset in sequence", outputs_running);
+        check("running, reset in sequence", outputs[0]);
         rst_n = 1'b1;
         #(3 * PERIOD);
-        check("running, released in sequence", outputs_running);
+        check("running, released in sequence", outputs[0]);
 
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;
