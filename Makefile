@@ -44,7 +44,13 @@ signoff: $(STIMULI) build/layout/lwb_array.gds
 
 check: test signoff
 
-plots:
+# datasheet curves from their own runs, then the pulse figures from make pulse
+plots: build/layout/lwb_array.gds
+	$(SIGNOFF) sim $(CONFIG) inl --corner tt --out build/plots_inl
+	$(SIGNOFF) sim $(CONFIG) bandwidth --corner tt --out build/plots_bandwidth
+	$(SIGNOFF) sim $(CONFIG) noise --corner tt --out build/plots_noise
+	$(SIGNOFF) sim $(CONFIG) droop --corner ff_hot,tt --out build/plots_droop
+	tclsh tcl/curves.tcl
 	tclsh tcl/plots.tcl
 
 # each block's shortest bench at the crossings of corners/crossed.toml, outside ci; the table records

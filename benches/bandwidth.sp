@@ -55,6 +55,7 @@ xarr inbus
 
 .control
 ac dec 100 1meg 100g
+wrdata bandwidth.txt v(xarr.x15.store)
 let gain = db(v(xarr.x15.store) / v(xarr.x15.store)[0])
 meas ac f3db when gain=-3
 let f3db_mhz = f3db / 1e6

@@ -68,6 +68,7 @@ xarr inbus
 
 .control
 tran 100p 1035n 0 2n
+wrdata droop.txt v(xarr.x0.store) v(xarr.x1.store)
 let steps = length(time)
 
 * cell 0, 0.70 v under a 0.95 v bus

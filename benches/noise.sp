@@ -50,6 +50,7 @@ set storage_ff = "$&storage_ff"
 * a switch or resistor with negative noise would show as a negative density
 noise v(out) vstore dec 20 1k 10g
 setplot previous
+wrdata noise.txt onoise_spectrum
 let spectrum_min = vecmin(onoise_spectrum)
 set spectrum_min = "$&spectrum_min"
 setplot next

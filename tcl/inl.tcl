@@ -58,7 +58,7 @@ proc inl::fit {rows} {
         lappend residuals [expr {($y - $offset - $gain * $x) / $gain}]
         set moving [expr {max($moving, $settle)}]
     }
-    dict create gain $gain offset $offset \
+    dict create gain $gain offset $offset residuals $residuals \
         inl_pp_mv [expr {1e3 * ([tcl::mathfunc::max {*}$residuals] - [tcl::mathfunc::min {*}$residuals])}] \
         moving_max_mv [expr {1e3 * $moving}]
 }
