@@ -14,6 +14,10 @@ namespace eval curves {
     variable strobe_falls {0 3e-9 1 523e-9}
 }
 
+proc curves::number {word} {
+    expr {[string is double -strict $word] && ![regexp -nocase {nan|inf} $word]}
+}
+
 # wrdata table, a fixed number of plain numbers a row
 proc curves::table {path width} {
     if {![file exists $path]} { error "$path: no such file" }
@@ -30,7 +34,7 @@ proc curves::table {path width} {
             error "$path line $number: [llength $words] fields, expected $width"
         }
         foreach word $words {
-            if {![string is double -strict $word] || [regexp -nocase {nan|inf} $word]} {
+            if {![number $word]} {
                 error "$path line $number: '$word' is not a number"
             }
         }
@@ -48,7 +52,7 @@ proc curves::printed {path names} {
     close $file
     set figures {}
     foreach line [split $text \n] {
-        if {[regexp {^(\w+)\s*=\s*(\S+)\s*$} $line -> name value] && [string is double -strict $value]} {
+        if {[regexp {^(\w+)\s*=\s*(\S+)\s*$} $line -> name value] && [number $value]} {
             dict set figures $name $value
         }
     }
@@ -246,7 +250,7 @@ proc curves::main {root} {
 
     # noise
     set run [run $root noise tt]
-    set printed [printed [file join [dict get $run folder] run.log] {gain ktc_mv vn_out_mv input_noise_mv}]
+    set printed [printed [file join [dict get $run folder] run.log] {gain ktc_mv input_noise_mv}]
     set spectrum [noise [table [file join [dict get $run folder] noise.txt] 2] \
         [dict get $printed gain] [dict get $printed ktc_mv]]
 
@@ -256,7 +260,7 @@ proc curves::main {root} {
         list [lindex $point 0] [expr {1e9 * [lindex $point 1]}]
     }] "%.6g %.5g"
     set noise [dict merge $spectrum [dict create netlist [dict get $run netlist] ktc_mv [dict get $printed ktc_mv] \
-        gain [dict get $printed gain] printed_mv [dict get $printed input_noise_mv]]]
+        gain [dict get $printed gain]]]
     lappend summary [format "noise tt, %s: read path %.3f mV and kT/C %.3f mV rms, total %.3f mV (bench %.3f mV)" \
         [dict get $run netlist] [dict get $spectrum read_mv] [dict get $printed ktc_mv] \
         [dict get $spectrum total_mv] [dict get $printed input_noise_mv]]
