@@ -7,7 +7,7 @@ lynwavebuffer channel at one corner: four dc passes and a ramp, each read back
 + v(xdut.strb0) v(xdut.strb1) v(xdut.strb2) v(xdut.strb3) v(xdut.strb4) v(xdut.strb5) v(xdut.strb6) v(xdut.strb7) v(xdut.strb8) v(xdut.strb9) v(xdut.strb10) v(xdut.strb11) v(xdut.strb12) v(xdut.strb13) v(xdut.strb14) v(xdut.strb15)
 * the control block in the stimulus sets the tolerances of each phase and runs the transient
 .option method=trap klu
-.tran 10p 4400n 0 10n
+.tran 10p 4420n 0 10n
 
 .control
 wrdata channel.txt v(out) v(pos0) v(pos1) v(pos2) v(pos3) v(run) v(rstb) v(ren) v(xdut.xring.rundelayed) v(xdut.ph1) v(xdut.ph2)

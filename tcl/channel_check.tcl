@@ -224,6 +224,44 @@ proc channel::run_margin {waves times threshold} {
     return $margin
 }
 
+# time from ren rising until out stays within 1 mV of its value at the end of the slot, worst slot
+# of a pass
+proc channel::read_settle {waves times threshold} {
+    dict with times {}
+    set worst 0
+    set clock [dict get $waves time]
+    set out [dict get $waves out]
+    for {set cell 0} {$cell < $channel::slots} {incr cell} {
+        set slot [expr {$read + $cell * $channel::slot}]
+        set end [expr {$slot + $channel::slot - 0.1e-9}]
+        set enable {}
+        foreach edge [edges $waves ren $slot $end $threshold] {
+            if {[lindex $edge 1] eq "rise"} {
+                set enable [lindex $edge 0]
+                break
+            }
+        }
+        if {$enable eq ""} {
+            error "pass $name: ren never rose in slot $cell"
+        }
+        set final [value_at $waves out $end]
+        set settled $enable
+        # last point outside the band, then the band edge between it and the next point
+        for {set i [locate $clock $end]} {$i > 0 && [lindex $clock $i] > $enable} {incr i -1} {
+            set error [expr {[lindex $out $i] - $final}]
+            if {abs($error) > 1e-3} {
+                set next [expr {[lindex $out $i+1] - $final}]
+                set band [expr {$error > 0 ? 1e-3 : -1e-3}]
+                set t0 [lindex $clock $i]
+                set settled [expr {$t0 + ([lindex $clock $i+1] - $t0) * ($error - $band) / ($error - $next)}]
+                break
+            }
+        }
+        set worst [expr {max($worst, $settled - $enable)}]
+    }
+    return $worst
+}
+
 # accepted time points a ns through the reads of the passes whose clock is held
 proc channel::held_steps {waves} {
     variable clocked_reads
@@ -272,6 +310,7 @@ proc channel::judge {waves vdd} {
         set facts [pointer $waves $times $threshold]
         dict set report $name pointer $facts
         dict set report $name run_margin [run_margin $waves $times $threshold]
+        dict set report $name read_settle [read_settle $waves $times $threshold]
         if {[dict get $facts stray] || [dict get $facts first] != 0 || [dict get $facts last] != [dict get $facts pos]} {
             set pointer_ok 0
         }
@@ -367,6 +406,8 @@ proc channel::summary {result} {
     set margins [lmap facts [dict values [dict get $result report]] {dict get $facts run_margin}]
     lappend lines [format "run_margin_ps = %.0f" [expr {1e12 * [tcl::mathfunc::min {*}$margins]}]]
     lappend lines [format "held_read_steps_per_ns = %.2f" [dict get $result held_steps]]
+    set settles [lmap facts [dict values [dict get $result report]] {dict get $facts read_settle}]
+    lappend lines [format "read_settle_ns = %.1f" [expr {1e9 * [tcl::mathfunc::max {*}$settles]}]]
     set gains [dict get $result gains]
     lappend lines [format "gain_min = %.4f" [tcl::mathfunc::min {*}$gains]] [format "gain_max = %.4f" [tcl::mathfunc::max {*}$gains]]
     set steps [lsearch -all -inline -not [dict get $result steps] nan]

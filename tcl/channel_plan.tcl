@@ -10,8 +10,10 @@ namespace eval channel {
     variable high 0.95
 
     # d_cosim's output delay: every control and clock edge reaches the bench this much after the
-    # sequencer's event, so that an output never truncates a time step that spice has already taken
-    variable lag 1e-9
+    # sequencer's event. it must exceed the longest time step (10 ns), or an output found in the
+    # past truncates a step that spice has taken and the logic, which cannot go back, is run
+    # backwards in time.
+    variable lag 12e-9
 
     # tolerances: tight over the last turn of writes and the stop of a pass, loose elsewhere.
     # the loose set damps the trapezoidal steps (xmu 0.3), because undamped steps of that size ring
@@ -74,28 +76,29 @@ proc channel::level {name} {
     return [set $name]
 }
 
-# times of one pass, in seconds from the start of the run
+# times of one pass, in seconds from the start of the run. program is the pass's start in the
+# sequencer's time, start the same one lag later at the bench.
 proc channel::times {index} {
     variable pass_length
     variable passes
     variable lag
     lassign [lindex $passes $index] name mode level count
-    set start [expr {$index * $pass_length}]
-    set logic [expr {$start + $lag}]
+    set program [expr {$index * $pass_length}]
+    set start [expr {$program + $lag}]
 
-    # the sequencer's timeline, each event one lag late at the bench. the sequencer takes its settings
+    # the sequencer's timeline at the bench. the sequencer takes its settings
     # on the clock edge 2 ns into the pass, passes the clock from 4 ns (an edge every ns), holds rstb
     # low from 8 to 10 ns after four edges, and raises run a quarter period after the edge at 10 ns.
     # run falls count edges later, on either phase. the gate passes three more periods after the one
     # in which run falls, and the first read slot starts on the second clock edge after it has closed.
     # the 16 samples of the ramp fall 13 ns before to 2 ns after the last edge, plus 0.3 to 0.8 ns of
     # strobe delay, so the ramp is centred on 0.6 ns of delay.
-    set run_rise [expr {$logic + 10.5e-9}]
+    set run_rise [expr {$start + 10.5e-9}]
     set run_fall [expr {$run_rise + $count * 1e-9}]
     set last_edge [expr {$run_fall + 0.5e-9}]
-    set read [expr {$logic + (20 + 2 * ($count / 2)) * 1e-9}]
-    dict create name $name mode $mode level $level count $count start $start \
-        reset_fall [expr {$logic + 8e-9}] reset_rise [expr {$logic + 10e-9}] \
+    set read [expr {$start + (20 + 2 * ($count / 2)) * 1e-9}]
+    dict create name $name mode $mode level $level count $count program $program start $start \
+        reset_fall [expr {$start + 8e-9}] reset_rise [expr {$start + 10e-9}] \
         run_rise $run_rise run_fall $run_fall last_edge $last_edge \
         ramp_start [expr {$last_edge - 12.9e-9}] ramp_end [expr {$last_edge + 3.1e-9}] \
         input_step [expr {$last_edge + 4e-9}] read $read

@@ -204,6 +204,20 @@ test channel-run-margin-after {run 530 ps after its quarter period lies 10 ps af
     format %.0f [expr {1e12 * [dict get [channel::judge [ideal_waves run_delay 0.53e-9] 1.2] report test_high run_margin]}]
 } -result 10
 
+test channel-read-settle {out enters the 1 mV band just before 10 ns into a slot, 4 ns after ren} -body {
+    set settle [dict get [channel::judge [ideal_waves] 1.2] report normal_low read_settle]
+    expr {$settle > 3.9e-9 && $settle < 4.0e-9}
+} -result 1
+
+test channel-read-settle-worst {one cell settling at 48 ns sets the worst, whichever cell it is, 42 ns after ren less its last mV} -body {
+    set result [channel::judge [ideal_waves unsettled 4] 1.2]
+    set other [channel::judge [ideal_waves unsettled 12] 1.2]
+    set first [dict get $result report normal_low read_settle]
+    set second [dict get $other report normal_low read_settle]
+    list [expr {$first > 41e-9 && $first < 42e-9}] [expr {$second > 41e-9 && $second < 42e-9}] \
+        [string match "*read_settle_ns = 41.*" [channel::summary $result]]
+} -result {1 1 1}
+
 test channel-slot-late {a read slot 1 ns late against the plan voids the run} -body {
     channel::judge [ideal_waves ren_offset 1e-9] 1.2
 } -returnCodes error -match glob -result {*ren rose at*slot 0*}
