@@ -16,6 +16,7 @@ apos [pos3 pos2 pos1 pos0] [pos3_logic pos2_logic pos1_logic pos0_logic] pos_bri
 .model fast_bridge dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
 .model slow_bridge dac_bridge out_low=0 out_high={vdd} t_rise=300p t_fall=300p
 .model pos_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+rmark mark 0 1k
 
 * clock and analog inputs from 50 ohm
 rclkp clkp_source clkp 50

@@ -7,19 +7,18 @@ lynwavebuffer sampling power, both supplies, at 1 GS/s
 * chgtol 1e-13 loosens the step control on small device charges. it takes 40% off the cpu time
 * and moves the figure by 0.25% at tt.
 .option reltol=1e-3 chgtol=1e-13 klu
-.tran 5p 76n 0 50p
+.tran 5p 64n 0 50p
 
 .control
 * xspice would cut trtol to 1 for the bridges of the tester's logic
 set xtrtol=7
 run
 
-* two whole turns after the first, 16 clock periods; run rises at 22.5 ns, 12 ns of it the lag of
-* the tester's logic
-meas tran idd avg i(vdd) from=42n to=74n
-meas tran iddhv avg i(vddhv) from=42n to=74n
-meas tran vdd_level avg v(vdd) from=42n to=74n
-meas tran vddhv_level avg v(vddhv) from=42n to=74n
+* two whole turns after the first, 16 clock periods; run rises at 11.5 ns
+meas tran idd avg i(vdd) from=30n to=62n
+meas tran iddhv avg i(vddhv) from=30n to=62n
+meas tran vdd_level avg v(vdd) from=30n to=62n
+meas tran vddhv_level avg v(vddhv) from=30n to=62n
 
 * one turn of strb0 proves the ring runs; the power figure is void without it
 let half = vdd_level / 2

@@ -133,7 +133,7 @@ Simulations of the first schematic at cases its own benches did not try found H1
 the pointer check found H4, and a reading of the changed plan found R1 to R5. The designs that went
 beyond the plan (the VDD detector and shifter resets, the over-range analysis, the array's shielding
 and the readout check's window) were then worked through by a reader who had no part in them, who
-found R6 to R9. R1 and R2 concern the sequencer, which is not built yet.
+found R6 to R9.
 
 .. list-table::
    :header-rows: 1
@@ -174,6 +174,27 @@ found R6 to R9. R1 and R2 concern the sequencer, which is not built yet.
        ss_cold, where the latest correct strobe rises 1.47 ns after RUN falls). A whole period would also
        pass one strobe too many, which rises half a period after the correct last one.
      - tests/pointer.test at the boundary, both clock periods
+   * - R1
+     - A sequencer clocked from the running 500 MHz clock cannot step the reads while the channel's
+       clock is held, and a running clock source anywhere in the deck forces about 11 time points a ns,
+       so the channel bench would return to 29 to 32 CPU-minutes a corner.
+     - high
+     - The sequencer passes the channel's clock through a latch-based gate of its own (the kit's
+       sg13g2_lgcp_1 after synthesis) and holds CLKP low through the reads, and the channel and power
+       benches keep the 500 MHz clock inside d_cosim, where its events add no time points. XSPICE also
+       cuts trtol from 7 to 1 in a deck with A devices, which doubled the steps of a capture; the decks
+       set xtrtol back to 7, as every other bench runs.
+     - channel bench: held_read_steps_per_ns (RESULT_STEPS) and its CPU in the README's bench table
+   * - R2
+     - RUN launched at a clock edge reaches the ring's retiming latches within tens of ps of the PH1
+       and PH2 edges that sample it, and those edges move about 70 ps between ff_hot and ss_cold: the
+       same stop count gives POS one cell apart at two corners, or a metastable retimer.
+     - high
+     - The sequencer launches RUN from clk_run, a copy of the clock a quarter period later, on its
+       rising edge or, with the stop-phase bit set, on its falling edge. The flow times clk_run as a
+       second clock with that offset.
+     - channel bench: run_margin_ps at every corner (RESULT_MARGIN), at least 200 ps, over both
+       phases of the stop; sequencer bench over the 16 stop positions; flow slack
    * - R3
      - Droop is judged at VDD 1.32 V at ff_hot, where the off PMOS has 0.24 V more reverse bias than at
        1.08 V.

@@ -10,10 +10,9 @@ namespace eval channel {
     variable high 0.95
 
     # d_cosim's output delay: every control and clock edge reaches the bench this much after the
-    # sequencer's event. it must exceed the longest time step (10 ns), or an output found in the
-    # past truncates a step that spice has taken and the logic, which cannot go back, is run
-    # backwards in time.
-    variable lag 12e-9
+    # sequencer's event. pos comes back without it, and the sequencer reads pos 8.5 ns after run
+    # falls, so the lag stays short.
+    variable lag 1e-9
 
     # tolerances: tight over the last turn of writes and the stop of a pass, loose elsewhere.
     # the loose set damps the trapezoidal steps (xmu 0.3), because undamped steps of that size ring
@@ -102,6 +101,34 @@ proc channel::times {index} {
         run_rise $run_rise run_fall $run_fall last_edge $last_edge \
         ramp_start [expr {$last_edge - 12.9e-9}] ramp_end [expr {$last_edge + 3.1e-9}] \
         input_step [expr {$last_edge + 4e-9}] read $read
+}
+
+# the sequencer's output events of one pass, in its own time: its settings, the clock edges up to the
+# gate's close, rstb and run, and the three events of every read slot (five with the clock pulse)
+proc channel::events {index} {
+    variable clocked_reads
+    variable slots
+    variable slot
+    variable lag
+    set times [times $index]
+    dict with times {}
+    set first [expr {$program + 2e-9}]
+    set stop_count [expr {$count / 2}]
+    set events [list $first [expr {$first + 6e-9}] [expr {$first + 8e-9}] [expr {$run_rise - $lag}] [expr {$run_fall - $lag}]]
+    for {set edge 2} {$edge <= 15 + 2 * $stop_count} {incr edge} {
+        lappend events [expr {$first + $edge * 1e-9}]
+    }
+    set base [expr {$first + (18 + 2 * $stop_count) * 1e-9}]
+    for {set cell 0} {$cell <= $slots} {incr cell} {
+        set begin [expr {$base + $cell * $slot}]
+        lappend events $begin
+        if {$cell == $slots} break
+        lappend events [expr {$begin + 2e-9}] [expr {$begin + 6e-9}]
+        if {$name in $clocked_reads} {
+            lappend events [expr {$begin + 40e-9}] [expr {$begin + 41e-9}]
+        }
+    }
+    lsort -real -unique $events
 }
 
 # tolerance changes {time name} over the plan, the first at time 0. a pass runs tight from 16 ns

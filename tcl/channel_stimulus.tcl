@@ -42,6 +42,7 @@ proc card {name plus minus points} {
 set input {}
 set tester {}
 set calls {}
+set marks {}
 set middle [expr {($channel::low + $channel::high) / 2}]
 
 for {set index 0} {$index < [channel::count]} {incr index} {
@@ -50,6 +51,10 @@ for {set index 0} {$index < [channel::count]} {incr index} {
 
     lappend calls [format {pass("%s", %d, 1'b%d, 1'b%d, %d, 1'b%d);} $name [expr {round($program * 1e12)}] \
         [expr {$mode eq "test"}] [expr {$level eq "high"}] $count [expr {$name in $channel::clocked_reads}]]
+
+    foreach event [channel::events $index] {
+        lappend marks [expr {$event + $channel::lag / 2}]
+    }
 
     # levels, then the step after the stop
     if {$level eq "ramp"} {
@@ -94,6 +99,14 @@ set out [open $target w]
 puts $out "* $generated"
 puts $out ".model tester d_cosim simulation=\"ivlng\" sim_args=\[\"\$ROOT/build/cosim/${plan}.vvp\"\] delay=[expr {$channel::lag * 1e9}]n"
 puts $out [card vin in_source 0 [level_pwl $input]]
+
+# time marks half a lag after each of the sequencer's output events. d_cosim cannot take back a step
+# that has passed an event by more than its delay, so a step must end between the two.
+set points {}
+foreach mark $marks {
+    lappend points [ns $mark] [expr {[llength $points] % 4 ? "1m" : 0}]
+}
+puts $out [card vmark mark 0 $points]
 puts $out [card vvtest vtest_source 0 [level_pwl $tester]]
 
 # run in phases of tolerance. xspice cuts trtol from 7 to 1 in a deck with a devices, which halves

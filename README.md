@@ -81,8 +81,9 @@ through the hold, and a third strobe rises on the first edge after it.
 A read slot lasts 50 ns. RADDR changes while REN is low, PRE holds the read bus at VPRE for at least
 5 ns after the address has changed, REN rises no earlier than PRE falls and selects the cell, the
 follower and the bus load settle RBUS, and the external ADC samples OUT 45 ns into the slot. The
-channel bench drops REN and raises PRE at the start of the slot, changes RADDR at 1 ns and swaps PRE for
-REN at 6 ns. The readout bench changes RADDR at 1 ns, holds PRE from 2 to 7 ns and raises REN at 8 ns. PRE is held high between reads so that RBUS and OUT wait at VPRE. A deselected follower
+sequencer drops REN and raises PRE at the start of the slot, changes RADDR at 2 ns and swaps PRE for
+REN at 6 ns. The readout bench changes RADDR at 1 ns, holds PRE from 2 to 7 ns and raises REN at 8 ns.
+PRE is held high between reads so that RBUS and OUT wait at VPRE. A deselected follower
 has its source clamped to VSS, so the charge frozen at the sampling instant does not depend on the read
 history of the cell. The ADC's input range must cover the read span plus 50 mV of untrimmed pedestal on
 either side, the window in which the readout bench judges every cell.
@@ -101,6 +102,48 @@ The absolute maximum on IN and VTEST is 0.997 V at ff, 85 C and VDD 1.08 V (1.23
 it the off PMOS of a held cell conducts and moves the held sample by more than 5 mV in 500 ns, because
 its gate and well sit at VDD. The limit holds while any cell holds a sample, through the last turn of a
 capture and the whole readout. INBUS is neither clamped nor isolated yet (see Open items).
+
+## Test sequencer
+
+lwb_sequencer (rtl/lwb_sequencer.sv) is the tester's logic of the channel. For each start pulse it
+latches its settings, passes the 500 MHz clock to CLKP and CLKN through a clock gate of its own,
+loads the ring with RSTB after four clock edges, raises RUN, stops after the programmed count on the
+chosen half period, holds the clock while the 16 cells are read in 50 ns slots (20 MS/s), and compares
+the POS read after the stop with the one its settings give. RUN is launched from clk_run, a copy of the
+clock a quarter period later, on its rising edge or, with the stop-phase bit set, on its falling edge,
+so that RUN always changes a quarter period away from the edges that retime it. The clock gate is a
+latch and an AND gate, which synthesis maps onto the kit's sg13g2_lgcp_1. doc/sequencer.md gives the
+timeline cycle by cycle, its testbenches and the caveats of the kit's gate.
+
+| Port | Direction | Width | Clock | Function |
+|---|---|---|---|---|
+| clk | input | 1 | | 500 MHz, period T = 2 ns, the channel's clock before the gate |
+| clk_run | input | 1 | | clk a quarter period (T/4) later, launches RUN |
+| rst_n | input | 1 | async | reset, active low |
+| start | input | 1 | clk | one cycle high while idle starts a sequence |
+| test_mode, level_high | input | 1 each | clk | settings: capture VTEST, and the tester's high injection level |
+| stop_count | input | 8 | clk | setting: whole clock periods S from RUN rising to RUN falling, at least 1 |
+| stop_phase | input | 1 | clk | setting: RUN falls T/2 later |
+| read_clock | input | 1 | clk | setting: one clock period 40 ns into every read slot |
+| clkp, clkn | output | 1 each | gated clk | the channel's clock, held with CLKP low during reads |
+| rstb, test, level, raddr[3:0], ren, pre | output | 9 | clk | channel controls and the injection level select |
+| run | output | 1 | clk_run | RUN |
+| pos[3:0] | input | 4 | sampled on clk | the channel's POS |
+| busy, done, pos_read[3:0], pos_error | output | 7 | clk | sequence running or ended, POS read, POS against pos_expected |
+| pos_expected[3:0] | output | 4 | clk | (2S + P - 2) mod 16, P the stop-phase bit |
+
+| Register | Bits | Clock | Reset | Content |
+|---|---|---|---|---|
+| state | 2 | clk rising | idle | idle, capture, read |
+| edge_count | 9 | clk rising | 0 | clock periods since the start during capture |
+| slot_cycle, address | 5, 5 | clk rising | 0 | period within the read slot, slot number |
+| stop_count_held, stop_phase_held, read_clock_held | 8, 1, 1 | clk rising | 0 | settings, taken at the start |
+| test, level, rstb, raddr, ren, pre | 1, 1, 1, 4, 1, 1 | clk rising | 0, 0, 1, 0, 0, 1 | channel controls |
+| busy, done, pos_read, pos_error | 1, 1, 4, 1 | clk rising | 0 | status |
+| gate_enable | 1 | clk rising | 0 | enable of the clock gate |
+| run_window, run_request | 1, 1 | clk rising, clk falling | 0 | RUN one period ahead of its launch |
+| run_rise, run_fall | 1, 1 | clk_run rising, clk_run falling | 0 | RUN is their OR |
+| gate latch | 1 | open while clk is low | 0 (none in the kit cell) | the enable seen by the AND gate |
 
 ## Running
 

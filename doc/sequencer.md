@@ -7,50 +7,13 @@ the stop position read from POS with the one its settings should give. Every reg
 asynchronous active-low reset. The clock gate is a behavioural latch and AND gate in simulation and
 the kit's sg13g2_lgcp_1 when SYNTHESIS is defined (Yosys read_slang in the flow).
 
-## Ports
+## Clocks
 
-| Port | Direction | Width | Function |
-|---|---|---|---|
-| clk | input | 1 | 500 MHz, period T = 2 ns, the channel clock before gating |
-| clk_run | input | 1 | clk delayed by T/4, launches RUN |
-| rst_n | input | 1 | asynchronous reset, active low |
-| start | input | 1 | high for one clk cycle while idle: latch the settings and run one sequence |
-| test_mode | input | 1 | setting: capture VTEST (TEST high) |
-| level_high | input | 1 | setting: the tester's high injection level |
-| stop_count | input | 8 | setting: whole clock periods S from RUN rising to RUN falling, at least 1 |
-| stop_phase | input | 1 | setting: RUN falls T/2 later |
-| read_clock | input | 1 | setting: one clock pulse 40 ns into every read slot |
-| clkp, clkn | output | 1 each | gated clock and its complement, CLKP low while held |
-| rstb, run, test, level | output | 1 each | channel controls and the injection level select |
-| raddr | output | 4 | read address |
-| ren, pre | output | 1 each | read enable and bus precharge (PRE high while idle) |
-| pos | input | 4 | the channel's stop position |
-| busy, done | output | 1 each | a sequence is running, and the last one has ended |
-| pos_expected, pos_read | output | 4 each | (2S + P - 2) mod 16, and POS read after the stop |
-| pos_error | output | 1 | POS read differs from pos_expected |
-
-## Clocks and registers
-
-| Register | Width | Clock | Reset | Content |
-|---|---|---|---|---|
-| state | 2 | clk rising | idle | idle, capture, read |
-| edge_count | 9 | clk rising | 0 | clk edges since c0 during capture |
-| slot_cycle, address | 5, 5 | clk rising | 0 | cycle within the read slot, slot number (16 ends the read-out) |
-| stop_count_held, stop_phase_held, read_clock_held | 8, 1, 1 | clk rising | 0 | settings latched at c0 |
-| test, level | 1, 1 | clk rising | 0 | outputs, taken at c0 |
-| rstb, raddr, ren, pre | 1, 4, 1, 1 | clk rising | 1, 0, 0, 1 | outputs |
-| busy, done, pos_read, pos_error | 1, 1, 4, 1 | clk rising | 0 | outputs |
-| gate_enable | 1 | clk rising | 0 | enable of the clock gate |
-| run_window | 1 | clk rising | 0 | RUN one clock ahead of its launch |
-| run_request | 1 | clk falling | 0 | run_window retimed |
-| run_rise | 1 | clk_run rising | 0 | RUN launch |
-| run_fall | 1 | clk_run falling | 0 | run_rise half a period later, when stop_phase is set |
-| gate latch | 1 | transparent while clk is low | 0 in simulation, none in the kit cell | enable seen by the AND gate |
-
-RUN is the OR of run_rise and run_fall, which overlap by half a period, so it has no glitch. Every
-hop between clock edges takes at least T/2: clk rising to clk falling (run_request), clk falling to
-clk_run rising (3T/4), clk_run rising to clk_run falling (run_fall), and clk rising to clk_run falling
-(stop_phase_held, 3T/4). There is no path from clk_run back into the clk domain.
+The README gives the ports and registers. RUN is the OR of run_rise and run_fall, which overlap by
+half a period, so it has no glitch. Every hop between clock edges takes at least T/2: clk rising to
+clk falling (run_request), clk falling to clk_run rising (3T/4), clk_run rising to clk_run falling
+(run_fall), and clk rising to clk_run falling (stop_phase_held, 3T/4). There is no path from clk_run
+back into the clk domain.
 
 ## Timeline
 
