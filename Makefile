@@ -4,7 +4,7 @@ CORNER ?= tt
 PLANS := channel pulse power
 STIMULI := $(PLANS:%=benches/%_stimulus.inc)
 
-.PHONY: all channel pulse test signoff check stimulus plots crossed layout layout-plot clean
+.PHONY: all channel pulse test signoff check stimulus plots crossed layout layout-plot flow clean
 
 all: check
 
@@ -74,6 +74,10 @@ doc/lwb_array.png: build/layout/lwb_array.gds layout/lwb_array_plot.tcl
 	$(MAGIC) layout/lwb_array_plot.tcl > build/layout_plot.log 2>&1
 	@test -s build/layout/lwb_array.ppm || { tail -20 build/layout_plot.log; exit 1; }
 	pnmtopng -compression 9 build/layout/lwb_array.ppm > $@
+
+# sequencer through the stock OpenROAD flow, timed at the kit's slow and fast corners
+flow:
+	tclsh flow/lwb_sequencer.tcl
 
 clean:
 	rm -rf build

@@ -366,3 +366,35 @@ own poly; and the 0.3 um lv dummy's diffusion vias crowded its gate via, so it i
 The first extraction also showed 2.85 fF from INBUS to the storage node, mostly from the long source
 and drain stubs of the 6.4 um switch side by side. The stubs are now short and at opposite ends, which
 gives 1.9 fF.
+
+## Sequencer run output late against the forwarded clock
+
+With a clock tree on both clk and clk_run, run reached its port 0.38 ns later than a quarter period
+after the forwarded clkp at the slow corner, and missed the 0.25 ns window kept clear of either clkp
+edge by 0.13 ns. The clk_run tree added 0.28 ns that the clock gate's path to clkp does not have. The
+three clk_run registers now sit on the port with no tree (CTS_ARGS names clk alone), and run lands
+0.12 ns inside the window at slow.
+
+## Sequencer reset recovery against clk_run
+
+Once the port budgets followed the built tree, rst_n arrived at the clk_run registers after the clk
+tree's latency and missed their recovery check by 0.80 ns at slow, against a clk_run edge a quarter
+period after clk. Those registers' inputs are held low while rst_n is low, so the release cannot load
+a wrong value. The path keeps a 1.5 ns bound from the port and no clk_run edge.
+
+## Stock flow over its CPU budget on the sequencer
+
+The first routed sequencer took 523 CPU-seconds, against 300. Pin access alone took 50 s in global
+routing and again in detailed routing with the default of three access points a pin (275 s with the
+platform's own tracks), and one Metal3 spacing violation kept the detailed router in full passes for
+17 iterations. With one access point a pin both steps take 5 s, and the whole flow with both timing
+sessions took 148 to 155 CPU-seconds.
+
+## Sequencer setup at the slow corner
+
+The sequencer RTL misses setup at the slow corner by 0.37 ns (flow bench, slow Liberty with the 5%
+derate). The path runs from stop_count_held through the 9-bit sums FIRST_SLOT_EDGE + stop_count_held
+and GATE_CLOSE_EDGE + stop_count_held and their compare with edge_count into the enables of pos_read,
+pos_error and slot_cycle, about ten gates in one 2 ns cycle at 1.08 V and 125 C. A trial copy of the
+RTL with the three sums loaded into registers at start, compared against edge_count alone, closed at
++0.03 ns slow and +0.20 ns fast. The committed RTL does not have that change yet.
