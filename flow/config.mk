@@ -21,7 +21,7 @@ export LWB_SDC = $(SDC_FILE)
 # the kit's fanout limit of 8 holds on the clock tree too. clk_run gets no tree: its three
 # registers sit on the port, which keeps run a quarter period from the forwarded clock
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
-    -distance_between_buffers 100 -clk_nets clk
+    -distance_between_buffers 50 -clk_nets clk
 
 export MAKE_TRACKS = $(flow_dir)tracks.tcl
 export FASTROUTE_TCL = $(flow_dir)fastroute.tcl

@@ -5,7 +5,7 @@ set results $::env(LWB_RESULTS)
 read_liberty $::env(LWB_LIB)
 read_db [file join $results 6_final.odb]
 
-# the kit ships one set of extraction rules, so the wires are scaled 10% up at slow and down at fast
+# the platform's extraction rules have one corner, so the wires are scaled 10% up at slow and down at fast
 define_process_corner -ext_model_index 0 X
 set scale [dict get {slow 1.1 fast 0.9} $corner]
 adjust_rc -res_factor $scale -cc_factor $scale -gndc_factor $scale

@@ -28,8 +28,8 @@ set_input_delay {*}$outside -max 0.4 $inputs
 set_input_delay {*}$outside -min 0.1 $inputs
 
 # rst_n releases the clk_run registers while their inputs are held low, so their recovery and removal
-# need only a bound, not a clk_run edge a quarter period after clk
-set_max_delay 1.5 -ignore_clock_latency -from [get_ports rst_n] -to [get_clocks clk_run]
+# need only a bound of one period, not a clk_run edge a quarter period after clk
+set_max_delay $period -ignore_clock_latency -from [get_ports rst_n] -to [get_clocks clk_run]
 set_false_path -hold -from [get_ports rst_n] -to [get_clocks clk_run]
 
 set controls [get_ports {rstb test level raddr[*] ren pre busy done pos_expected[*] pos_read[*] pos_error}]

@@ -380,7 +380,7 @@ three clk_run registers now sit on the port with no tree (CTS_ARGS names clk alo
 Once the port budgets followed the built tree, rst_n arrived at the clk_run registers after the clk
 tree's latency and missed their recovery check by 0.80 ns at slow, against a clk_run edge a quarter
 period after clk. Those registers' inputs are held low while rst_n is low, so the release cannot load
-a wrong value. The path keeps a 1.5 ns bound from the port and no clk_run edge.
+a wrong value. The path keeps a bound of one period from the port and no clk_run edge.
 
 ## Stock flow over its CPU budget on the sequencer
 
