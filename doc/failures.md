@@ -388,13 +388,13 @@ The first routed sequencer took 523 CPU-seconds, against 300. Pin access alone t
 routing and again in detailed routing with the default of three access points a pin (275 s with the
 platform's own tracks), and one Metal3 spacing violation kept the detailed router in full passes for
 17 iterations. With one access point a pin both steps take 5 s, and the whole flow with both timing
-sessions took 148 to 155 CPU-seconds.
+sessions took 128 to 213 CPU-seconds in seven runs.
 
 ## Sequencer setup at the slow corner
 
-The sequencer RTL misses setup at the slow corner by 0.37 ns (flow bench, slow Liberty with the 5%
+The sequencer RTL misses setup at the slow corner by 0.37 to 0.38 ns (flow bench, slow Liberty with the 5%
 derate). The path runs from stop_count_held through the 9-bit sums FIRST_SLOT_EDGE + stop_count_held
 and GATE_CLOSE_EDGE + stop_count_held and their compare with edge_count into the enables of pos_read,
 pos_error and slot_cycle, about ten gates in one 2 ns cycle at 1.08 V and 125 C. A trial copy of the
 RTL with the three sums loaded into registers at start, compared against edge_count alone, closed at
-+0.03 ns slow and +0.20 ns fast. The committed RTL does not have that change yet.
++0.065 ns slow and +0.160 ns fast. The committed RTL does not have that change yet.
