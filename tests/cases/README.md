@@ -30,6 +30,12 @@ line first. The larger tables are synthetic and are written by a generator scrip
 | `crossed_good/` | hand-written | a crossed-corner run in signoff's layout: two corners in `crossed.toml`, `spec/values.csv` with the rows out of order, signoff's `spec/table.md`, and one run's `cells.spice` header naming an extracted cell |
 
 The tests also name `readout_absent/`, `overrange_absent.txt`, `sequencer_absent.sv`, `crossed_good/absent/` and `no_such_file.txt`, which must not exist.
+| `flow_drc_*.rpt` | hand-written, the violations cut from a detailed-routing run stopped after one pass | router DRC reports: clean (empty), `three` violations, and `garbled` with a cut box line |
+| `flow_timing_*.log` | hand-written in the layout of `flow/corner.tcl` | one corner's timing log: setup worse than hold (`setup_worse`), hold worse with three electrical violators (`hold_worse`), and faulty logs (`unconstrained` port, `unclocked` with INF slack, `no_hold`, `twice`, `no_fanout`) |
+| `flow_report.log`, `flow_report_no_area.log` | hand-written in the layout of the flow's final report | cell usage with fill cells and the design area, and the same without the area |
+| `crossed_good/` | hand-written | a crossed-corner run in signoff's layout: two corners in `crossed.toml`, `spec/values.csv` with the rows out of order, signoff's `spec/table.md`, and one run's `cells.spice` header naming an extracted cell |
+
+The tests also name `readout_absent/`, `overrange_absent.txt`, `crossed_good/absent/`, `flow_drc_absent.rpt`, `flow_timing_absent.log` and `no_such_file.txt`, which must not exist.
 
 ## Regenerating
 
