@@ -39,6 +39,9 @@ module lwb_sequencer (
     logic [4:0] slot_cycle;
     logic [4:0] address;
     logic [7:0] stop_count_held;
+    logic [8:0] run_end_edge;
+    logic [8:0] gate_close_edge;
+    logic [8:0] first_slot_edge;
     logic       stop_phase_held;
     logic       read_clock_held;
     logic       gate_enable;
@@ -58,6 +61,9 @@ module lwb_sequencer (
             slot_cycle <= '0;
             address <= '0;
             stop_count_held <= '0;
+            run_end_edge <= '0;
+            gate_close_edge <= '0;
+            first_slot_edge <= '0;
             stop_phase_held <= 1'b0;
             read_clock_held <= 1'b0;
             test <= 1'b0;
@@ -78,6 +84,9 @@ module lwb_sequencer (
                     state <= CAPTURE;
                     edge_count <= 9'd1;
                     stop_count_held <= stop_count;
+                    run_end_edge <= RSTB_EDGE + {1'b0, stop_count};
+                    gate_close_edge <= GATE_CLOSE_EDGE + {1'b0, stop_count};
+                    first_slot_edge <= FIRST_SLOT_EDGE + {1'b0, stop_count};
                     stop_phase_held <= stop_phase;
                     read_clock_held <= read_clock;
                     test <= test_mode;
@@ -95,11 +104,11 @@ module lwb_sequencer (
                     end
                     if (edge_count == RSTB_EDGE + 9'd1)
                         rstb <= 1'b1;
-                    if (edge_count == RSTB_EDGE + {1'b0, stop_count_held})
+                    if (edge_count == run_end_edge)
                         run_window <= 1'b0;
-                    if (edge_count == GATE_CLOSE_EDGE + {1'b0, stop_count_held})
+                    if (edge_count == gate_close_edge)
                         gate_enable <= 1'b0;
-                    if (edge_count == FIRST_SLOT_EDGE + {1'b0, stop_count_held}) begin
+                    if (edge_count == first_slot_edge) begin
                         state <= READ;
                         slot_cycle <= 5'd1;
                         address <= '0;

@@ -138,6 +138,7 @@ timeline cycle by cycle, its testbenches and the caveats of the kit's gate.
 | edge_count | 9 | clk rising | 0 | clock periods since the start during capture |
 | slot_cycle, address | 5, 5 | clk rising | 0 | period within the read slot, slot number |
 | stop_count_held, stop_phase_held, read_clock_held | 8, 1, 1 | clk rising | 0 | settings, taken at the start |
+| run_end_edge, gate_close_edge, first_slot_edge | 9, 9, 9 | clk rising | 0 | periods at which RUN's window ends, the gate closes and the reads start: 3, 7 and 9 plus the stop count, summed at the start so that the compares fit one period at the slow corner |
 | test, level, rstb, raddr, ren, pre | 1, 1, 1, 4, 1, 1 | clk rising | 0, 0, 1, 0, 0, 1 | channel controls |
 | busy, done, pos_read, pos_error | 1, 1, 4, 1 | clk rising | 0 | status |
 | gate_enable | 1 | clk rising | 0 | enable of the clock gate |

@@ -379,6 +379,7 @@ included, must do the same or clock the sequencer during reset.
 
 Yosys read_slang refused the first RTL because the sg13g2_lgcp_1 instance was named `cell`, a
 SystemVerilog keyword that Icarus accepts. The instance is now `kit_gate`.
+
 ## Sequencer run output late against the forwarded clock
 
 With a clock tree on both clk and clk_run, run reached its port 0.38 ns later than a quarter period
@@ -409,4 +410,5 @@ derate). The path runs from stop_count_held through the 9-bit sums FIRST_SLOT_ED
 and GATE_CLOSE_EDGE + stop_count_held and their compare with edge_count into the enables of pos_read,
 pos_error and slot_cycle, about ten gates in one 2 ns cycle at 1.08 V and 125 C. A trial copy of the
 RTL with the three sums loaded into registers at start, compared against edge_count alone, closed at
-+0.065 ns slow and +0.160 ns fast. The committed RTL does not have that change yet.
++0.065 ns slow and +0.160 ns fast. The RTL now sums them at the start (run_end_edge, gate_close_edge
+and first_slot_edge).
