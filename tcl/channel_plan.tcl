@@ -103,8 +103,9 @@ proc channel::times {index} {
         input_step [expr {$last_edge + 4e-9}] read $read
 }
 
-# the sequencer's output events of one pass, in its own time: its settings, the clock edges up to the
-# gate's close, rstb and run, and the three events of every read slot (five with the clock pulse)
+# the sequencer's output events of one pass that may follow a quiet stretch, in its own time: its
+# settings, the first clock edge, rstb and run, and the events of every read slot. the clock edges
+# after the first keep the steps short by themselves.
 proc channel::events {index} {
     variable clocked_reads
     variable slots
@@ -113,12 +114,9 @@ proc channel::events {index} {
     set times [times $index]
     dict with times {}
     set first [expr {$program + 2e-9}]
-    set stop_count [expr {$count / 2}]
-    set events [list $first [expr {$first + 6e-9}] [expr {$first + 8e-9}] [expr {$run_rise - $lag}] [expr {$run_fall - $lag}]]
-    for {set edge 2} {$edge <= 15 + 2 * $stop_count} {incr edge} {
-        lappend events [expr {$first + $edge * 1e-9}]
-    }
-    set base [expr {$first + (18 + 2 * $stop_count) * 1e-9}]
+    set events [list $first [expr {$first + 2e-9}] [expr {$first + 6e-9}] [expr {$first + 8e-9}] \
+                    [expr {$run_rise - $lag}] [expr {$run_fall - $lag}]]
+    set base [expr {$read - $lag}]
     for {set cell 0} {$cell <= $slots} {incr cell} {
         set begin [expr {$base + $cell * $slot}]
         lappend events $begin

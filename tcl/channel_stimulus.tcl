@@ -53,7 +53,7 @@ for {set index 0} {$index < [channel::count]} {incr index} {
         [expr {$mode eq "test"}] [expr {$level eq "high"}] $count [expr {$name in $channel::clocked_reads}]]
 
     foreach event [channel::events $index] {
-        lappend marks [expr {$event + $channel::lag / 2}]
+        lappend marks [expr {$event + $channel::lag - 10e-12}]
     }
 
     # levels, then the step after the stop
@@ -100,8 +100,9 @@ puts $out "* $generated"
 puts $out ".model tester d_cosim simulation=\"ivlng\" sim_args=\[\"\$ROOT/build/cosim/${plan}.vvp\"\] delay=[expr {$channel::lag * 1e9}]n"
 puts $out [card vin in_source 0 [level_pwl $input]]
 
-# time marks half a lag after each of the sequencer's output events. d_cosim cannot take back a step
-# that has passed an event by more than its delay, so a step must end between the two.
+# a time mark 10 ps before each of the sequencer's outputs reaches the bench. d_cosim cannot take
+# back a step that has passed an event by more than its delay, so a step must end in between, and
+# ending it just before the output's own break point costs the fewest steps.
 set points {}
 foreach mark $marks {
     lappend points [ns $mark] [expr {[llength $points] % 4 ? "1m" : 0}]

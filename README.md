@@ -12,96 +12,14 @@ both the master and the slave output of every stage strobe a cell through identi
 drivers, the feedback stage included. A 500 MHz clock therefore gives 16 strobes a turn 1 ns apart,
 with no DLL to lock and no step where the ring closes, and the sampling rate follows the clock.
 
-```
- CLKP,CLKN      RUN,RSTB                              POS[3:0]
-    |              |                                     ^
-+---v--------+ PH1,PH2 +v--------------------------------+   |
-| lwb_clkgen |-------->| lwb_ring: 8 x (master+slave)    |---+
-+------------+         +--------------+------------------+
-                                      | STRB/STRBB[15:0]
-IN ---->+-----------+ INBUS +---------v---------------------+ RBUS +-------------+   +---------+
-VTEST ->| lwb_inmux |------>| lwb_array: 16 cells, 2 dummies|----->| lwb_readbus |-->| lwb_ota |--> OUT
-TEST -->+-----------+       | TG, MIM, PMOS follower, RSEL  |      +------^------+   +----^----+  2 pF
-                            +---------------^---------------+       PREB  |   VBP,VPRE  | VBN
-                 RADDR[3:0],REN +-----------+-+                    +------+-------------+----+
-                 PRE ---------->| lwb_decoder | RSELB[15:0], PREB  | lwb_bias (constant gm)  |
-                                +-------------+                    +-------------------------+
-```
-
 The sampling side (clock generator, ring, sample switches) uses sg13_lv devices on VDD (1.08 to
 1.32 V). The read side (followers, read switches, level shifters, bus, OTA, bias) uses sg13_hv devices
 on VDDHV (3.0 to 3.6 V). The stored span is 0.70 to 0.95 V.
 
-## Ports
-
-| Port | Direction | Domain | Function |
-|---|---|---|---|
-| IN | input | analog | signal, 0.70 to 0.95 V, from a 50 ohm source |
-| VTEST | input | analog | tester DC level, 0.70 to 0.95 V |
-| TEST | input | VDD | high connects VTEST to the input bus and opens IN |
-| CLKP, CLKN | input | VDD | complementary 500 MHz clock |
-| RSTB | input | VDD | low, with RUN low, loads the pointer so that cell 0 is strobed first |
-| RUN | input | VDD | asynchronous, rising starts sampling and falling stops it |
-| RADDR[3:0], REN | input | VDD | read address, and read enable (low between slots) |
-| PRE | input | VDD | read-bus precharge, held high while idle |
-| POS[3:0] | output | VDD | stop position, the cell index of the newest sample |
-| OUT | output | VDDHV | buffered cell level into a 2 pF pad |
-| VDD, VDDHV, VSS | supply | | 1.2 V, 3.3 V, ground |
-
-Cell i is strobed by master latch i/2 for even i and by slave latch (i-1)/2 for odd i. After a stop the
-oldest sample sits in cell POS + 1 (mod 16).
-
-## Operation
-
-While RUN is high the ring shifts its 1 on every clock edge. Each strobe is high for one clock period
-and overlaps its neighbour by half a period, so every cell tracks for 2 ns and samples on the falling
-edge of its own strobe. RUN is retimed on both clock edges, and each retimed copy enables one bank of
-latches and changes only while that bank is opaque. A stop can land on either clock phase, so all 16
-positions are reachable. RSTB only loads a start latch that drives no cell. The latches power up in any
-state and clear within three clock edges, so the clock must run for four edges before RSTB is asserted.
-The ring shifts and stops from a held clock up to a 1 ns clock period.
-
-RUN reaches the retiming latches through two inverters whose delay follows the clock generator over
-the corners, so it is sampled 7 to 30 ps after each clock edge (pointer_edge bench). RUN should
-therefore change a quarter period after a clock edge, which at a 1 ns clock leaves at least 220 ps to
-the sampling instant on either side.
-
-A stop takes three clock edges. The first edge after RUN falls still launches one strobe, and no later
-edge does. A strobe launched just before RUN fell may also rise after it, so one or two strobes rise
-after RUN falls, the latest 1.52 ns after it at ss_cold. The last strobe falls on the third edge after
-RUN falls (2.2 to 3.6 ns at 500 MHz, pointer_stop and pointer_edge benches), and POS then holds the
-index of that cell. A RUN that falls between a clock edge and the sampling instant just after it
-counts as falling before that edge. From then on no strobe rises until the next start.
-
-The ring is static, so once those three edges have passed CLKP and CLKN may be held at either level
-while the cells are read. The clock must be restarted for four edges before the next RSTB. RUN must not
-fall while the clock is held: the two high strobes would then stay high and their cells keep tracking
-through the hold, and a third strobe rises on the first edge after it.
-
-A read slot lasts 50 ns. RADDR changes while REN is low, PRE holds the read bus at VPRE for at least
-5 ns after the address has changed, REN rises no earlier than PRE falls and selects the cell, the
-follower and the bus load settle RBUS, and the external ADC samples OUT 45 ns into the slot. The
-sequencer drops REN and raises PRE at the start of the slot, changes RADDR at 2 ns and swaps PRE for
-REN at 6 ns. The readout bench changes RADDR at 1 ns, holds PRE from 2 to 7 ns and raises REN at 8 ns.
-PRE is held high between reads so that RBUS and OUT wait at VPRE. A deselected follower
-has its source clamped to VSS, so the charge frozen at the sampling instant does not depend on the read
-history of the cell. The ADC's input range must cover the read span plus 50 mV of untrimmed pedestal on
-either side, the window in which the readout bench judges every cell.
-
-In test mode a tester sets VTEST, runs at least 48 clock edges after any level change, stops, reads POS
-and all 16 cells, and repeats at a second level.
-
-VDD and VDDHV may come up in either order. A VDD detector on VDDHV in the decoder and in the input mux
-holds every level shifter in its safe state until VDD passes 0.74 to 0.87 V: every RSELB high, PREB high
-and both mux gates off. When VDD comes up first, TEST and its complement hold the off mux gate low
-directly, because the detector and the gate drivers cannot act until VDDHV nears 0.7 V. On the way up
-VDDHV draws at most 1.42 times its quiescent current averaged over any 50 ns (up to 3.3 times at its
-peak, for a few ns, as RBUS first drops to VPRE).
-
-The absolute maximum on IN and VTEST is 0.997 V at ff, 85 C and VDD 1.08 V (1.23 V at VDD 1.32 V). Above
-it the off PMOS of a held cell conducts and moves the held sample by more than 5 mV in 500 ns, because
-its gate and well sit at VDD. The limit holds while any cell holds a sample, through the last turn of a
-capture and the whole readout. INBUS is neither clamped nor isolated yet (see Open items).
+doc/datasheet.md is the IP's reference: pins, operating conditions, characteristics at every corner,
+the timing of a capture and of a read slot, the sequencer's settings, the model, the layout and the
+main curves. This file covers the project: the test sequencer's ports and registers, how to run the
+benches, sign-off and its results, and what is still open.
 
 ## Test sequencer
 
@@ -254,20 +172,6 @@ The plot above is the pulse bench at tt (`make pulse`, extracted array): a SiPM-
 through the 16 read slots of the same run.
 
 ![read slots](doc/readout_slots.png)
-
-## Layout
-
-![array layout](doc/lwb_array.png)
-
-layout/lwb_array.tcl draws lwb_cell once from the kit's device generators and places it 18 times at a
-10.4 um pitch in one orientation, cells 0 to 15 between one end dummy on each side. INBUS runs along
-the top on Metal3, 4.5 um wide, and RBUS along the bottom on Metal4, with VSS rails between them. By
-hand INBUS has 3.7 ohm end to end (41.6 squares at 0.088 ohm/sq, 4.3 ohm at the high corner), under a
-tenth of the 50 ohm source, because extraction gives capacitance only. The strobes enter from the ring
-side (top) and the selects from the decoder side (bottom). The MIM sits below the sampling switches
-with TopMetal1 to VSS over its top plate only, and no strobe line runs near its bottom plate, the
-storage node. Each follower has its own n-well tied to its source, and the thick-oxide marker comes
-with every hv device from the generator.
 
 ## Benches
 

@@ -1,0 +1,182 @@
+# lynwavebuffer datasheet
+
+lynwavebuffer is a 16-cell analog waveform memory for one channel of a SiPM timing-readout chip on IHP
+SG13G2. It samples its input at 1 GS/s from a 500 MHz clock, holds the leading edge of a photodetector
+pulse on MIM capacitors, and reads the cells back one at a time through PMOS source followers and an
+OTA into a 2 pF pad at 20 MS/s. A test mode puts a DC level from a tester pin on the input bus, so that
+every cell and the stop position can be checked without a signal source. A test sequencer in
+SystemVerilog runs captures and read-outs, and a real-number model of the channel serves a chip's
+simulations.
+
+Each figure below names the run that produced it and whether it comes from the schematic, from the
+extracted array (Magic, capacitance only, with the other blocks as schematics) or from the model.
+Unless a figure says otherwise, it comes from the `signoff run` of the final CI run, whose corners
+are listed under Operating conditions.
+
+## Block diagram
+
+```
+ CLKP,CLKN      RUN,RSTB                              POS[3:0]
+    |              |                                     ^
++---v--------+ PH1,PH2 +v--------------------------------+   |
+| lwb_clkgen |-------->| lwb_ring: 8 x (master+slave)    |---+
++------------+         +--------------+------------------+
+                                      | STRB/STRBB[15:0]
+IN ---->+-----------+ INBUS +---------v---------------------+ RBUS +-------------+   +---------+
+VTEST ->| lwb_inmux |------>| lwb_array: 16 cells, 2 dummies|----->| lwb_readbus |-->| lwb_ota |--> OUT
+TEST -->+-----------+       | TG, MIM, PMOS follower, RSEL  |      +------^------+   +----^----+  2 pF
+                            +---------------^---------------+       PREB  |   VBP,VPRE  | VBN
+                 RADDR[3:0],REN +-----------+-+                    +------+-------------+----+
+                 PRE ---------->| lwb_decoder | RSELB[15:0], PREB  | lwb_bias (constant gm)  |
+                                +-------------+                    +-------------------------+
+```
+
+An 8-stage ring of static master-slave latches holds a single 1. Both the master and the slave output
+of every stage strobe a cell through identical, equally loaded drivers, the feedback stage included,
+so a 500 MHz clock gives 16 strobes a turn 1 ns apart with no DLL and no step where the ring closes.
+Each cell is a transmission gate onto a 100 fF MIM capacitor, a PMOS source follower in its own n-well
+tied to its source, and a changeover that connects the follower to the read bus when selected and
+clamps its source otherwise. The sampling side runs on sg13_lv devices from VDD, the read side on
+sg13_hv devices from VDDHV.
+
+## Pins
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| IN | input | analog | signal, 0.70 to 0.95 V, from a 50 ohm source |
+| VTEST | input | analog | tester DC level, 0.70 to 0.95 V |
+| TEST | input | VDD | high connects VTEST to the input bus and opens IN |
+| CLKP, CLKN | input | VDD | complementary clock, 500 MHz nominal, 50 ps edges |
+| RSTB | input | VDD | low, with RUN low, loads the pointer so that cell 0 is strobed first |
+| RUN | input | VDD | asynchronous; rising starts sampling and falling stops it |
+| RADDR[3:0], REN | input | VDD | read address, and read enable (low between slots) |
+| PRE | input | VDD | read-bus precharge, held high while idle |
+| POS[3:0] | output | VDD | stop position, the cell index of the newest sample |
+| OUT | output | VDDHV | buffered cell level into a 2 pF pad |
+| VDD, VDDHV, VSS | supply | | 1.2 V, 3.3 V, ground |
+
+Cell i is strobed by master latch i/2 for even i and by slave latch (i-1)/2 for odd i. After a stop the
+oldest sample sits in cell POS + 1 (mod 16).
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD | 1.08 | 1.20 | 1.32 | V |
+| VDDHV | 3.0 | 3.3 | 3.6 | V |
+| Temperature | -20 | 27 | 85 | C |
+| IN, VTEST (stored span) | 0.70 | | 0.95 | V |
+| Source impedance of IN and VTEST | | 50 | | ohm |
+| Clock period | 1.0 | 2.0 | held | ns |
+| Read slot | 50 | | | ns |
+| Load on OUT | | 2 | | pF |
+
+The corners of the characteristics are tt (tt, 27 C, 1.20 V, 3.30 V), ss_cold (ss, -20 C, 1.08 V,
+3.00 V, passives wcs), ff_hot (ff, 85 C, 1.32 V, 3.60 V, passives bcs) and sf_cold (sf, -20 C, 1.08 V,
+3.60 V). doc/crossed_corners.md gives the shortest bench of each block at 13 crossings of these ranges.
+
+IN and VTEST must stay below 0.997 V while any cell holds a sample, through the last turn of a capture
+and the whole read-out (overrange bench, ff, 85 C, VDD 1.08 V, extracted; 1.23 V at VDD 1.32 V). Above
+that level the off PMOS of a held cell conducts and moves its sample by more than 5 mV in 500 ns. The
+input bus is neither clamped nor isolated.
+
+## Electrical characteristics
+
+@CHARACTERISTICS@
+
+## Capture
+
+While RUN is high the ring shifts its 1 on every clock edge. Each strobe is high for one clock period
+and overlaps its neighbour by half a period, so every cell tracks for 2 ns and samples on the falling
+edge of its own strobe. RUN is retimed on both clock edges, and each retimed copy enables one bank of
+latches and changes only while that bank is opaque. A stop can land on either clock phase, so all 16
+positions are reachable. RSTB only loads a start latch that drives no cell. The latches power up in any
+state and clear within three clock edges, so the clock must run for four edges before RSTB is asserted.
+The ring shifts and stops from a held clock up to a 1 ns clock period.
+
+| Parameter | Value | Run |
+|---|---|---|
+| Clock edges before RSTB | at least 4 | pointer bench |
+| RUN against the clock | a quarter period after an edge | pointer_edge bench |
+| RUN sampled after each clock edge | 7 to 30 ps | pointer_edge bench, every corner |
+| RUN margin to the retiming edges, 500 MHz, sequencer launch | @MARGIN@ | channel bench, every corner |
+| RUN margin to the retiming edges, 1 ns clock | 174 to 203 ps | pointer_1ns bench, every corner |
+| Last strobe falls after RUN falls | 2.2 to 3.6 ns (third clock edge) | pointer_stop and pointer_edge benches |
+| Latest strobe rise after RUN falls | 1.52 ns (ss_cold) | pointer_stop bench |
+| Sampling instants 1 ns apart, 30 mismatch samples | 971 to 1030 ps | pointer bench, ss_cold |
+| Edges after a test level change before the stop | at least 48 | channel bench |
+
+RUN reaches the retiming latches through two inverters whose delay follows the clock generator over
+the corners, so it is sampled 7 to 30 ps after each clock edge. RUN should therefore change a quarter
+period after a clock edge. The test sequencer launches it so, from a copy of its clock a quarter period
+later.
+
+A stop takes three clock edges. The first edge after RUN falls still launches one strobe, and no later
+edge does. A strobe launched just before RUN fell may also rise after it, so one or two strobes rise
+after RUN falls. The last strobe falls on the third edge after RUN falls, and POS then holds the index
+of that cell. For N clock edges between RUN rising and RUN falling, each a quarter period from an edge,
+POS is (N - 2) mod 16. A RUN that falls between a clock edge and the sampling instant just after it
+counts as falling before that edge. From then on no strobe rises until the next start.
+
+The ring is static, so once those three edges have passed CLKP and CLKN may be held at either level
+while the cells are read. The clock must be restarted for four edges before the next RSTB. RUN must not
+fall while the clock is held: the two high strobes would then stay high and their cells keep tracking
+through the hold, and a third strobe rises on the first edge after it.
+
+In test mode a tester sets VTEST, runs at least 48 clock edges after any level change, so that the
+charge each newly strobed cell brings onto the input bus has settled, stops, reads POS and all 16
+cells, and repeats at a second level.
+
+VDD and VDDHV may come up in either order. A VDD detector on VDDHV in the decoder and in the input mux
+holds every level shifter in its safe state until VDD passes 0.74 to 0.87 V: every select off, the
+precharge off and both mux gates off. On the way up VDDHV draws at most 1.42 times its quiescent
+current averaged over any 50 ns (supply_order bench at tt, ss_cold and sf_cold, 2 us ramps, extracted
+array; up to 3.3 times at its peak, for a few ns, as the read bus first drops to its precharge level).
+
+## Read-out
+
+A read slot lasts 50 ns. RADDR changes while REN is low, PRE holds the read bus at its precharge level
+for at least 5 ns after the address has changed, REN rises no earlier than PRE falls and selects the
+cell, the follower and the bus load settle the read bus, and the external ADC samples OUT 45 ns into
+the slot. PRE is held high between reads so that the bus and OUT wait at the precharge level. A
+deselected follower has its source clamped to VSS, so the charge frozen at the sampling instant does
+not depend on the read history of the cell.
+
+| Time in the slot | Event (test sequencer) |
+|---|---|
+| 0 | REN falls, PRE rises |
+| 2 ns | RADDR changes |
+| 6 ns | PRE falls, REN rises |
+| 45 ns | the ADC samples OUT |
+| 50 ns | next slot |
+
+@SETTLE@
+
+The ADC's input range must cover the read span plus 50 mV of untrimmed pedestal on either side, the
+window in which the readout bench judges every cell. The oldest sample sits in cell POS + 1 (mod 16).
+
+## Test sequencer
+
+@SEQUENCER@
+
+## Model
+
+@MODEL@
+
+## Layout
+
+![array layout](lwb_array.png)
+
+layout/lwb_array.tcl draws lwb_cell once from the kit's device generators and places it 18 times at a
+10.4 um pitch in one orientation, cells 0 to 15 between one end dummy on each side. INBUS runs along
+the top on Metal3, 4.5 um wide, and RBUS along the bottom on Metal4, with VSS rails between them. By
+hand INBUS has 3.7 ohm end to end (41.6 squares at 0.088 ohm/sq, 4.3 ohm at the high corner), under a
+tenth of the 50 ohm source, because extraction gives capacitance only. The strobes enter from the ring
+side (top) and the selects from the decoder side (bottom). The MIM sits below the sampling switches
+with TopMetal1 to VSS over its top plate only, and no strobe line runs near its bottom plate, the
+storage node. Each follower has its own n-well tied to its source, and the thick-oxide marker comes
+with every hv device from the generator.
+
+## Typical curves
+
+@CURVES@
