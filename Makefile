@@ -2,12 +2,16 @@ SIGNOFF ?= signoff
 CONFIG := signoff/lynwavebuffer.toml
 CORNER ?= tt
 PLANS := channel pulse power
-STIMULI := $(PLANS:%=benches/%_stimulus.inc)
+PWL_PLANS := channel_2g
+STIMULI := $(PLANS:%=benches/%_stimulus.inc) $(PWL_PLANS:%=benches/%_stimulus.inc)
 PROGRAMS := $(PLANS:%=benches/%_program.svh)
 SEQUENCER ?= rtl/lwb_sequencer.sv
 COSIM := $(PLANS:%=build/cosim/%.vvp)
 
-.PHONY: all channel pulse test signoff check stimulus plots crossed layout layout-plot clean
+.PHONY: all channel channel_2g pulse test signoff check stimulus plots crossed layout layout-plot clean
+
+# the programs are committed, so make must not delete them as intermediates of the cosim builds
+.SECONDARY: $(PROGRAMS)
 
 all: check
 
@@ -26,13 +30,18 @@ channel: $(STIMULI) $(COSIM) build/layout/lwb_array.gds
 	$(SIGNOFF) sim $(CONFIG) channel --corner $(CORNER)
 	@cat build/signoff/lynwavebuffer.sim.channel/spec/channel/$(CORNER)/channel_reads.txt
 
+# the same channel sampling at 2 GS/s from a 1 GHz clock, at tt
+channel_2g: benches/channel_2g_stimulus.inc build/layout/lwb_array.gds
+	$(SIGNOFF) sim $(CONFIG) channel_2g --corner tt
+	@cat build/signoff/lynwavebuffer.sim.channel_2g/spec/channel_2g/tt/channel_2g_reads.txt
+
 pulse: $(STIMULI) $(COSIM) build/layout/lwb_array.gds
 	$(SIGNOFF) sim $(CONFIG) pulse --corner $(CORNER)
 	@cat build/signoff/lynwavebuffer.sim.pulse/spec/pulse/$(CORNER)/pulse_readback.txt
 
 # unit tests of the measurements, and the committed stimuli and test cases against their generators
 test:
-	@for plan in $(PLANS); do \
+	@for plan in $(PLANS) $(PWL_PLANS); do \
 	  tclsh tcl/channel_stimulus.tcl $$plan build/stimulus_check.inc >/dev/null && \
 	  cmp -s build/stimulus_check.inc benches/$${plan}_stimulus.inc || \
 	  { echo "benches/$${plan}_stimulus.inc is not what tcl/channel_stimulus.tcl writes"; exit 1; }; \

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# cells_ok of the channel bench, from the waves that benches/channel.sp writes
+# cells_ok of a channel bench from the waves that its deck writes (channel.sp, or the plan named first)
 
 source [file join [file dirname [info script]] channel_plan.tcl]
 
@@ -151,7 +151,7 @@ proc channel::pointer {waves times threshold} {
         # the two newest strobes fall 1 and 2 ns after the last edge, plus the driver delay
         foreach crossing [crossings $waves strb$cell $reset_fall $end $threshold] {
             lassign $crossing t kind
-            if {$t < $run_rise || $t > $last_edge + 3.5e-9} {
+            if {$t < $run_rise || $t > $last_edge + $channel::period + 1.5e-9} {
                 incr stray
             }
             if {$kind eq "rise" && $t > $run_rise && ($first eq "" || $t < [lindex $first 0])} {
@@ -287,8 +287,9 @@ proc channel::judge {waves vdd} {
         set ok [lrepeat 16 0]
     }
 
-    # dc levels: median, level step, normal against test
-    foreach name {normal_low normal_high test_low test_high} {
+    # dc levels: median, level step, normal against test where the plan has test passes
+    set modes [expr {[dict exists $reads test_low] ? {normal test} : {normal}}]
+    foreach name [concat {*}[lmap mode $modes {list ${mode}_low ${mode}_high}]] {
         set values [dict get $reads $name]
         set middle [median $values]
         for {set cell 0} {$cell < 16} {incr cell} {
@@ -299,13 +300,13 @@ proc channel::judge {waves vdd} {
     }
     set gains {}
     for {set cell 0} {$cell < 16} {incr cell} {
-        foreach mode {normal test} {
+        foreach mode $modes {
             set step [expr {[lindex [dict get $reads ${mode}_high] $cell] - [lindex [dict get $reads ${mode}_low] $cell]}]
             if {$step < 0.80 * $channel::step || $step > 1.05 * $channel::step} {
                 lset ok $cell 0
             }
         }
-        foreach level {low high} {
+        foreach level [expr {"test" in $modes ? {low high} : {}}] {
             if {abs([lindex [dict get $reads normal_$level] $cell] - [lindex [dict get $reads test_$level] $cell]) > 10e-3} {
                 lset ok $cell 0
             }
@@ -382,7 +383,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "SIGNOFF_DIR and SIGNOFF_VDD must be set"
         exit 1
     }
-    set result [channel::judge [channel::read_waves [file join $env(SIGNOFF_DIR) channel.txt]] $env(SIGNOFF_VDD)]
-    channel::write_reads $result [file join $env(SIGNOFF_DIR) channel_reads.txt]
+    set plan [expr {$argc ? [lindex $argv 0] : "channel"}]
+    channel::use $plan
+    set result [channel::judge [channel::read_waves [file join $env(SIGNOFF_DIR) $plan.txt]] $env(SIGNOFF_VDD)]
+    channel::write_reads $result [file join $env(SIGNOFF_DIR) ${plan}_reads.txt]
     puts [channel::summary $result]
 }

@@ -2,6 +2,7 @@
 
 namespace eval channel {
     variable period 2e-9
+    variable plan channel
     variable slot 50e-9
     variable slots 16
     variable pass_length 880e-9
@@ -22,7 +23,14 @@ namespace eval channel {
     }
 
     # plans whose benches read the cells back and run in phases of tolerance
-    variable phased {channel pulse}
+    variable phased {channel pulse channel_2g}
+
+    # clock period where it is not 2 ns
+    variable periods {channel_2g 1e-9}
+
+    # plans driven by pwl sources written from the plan, without the sequencer. the sequencer is
+    # constrained to a 2 ns clock, so a faster clock needs the tester's timeline in spice.
+    variable pwl_plans {channel_2g}
 
     # passes whose reads get one clock period 40 ns into every slot
     variable clocked_reads {normal_high}
@@ -42,17 +50,27 @@ namespace eval channel {
         power {
             {power       normal low   60}
         }
+        channel_2g {
+            {normal_low  normal low   21}
+            {normal_high normal high  24}
+            {ramp        normal ramp  27}
+        }
     }
     variable passes [dict get $plans channel]
 }
 
-proc channel::use {plan} {
+proc channel::use {name} {
     variable plans
     variable passes
-    if {![dict exists $plans $plan]} {
-        error "no bench plan '$plan'"
+    variable plan
+    variable period
+    variable periods
+    if {![dict exists $plans $name]} {
+        error "no bench plan '$name'"
     }
-    set passes [dict get $plans $plan]
+    set plan $name
+    set passes [dict get $plans $name]
+    set period [expr {[dict exists $periods $name] ? [dict get $periods $name] : 2e-9}]
 }
 
 # sipm-like pulse: 1 ns rise from low to high, 4 ns fall time constant, onset 10 ns before the last edge
@@ -79,6 +97,11 @@ proc channel::times {index} {
     variable pass_length
     variable passes
     variable lag
+    variable plan
+    variable pwl_plans
+    if {$plan in $pwl_plans} {
+        return [pwl_times $index]
+    }
     lassign [lindex $passes $index] name mode level count
     set start [expr {$index * $pass_length}]
     set logic [expr {$start + $lag}]
@@ -101,15 +124,43 @@ proc channel::times {index} {
         input_step [expr {$last_edge + 4e-9}] read $read
 }
 
-# tolerance changes {time name} over the plan, the first at time 0. a pass runs tight from 16 ns
-# before run falls to 4 ns after it, so that the last turn of writes and the stop are tight, and loose
-# elsewhere. the last strobe of a stop falls 3.3 ns after run at ss_cold. a cell whose last write ran
-# at loose tolerances reads up to 3 mv off, because the steps across its switch's turn-off are too long.
+# pwl timeline in half periods from the pass start: clock edges from the first, rstb low after four
+# edges, run a quarter period after an edge and the clock held six edges after run falls. the reads
+# start on the whole ns 10.5 ns after run falls, as at 500 mhz. the ramp spans 16 sampling intervals
+# centred on the 16 samples plus 0.6 ns of strobe delay, and the input steps 2 ns after the edge
+# that closes the last strobe.
+proc channel::pwl_times {index} {
+    variable pass_length
+    variable passes
+    variable period
+    lassign [lindex $passes $index] name mode level count
+    set start [expr {$index * $pass_length}]
+    set half [expr {$period / 2}]
+    set run_rise [expr {$start + 7.5 * $half}]
+    set run_fall [expr {$run_rise + $count * $half}]
+    set last_edge [expr {$run_fall + 0.5 * $half}]
+    set centre [expr {$last_edge - 5.5 * $half + 0.6e-9}]
+    dict create name $name mode $mode level $level count $count start $start \
+        clock_start [expr {$start + $half}] clock_stop [expr {$run_fall + 6.5 * $half}] \
+        reset_fall [expr {$start + 4.6 * $half}] reset_rise [expr {$start + 6 * $half}] \
+        run_rise $run_rise run_fall $run_fall last_edge $last_edge \
+        ramp_start [expr {$centre - 8 * $half}] ramp_end [expr {$centre + 8 * $half}] \
+        input_step [expr {$last_edge + 2 * $half + 2e-9}] \
+        read [expr {$start + round(($run_fall - $start) * 1e9 + 10.5) * 1e-9}]
+}
+
+# tolerance changes {time name} over the plan, the first at time 0. a pass runs tight from 8 clock
+# periods (16 ns at 500 mhz) before run falls to half a ns before the input step, so that the last
+# turn of writes and the stop are tight, and loose elsewhere. the last strobe of a stop falls 3.3 ns
+# after run at ss_cold and 500 mhz. a cell whose last write ran at loose tolerances reads up to 3 mv
+# off, because the steps across its switch's turn-off are too long.
 proc channel::phases {} {
+    variable period
     set changes [list [list 0 loose]]
     for {set index 0} {$index < [count]} {incr index} {
-        set run_fall [dict get [times $index] run_fall]
-        lappend changes [list [expr {$run_fall - 16e-9}] tight] [list [expr {$run_fall + 4e-9}] loose]
+        set times [times $index]
+        lappend changes [list [expr {[dict get $times run_fall] - 8 * $period}] tight] \
+            [list [expr {[dict get $times input_step] - 0.5e-9}] loose]
     }
     return $changes
 }

@@ -6,7 +6,7 @@ source [file join [file dirname [file normalize [info script]]] .. tcl channel_c
 # an ideal channel's waves, with one slip applied where asked
 proc ideal_waves {args} {
     array set slip {swap {} track -1 pos_offset 0 reset_strobe -1 gain 0.9 unsettled -1 first 0 invert 0 stuck -1
-        run_delay 0.1e-9 ren_offset 0}
+        run_delay 0.1e-9 ren_offset 0 test_offset 0}
     array set slip $args
     set vdd 1.2
     set corners [dict create]
@@ -30,9 +30,10 @@ proc ideal_waves {args} {
             set input [list [list $start $before] [list $input_step $before] [list [expr {$input_step + $edge}] $after]]
         }
 
-        # strobes: cell 0 first, one a ns, each high 2 ns, 0.5 ns behind its clock edge
+        # strobes: cell 0 first, one each clock edge, each high a period, 0.5 ns behind its edge
+        set half [expr {$channel::period / 2}]
         set rises {}
-        for {set t [expr {$run_rise + 2e-9}]; set n $slip(first)} {$t <= $last_edge + 0.5e-9 + 1e-12} {set t [expr {$t + 1e-9}]; incr n} {
+        for {set t [expr {$run_rise + 1.5 * $half + 0.5e-9}]; set n $slip(first)} {$t <= $last_edge + 0.5e-9 + 1e-12} {set t [expr {$t + $half}]; incr n} {
             lappend rises [list [expr {$n % 16}] $t]
         }
         set newest [lindex $rises end 0]
@@ -43,11 +44,12 @@ proc ideal_waves {args} {
             foreach {a b} $slip(swap) {
                 if {$cell == $a} {set strobe $b} elseif {$cell == $b} {set strobe $a}
             }
-            dict lappend corners strb$strobe [list [expr {$t - $edge}] 0] [list $t $vdd] [list [expr {$t + 2e-9}] $vdd] [list [expr {$t + 2e-9 + $edge}] 0]
-            lset held $strobe [expr {$t + 2e-9}]
+            set fall [expr {$t + $channel::period}]
+            dict lappend corners strb$strobe [list [expr {$t - $edge}] 0] [list $t $vdd] [list $fall $vdd] [list [expr {$fall + $edge}] 0]
+            lset held $strobe $fall
         }
         if {$slip(stuck) >= 0} {
-            dict lappend corners strb$slip(stuck) [list [expr {$last_edge + 2e-9}] $vdd] [list $stop $vdd]
+            dict lappend corners strb$slip(stuck) [list [expr {$last_edge + $channel::period}] $vdd] [list $stop $vdd]
         }
         if {$slip(reset_strobe) >= 0} {
             dict lappend corners strb$slip(reset_strobe) [list $reset_fall 0] [list [expr {$reset_fall + $edge}] $vdd] [list $reset_rise $vdd] [list [expr {$reset_rise + $edge}] 0]
@@ -62,20 +64,20 @@ proc ideal_waves {args} {
         dict lappend corners run [list $run_rise 0] [list [expr {$run_rise + $edge}] $vdd] [list $run_fall $vdd] [list [expr {$run_fall + $edge}] 0]
         dict lappend corners rstb [list $reset_fall $vdd] [list [expr {$reset_fall + $edge}] 0] [list $reset_rise 0] [list [expr {$reset_rise + $edge}] $vdd]
 
-        # run at the retiming latches, and the phases closing 20 ps after whole-ns clock edges
+        # run at the retiming latches, and the phases closing 20 ps after the clock edges
         set delay $slip(run_delay)
         dict lappend corners rundelayed [list [expr {$run_rise + $delay}] 0] [list [expr {$run_rise + $delay + $edge}] $vdd] \
             [list [expr {$run_fall + $delay}] $vdd] [list [expr {$run_fall + $delay + $edge}] 0]
-        for {set t [expr {$run_rise - 3.5e-9}]; set k 0} {$t < $run_fall + 4e-9} {set t [expr {$t + 1e-9}]; incr k} {
+        for {set t [expr {$run_rise - 3.5 * $half}]; set k 0} {$t < $run_fall + 4 * $half} {set t [expr {$t + $half}]; incr k} {
             set phase [expr {$k % 2 ? "ph2" : "ph1"}]
-            dict lappend corners $phase [list [expr {$t - 0.6e-9}] 0] [list [expr {$t - 0.6e-9 + $edge}] $vdd] \
+            dict lappend corners $phase [list [expr {$t - 0.6 * $half}] 0] [list [expr {$t - 0.6 * $half + $edge}] $vdd] \
                 [list [expr {$t + 20e-12}] $vdd] [list [expr {$t + 20e-12 + $edge}] 0]
         }
 
         # reads: settle within 10 ns of the slot start
         for {set cell 0} {$cell < 16} {incr cell} {
             set sampled [expr {$cell == $slip(track) ? [lindex $input end end] : [pwl $input [lindex $held $cell]]}]
-            set level [expr {0.9 + ($slip(invert) ? -1 : 1) * $slip(gain) * $sampled}]
+            set level [expr {0.9 + ($slip(invert) ? -1 : 1) * $slip(gain) * $sampled + ($mode eq "test" ? $slip(test_offset) : 0)}]
             set slot [expr {$read + $cell * $channel::slot}]
             set settled [expr {$slot + ($cell == $slip(unsettled) ? 48e-9 : 10e-9)}]
             dict lappend corners out [list [expr {$slot + 8e-9}] 1.6] [list $settled $level] [list [expr {$slot + $channel::slot - $edge}] $level]
@@ -185,6 +187,10 @@ test channel-half-gain {a gain of half fails the level window} -body {
 test channel-inverted {an inverting read path fails} -body {
     cells invert 1
 } -result 0
+
+test channel-test-mode-offset {test mode 12 mV off normal mode fails every cell, 8 mV passes} -body {
+    list [cells test_offset 12e-3] [cells test_offset -8e-3] [cells test_offset -12e-3]
+} -result {0 16 0}
 
 test channel-unsettled {a read still moving in the last 5 ns fails that cell} -body {
     cells unsettled 4
@@ -315,5 +321,84 @@ test channel-phases-pulse {the pulse plan is tight over its pulse} -setup {
 } -cleanup {
     channel::use channel
 } -result 1
+
+# the 2 gs/s plan: a 1 ns clock, pwl controls and no test pass
+proc edges_between {times from to} {
+    set half [expr {$channel::period / 2}]
+    set count 0
+    for {set t [dict get $times clock_start]} {$t < [dict get $times clock_stop] - 1e-12} {set t [expr {$t + $half}]} {
+        if {$t > $from && $t < $to} {
+            incr count
+        }
+    }
+    return $count
+}
+
+test channel-2g-ideal {an ideal channel at 2 gs/s passes every cell without a test pass} -setup {
+    channel::use channel_2g
+} -body {
+    set result [channel::judge [ideal_waves] 1.2]
+    set steps [dict get $result steps]
+    list [dict get $result cells_ok] [dict keys [dict get $result reads]] \
+        [format %.1f [expr {1e3 * [tcl::mathfunc::min {*}$steps]}]] [format %.1f [expr {1e3 * [tcl::mathfunc::max {*}$steps]}]]
+} -cleanup {
+    channel::use channel
+} -result {16 {normal_low normal_high ramp} 15.6 15.6}
+
+test channel-2g-slips {swapped strobes, half gain, a stuck strobe and a pos one off fail at 2 gs/s} -setup {
+    channel::use channel_2g
+} -body {
+    list [expr {[cells swap {6 5}] <= 14}] [cells gain 0.45] [cells stuck 7] [cells pos_offset 1] [cells track 9]
+} -cleanup {
+    channel::use channel
+} -result {1 0 0 0 15}
+
+test channel-2g-timeline {1 ns clock: four edges before rstb, run a quarter period off the edges, six edges after it falls} -setup {
+    channel::use channel_2g
+} -body {
+    set times [channel::times 0]
+    dict with times {}
+    set offsets [lmap t [list $run_rise $run_fall] {format %.2f [expr {fmod(($t - $clock_start) * 1e9, 0.5)}]}]
+    list $channel::period [edges_between $times 0 $reset_fall] $offsets [edges_between $times $run_fall 1] \
+        [expr {$input_step > $clock_stop && $input_step < $read}]
+} -cleanup {
+    channel::use channel
+} -result {1e-9 4 {0.25 0.25} 6 1}
+
+test channel-2g-ramp {the ramp rises 250 mV over 16 sampling intervals of 0.5 ns} -setup {
+    channel::use channel_2g
+} -body {
+    set times [channel::times 2]
+    format %.2f [expr {([dict get $times ramp_end] - [dict get $times ramp_start]) * 1e9}]
+} -cleanup {
+    channel::use channel
+} -result 8.00
+
+test channel-2g-phases {each 2 gs/s pass is tight over its last turn and its stop, before its input step} -setup {
+    channel::use channel_2g
+} -body {
+    set missed {}
+    foreach window [tight_windows] index {0 1 2} {
+        set times [channel::times $index]
+        lassign $window from to
+        set last_edge [dict get $times last_edge]
+        if {$from > $last_edge - 7.5e-9 || $to < $last_edge + 2e-9 || $to >= [dict get $times input_step]} {
+            lappend missed [dict get $times name]
+        }
+    }
+    list [llength [tight_windows]] $missed
+} -cleanup {
+    channel::use channel
+} -result {3 {}}
+
+test channel-plan-period {the 500 mhz plan is back on a 2 ns clock after the 2 gs/s plan} -body {
+    channel::use channel_2g
+    channel::use channel
+    list [format %.1f [expr {$channel::period * 1e9}]] [format %.1f [expr {[dict get [channel::times 0] run_rise] * 1e9}]]
+} -result {2.0 11.5}
+
+test channel-plan-unknown {an unknown plan is refused} -body {
+    channel::use channel_5g
+} -returnCodes error -result {no bench plan 'channel_5g'}
 
 cleanupTests
