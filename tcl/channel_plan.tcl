@@ -121,14 +121,19 @@ proc channel::times {index} {
         reset_fall [expr {$logic + 8e-9}] reset_rise [expr {$logic + 10e-9}] \
         run_rise $run_rise run_fall $run_fall last_edge $last_edge \
         ramp_start [expr {$last_edge - 12.9e-9}] ramp_end [expr {$last_edge + 3.1e-9}] \
-        input_step [expr {$last_edge + 4e-9}] read $read
+        input_step [expr {$last_edge + 4e-9}] read $read \
+        tight_from [expr {$run_fall - 16e-9}] loose_from [expr {$run_fall + 4e-9}]
 }
 
 # pwl timeline in half periods from the pass start: clock edges from the first, rstb low after four
-# edges, run a quarter period after an edge and the clock held six edges after run falls. the reads
-# start on the whole ns 10.5 ns after run falls, as at 500 mhz. the ramp spans 16 sampling intervals
-# centred on the 16 samples plus 0.6 ns of strobe delay, and the input steps 2 ns after the edge
-# that closes the last strobe.
+# edges, run a quarter period after an edge and the clock held four or five edges after run falls.
+# the reads start on the whole ns 10.5 ns after run falls, as at 500 mhz. the ramp spans 16 sampling
+# intervals centred on the 16 samples plus 0.6 ns of strobe delay, and the input steps 2 ns after the
+# edge that closes the last strobe.
+#
+# at a 1 ns clock the phases and strobes switch up to 0.45 ns after every edge, and a change of
+# tolerance there stops the transient without convergence. the tight phase therefore starts 50 ps
+# before a clock edge, eight periods before the last, and ends half a ns before the input step.
 proc channel::pwl_times {index} {
     variable pass_length
     variable passes
@@ -140,27 +145,26 @@ proc channel::pwl_times {index} {
     set run_fall [expr {$run_rise + $count * $half}]
     set last_edge [expr {$run_fall + 0.5 * $half}]
     set centre [expr {$last_edge - 5.5 * $half + 0.6e-9}]
+    set input_step [expr {$last_edge + 2 * $half + 2e-9}]
     dict create name $name mode $mode level $level count $count start $start \
-        clock_start [expr {$start + $half}] clock_stop [expr {$run_fall + 6.5 * $half}] \
+        clock_start [expr {$start + $half}] clock_stop [expr {$run_fall + 4.5 * $half}] \
         reset_fall [expr {$start + 4.6 * $half}] reset_rise [expr {$start + 6 * $half}] \
         run_rise $run_rise run_fall $run_fall last_edge $last_edge \
         ramp_start [expr {$centre - 8 * $half}] ramp_end [expr {$centre + 8 * $half}] \
-        input_step [expr {$last_edge + 2 * $half + 2e-9}] \
-        read [expr {$start + round(($run_fall - $start) * 1e9 + 10.5) * 1e-9}]
+        input_step $input_step read [expr {$start + round(($run_fall - $start) * 1e9 + 10.5) * 1e-9}] \
+        tight_from [expr {$last_edge - 8 * $period - 50e-12}] loose_from [expr {$input_step - 0.5e-9}]
 }
 
-# tolerance changes {time name} over the plan, the first at time 0. a pass runs tight from 8 clock
-# periods (16 ns at 500 mhz) before run falls to half a ns before the input step, so that the last
-# turn of writes and the stop are tight, and loose elsewhere. the last strobe of a stop falls 3.3 ns
-# after run at ss_cold and 500 mhz. a cell whose last write ran at loose tolerances reads up to 3 mv
-# off, because the steps across its switch's turn-off are too long.
+# tolerance changes {time name} over the plan, the first at time 0. a pass runs tight from 16 ns
+# before run falls to 4 ns after it at 500 mhz, so that the last turn of writes and the stop are tight,
+# and loose elsewhere. the last strobe of a stop falls 3.3 ns after run at ss_cold. a cell whose last
+# write ran at loose tolerances reads up to 3 mv off, because the steps across its switch's turn-off
+# are too long.
 proc channel::phases {} {
-    variable period
     set changes [list [list 0 loose]]
     for {set index 0} {$index < [count]} {incr index} {
         set times [times $index]
-        lappend changes [list [expr {[dict get $times run_fall] - 8 * $period}] tight] \
-            [list [expr {[dict get $times input_step] - 0.5e-9}] loose]
+        lappend changes [list [dict get $times tight_from] tight] [list [dict get $times loose_from] loose]
     }
     return $changes
 }

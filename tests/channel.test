@@ -324,11 +324,12 @@ test channel-phases-pulse {the pulse plan is tight over its pulse} -setup {
 
 # the 2 gs/s plan: a 1 ns clock, pwl controls and no test pass
 proc edges_between {times from to} {
-    set half [expr {$channel::period / 2}]
     set count 0
-    for {set t [dict get $times clock_start]} {$t < [dict get $times clock_stop] - 1e-12} {set t [expr {$t + $half}]} {
-        if {$t > $from && $t < $to} {
-            incr count
+    for {set t [dict get $times clock_start]} {$t < [dict get $times clock_stop]} {set t [expr {$t + $channel::period}]} {
+        foreach edge [list $t [expr {$t + $channel::period / 2}]] {
+            if {$edge > $from && $edge < $to} {
+                incr count
+            }
         }
     }
     return $count
@@ -353,17 +354,19 @@ test channel-2g-slips {swapped strobes, half gain, a stuck strobe and a pos one 
     channel::use channel
 } -result {1 0 0 0 15}
 
-test channel-2g-timeline {1 ns clock: four edges before rstb, run a quarter period off the edges, six edges after it falls} -setup {
+test channel-2g-timeline {1 ns clock: four edges before rstb, run a quarter period off the edges, four or five edges after it falls} -setup {
     channel::use channel_2g
 } -body {
-    set times [channel::times 0]
-    dict with times {}
-    set offsets [lmap t [list $run_rise $run_fall] {format %.2f [expr {fmod(($t - $clock_start) * 1e9, 0.5)}]}]
-    list $channel::period [edges_between $times 0 $reset_fall] $offsets [edges_between $times $run_fall 1] \
-        [expr {$input_step > $clock_stop && $input_step < $read}]
+    lmap index {0 1} {
+        set times [channel::times $index]
+        dict with times {}
+        set offsets [lmap t [list $run_rise $run_fall] {format %.2f [expr {fmod(($t - $clock_start) * 1e9, 0.5)}]}]
+        list [edges_between $times 0 $reset_fall] $offsets [edges_between $times $run_fall 1] \
+            [expr {$input_step > $clock_stop + 0.5e-9 && $input_step < $read}]
+    }
 } -cleanup {
     channel::use channel
-} -result {1e-9 4 {0.25 0.25} 6 1}
+} -result {{4 {0.25 0.25} 4 1} {4 {0.25 0.25} 5 1}}
 
 test channel-2g-ramp {the ramp rises 250 mV over 16 sampling intervals of 0.5 ns} -setup {
     channel::use channel_2g
