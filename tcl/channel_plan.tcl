@@ -51,9 +51,9 @@ namespace eval channel {
             {power       normal low   60}
         }
         channel_2g {
-            {normal_low  normal low   21}
-            {normal_high normal high  24}
-            {ramp        normal ramp  27}
+            {normal_low  normal low   17}
+            {normal_high normal high  18}
+            {ramp        normal ramp  19}
         }
     }
     variable passes [dict get $plans channel]
@@ -128,8 +128,9 @@ proc channel::times {index} {
 # pwl timeline in half periods from the pass start: clock edges from the first, rstb low after four
 # edges, run a quarter period after an edge and the clock held four or five edges after run falls.
 # the reads start on the whole ns 10.5 ns after run falls, as at 500 mhz. the ramp spans 16 sampling
-# intervals centred on the 16 samples plus 0.6 ns of strobe delay, and the input steps 2 ns after the
-# edge that closes the last strobe.
+# intervals centred on the 16 samples plus 0.4 ns of strobe delay, and the input steps 2 ns after the
+# edge that closes the last strobe. the ramp leaves only a quarter of a ns on either side, so it is
+# centred on the delay at tt (0.37 ns from a clock edge to the fall of a strobe), where the plan runs.
 #
 # at a 1 ns clock the phases and strobes switch up to 0.45 ns after every edge, and a change of
 # tolerance there stops the transient without convergence. the tight phase therefore starts 50 ps
@@ -144,7 +145,7 @@ proc channel::pwl_times {index} {
     set run_rise [expr {$start + 7.5 * $half}]
     set run_fall [expr {$run_rise + $count * $half}]
     set last_edge [expr {$run_fall + 0.5 * $half}]
-    set centre [expr {$last_edge - 5.5 * $half + 0.6e-9}]
+    set centre [expr {$last_edge - 5.5 * $half + 0.4e-9}]
     set input_step [expr {$last_edge + 2 * $half + 2e-9}]
     dict create name $name mode $mode level $level count $count start $start \
         clock_start [expr {$start + $half}] clock_stop [expr {$run_fall + 4.5 * $half}] \
