@@ -379,3 +379,16 @@ included, must do the same or clock the sequencer during reset.
 
 Yosys read_slang refused the first RTL because the sg13g2_lgcp_1 instance was named `cell`, a
 SystemVerilog keyword that Icarus accepts. The instance is now `kit_gate`.
+
+## Tolerance change inside a clock edge at 1 GHz (channel_2g bench)
+
+The first channel_2g run scaled the channel bench's tolerance phases with the clock: tight from eight
+periods before RUN fell, a quarter period after a clock edge, and loose again at the last clock edge
+of the stop. ngspice reported five of its six stops and never the one at 898.5 ns, which fell in the
+middle of a clock source edge. The later resumes of the control block then fell out of step, the last
+one started the transient again from time zero, and the waves written ended at 6.25 ns, so the check
+refused them after 9.6 CPU-minutes. At a 1 ns clock the phases and strobes switch until 0.45 ns after
+every edge, so no quarter-period instant is quiet. The plan now starts the tight phase 50 ps before a
+clock edge and returns to loose tolerances half a ns before the input step, with the clock held at
+least 1 ns before that. Every stop is then reported. The first stop of a run is reported as "Too many
+iterations without convergence" in the channel bench too, and both runs go on from it.
