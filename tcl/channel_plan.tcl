@@ -132,9 +132,10 @@ proc channel::times {index} {
 # edge that closes the last strobe. the ramp leaves only a quarter of a ns on either side, so it is
 # centred on the delay at tt (0.37 ns from a clock edge to the fall of a strobe), where the plan runs.
 #
-# at a 1 ns clock the phases and strobes switch up to 0.45 ns after every edge, and a change of
-# tolerance there stops the transient without convergence. the tight phase therefore starts 50 ps
-# before a clock edge, eight periods before the last, and ends half a ns before the input step.
+# at a 1 ns clock the phases and strobes switch up to 0.45 ns after every edge, and a stop inside a
+# clock edge went unreported and put the resumes of the control block out of step. the tight phase
+# therefore starts 50 ps before a clock edge, eight periods before the last, and ends half a ns before
+# the input step, with the clock already held.
 proc channel::pwl_times {index} {
     variable pass_length
     variable passes
