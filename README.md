@@ -66,20 +66,43 @@ timeline cycle by cycle, its testbenches and the caveats of the kit's gate.
 
 ## Running
 
-The project needs ngspice 45 with the OSDI models of the IHP SG13G2 PDK under `$PDK_ROOT`, Magic and
-KLayout with the kit's set-up, Tcl 8.6, GNU make, GNU time and `signoff`, the sign-off command installed
-on the design machines. `.ci/run` installs Tcl, make and time where they are missing.
+The project needs ngspice 45 with the OSDI models of the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus
+Verilog 13 (iverilog, vvp and ngspice's ivlng library for d_cosim), Magic and KLayout with the kit's
+set-up, OpenROAD-flow-scripts with the ihp-sg13g2 platform under `$FLOW_HOME`, Tcl 8.6, GNU make, GNU
+time and `signoff`, the sign-off command installed on the design machines. `.ci/run` installs Tcl, make
+and time where they are missing.
 
 | Command | What it does |
 |---|---|
-| `make channel` | The whole channel in transistors at tt, on the extracted array: five passes sampled and read back, then the readback table (volts at OUT, one row a cell in address order). |
-| `make check` | The unit tests of the project's measurements, a check that the committed stimuli and test cases match their generators, the array's GDS, then `signoff run` on signoff/lwb_array.toml and on signoff/lynwavebuffer.toml, and the pending list. This is what CI runs. |
+| `make channel` | The whole channel in transistors at tt, on the extracted array, run by the test sequencer through d_cosim: five passes sampled and read back, then the readback table (volts at OUT, one row a cell in address order). |
+| `make check` | The unit tests of the project's measurements, a check that the committed stimuli and test cases match their generators, the array's GDS and the sequencer's d_cosim images, then `signoff run` on signoff/lwb_array.toml and on signoff/lynwavebuffer.toml, and the pending list. This is what CI runs. |
 
 `make layout` draws the array into build/layout/lwb_array.gds, and `make layout-plot` redraws
 doc/lwb_array.png from it (Magic, and pnmtopng from Debian's netpbm). `make pulse` samples a SiPM-like
-pulse (1 ns rise from 0.70 to 0.95 V, 4 ns fall) and prints the 16 reads in sampling order, and `make
-plots` redraws the pulse figures in doc/ from that run (gnuplot). `make crossed` runs every block's
-shortest bench at the crossings of corners/crossed.toml and writes doc/crossed_corners.md.
+pulse (1 ns rise from 0.70 to 0.95 V, 4 ns fall) and prints the 16 reads in sampling order. `make
+channel_2g` runs the channel at 2 GS/s at tt, with its controls as PWL sources, and prints its
+readback table. `make flow` takes the sequencer through the stock flow into build/flow. `make plots`
+runs the inl, bandwidth and noise benches at tt and the droop bench at ff_hot and tt, each into its
+own build/plots_BENCH folder, draws doc/inl_residual.png, doc/bandwidth.png, doc/noise_spectrum.png
+and doc/droop.png from them (tcl/curves.tcl), and redraws the pulse figures from the last `make pulse`
+run, which must exist. It takes about 2 CPU-minutes and needs gnuplot (Debian's gnuplot-nox). `make
+model-sweep` runs the model bench at tt and then the model's long records (see Model). `make crossed`
+runs every block's shortest bench at the crossings of corners/crossed.toml and writes
+doc/crossed_corners.md.
+
+The channel, pulse and power benches take RSTB, RUN, TEST, RADDR, REN, PRE and the gated CLKP and CLKN
+from the test sequencer, which runs in Icarus under ngspice's d_cosim (benches/channel_driver.sv, one
+input vector for POS and one output vector). The 500 MHz clock and its quarter-period copy stay inside
+the Verilog, where their events add no time points. The outputs leave through dac_bridges with 50 ps
+edges (clock, RSTB, RUN, TEST) and 300 ps edges (read controls, which pass through kit buffers), one
+ns after the sequencer's event (d_cosim's delay), and the clock reaches the channel through 50 ohm.
+tcl/channel_stimulus.tcl writes each plan's passes for the driver (benches/PLAN_program.svh) beside
+the IN and VTEST sources, and `make stimulus` compiles the driver with the sequencer into
+build/cosim/PLAN.vvp. Two details of d_cosim shape the decks. It cannot take back a time step that has
+passed one of the sequencer's events by more than its delay (Icarus reports a time reversal), so a PWL
+source on its own resistor puts a time mark 10 ps before each output that follows a quiet stretch.
+And XSPICE cuts ngspice's trtol from 7 to 1 in a deck with A devices, which doubled the steps of a
+capture. The bridges carry logic only, so the decks set xtrtol back to 7.
 
 ## Sign-off
 
