@@ -1,0 +1,284 @@
+# measurements of the model bench: per-cell fits, strobe timing, droop, the parameter file and the
+# comparison of the model with the transistors
+
+source [file join [file dirname [info script]] waves.tcl]
+
+namespace eval model {
+    variable cells 16
+}
+
+proc model::column {data name} {
+    if {![dict exists [dict get $data columns] $name]} { error "no column $name" }
+    dict get [dict get $data columns] $name
+}
+
+# index of the last row at or before t
+proc model::locate {rows t} {
+    set low 0
+    set high [expr {[llength $rows] - 1}]
+    if {$t < [lindex $rows 0 0] || $t > [lindex $rows end 0]} {
+        error "time [format %.4g $t] s lies outside the waves"
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $rows $middle 0] <= $t} { set low $middle } else { set high $middle }
+    }
+    return $low
+}
+
+proc model::value_at {data name t} {
+    set column [column $data $name]
+    set rows [dict get $data rows]
+    set i [locate $rows $t]
+    if {$i == [llength $rows] - 1} { return [lindex $rows $i $column] }
+    lassign [lindex $rows $i] t0
+    lassign [lindex $rows $i+1] t1
+    set v0 [lindex $rows $i $column]
+    set v1 [lindex $rows $i+1 $column]
+    if {$t1 == $t0} { return $v1 }
+    expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}
+}
+
+# first crossing of a level after a time, rising or falling, by linear interpolation
+proc model::crossing {data name level direction after} {
+    set column [column $data $name]
+    set rows [dict get $data rows]
+    set previous {}
+    for {set i [locate $rows $after]} {$i < [llength $rows]} {incr i} {
+        set row [lindex $rows $i]
+        set value [lindex $row $column]
+        if {$previous ne {}} {
+            lassign $previous t0 v0
+            set t1 [lindex $row 0]
+            if {($direction eq "rise" && $v0 < $level && $value >= $level)
+                || ($direction eq "fall" && $v0 > $level && $value <= $level)} {
+                return [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($value - $v0)}]
+            }
+        }
+        set previous [list [lindex $row 0] $value]
+    }
+    error "$name never crosses [format %.3f $level] V ($direction) after [format %.4g $after] s"
+}
+
+# every crossing of a level, either direction
+proc model::crossings {data name level} {
+    set column [column $data $name]
+    set found {}
+    set previous {}
+    foreach row [dict get $data rows] {
+        set value [lindex $row $column]
+        if {$previous ne {}} {
+            lassign $previous t0 v0
+            if {($v0 < $level) != ($value < $level)} {
+                set t1 [lindex $row 0]
+                lappend found [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($value - $v0)}]
+            }
+        }
+        set previous [list [lindex $row 0] $value]
+    }
+    return $found
+}
+
+# out at the read instant of each slot
+proc model::slot_reads {data first slot read_at count} {
+    set reads {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend reads [value_at $data v(out) [expr {$first + $k * $slot + $read_at}]]
+    }
+    return $reads
+}
+
+# least-squares line through {level read} pairs of one cell
+proc model::fit {pairs} {
+    set n [llength $pairs]
+    if {$n < 2} { error "a cell fit needs two levels, got $n" }
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach pair $pairs {
+        lassign $pair x y
+        if {![string is double -strict $x] || ![string is double -strict $y]} { error "not a number in $pair" }
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set spread [expr {$n * $sxx - $sx * $sx}]
+    if {$spread <= 1e-12} { error "the levels of a cell fit do not differ" }
+    set gain [expr {($n * $sxy - $sx * $sy) / $spread}]
+    if {$gain <= 0} { error "read gain $gain is not positive" }
+    list [expr {($sy - $gain * $sx) / $n}] $gain
+}
+
+# per cell {pedestal gain} from the levels and, for each level, the reads of every cell
+proc model::fit_cells {levels reads} {
+    variable cells
+    if {[llength $levels] != [llength $reads]} { error "[llength $levels] levels but [llength $reads] sets of reads" }
+    set result {}
+    for {set cell 0} {$cell < $cells} {incr cell} {
+        set pairs {}
+        foreach level $levels set $reads {
+            if {[llength $set] != $cells} { error "a set of reads holds [llength $set] cells" }
+            lappend pairs [list $level [lindex $set $cell]]
+        }
+        lappend result [fit $pairs]
+    }
+    return $result
+}
+
+# read transfer of one deck in which the cells hold a few known levels in turn (cell k the level k mod
+# n): a line through the mean of each group, and each cell's offset from its own group's mean, so that
+# the bow of the read path does not pass into the offsets of the cells read at the middle level
+proc model::read_line {stores reads groups} {
+    variable cells
+    if {[llength $stores] != $cells || [llength $reads] != $cells} { error "a read deck holds $cells cells" }
+    if {$groups < 2} { error "a read line needs two groups of levels" }
+    set means {}
+    for {set group 0} {$group < $groups} {incr group} {
+        set sum_store 0.0
+        set sum_read 0.0
+        set count 0
+        for {set k $group} {$k < $cells} {incr k $groups} {
+            set sum_store [expr {$sum_store + [lindex $stores $k]}]
+            set sum_read [expr {$sum_read + [lindex $reads $k]}]
+            incr count
+        }
+        lappend means [list [expr {$sum_store / $count}] [expr {$sum_read / $count}]]
+    }
+    lassign [fit $means] intercept gain
+    set offsets {}
+    for {set k 0} {$k < $cells} {incr k} {
+        lassign [lindex $means [expr {$k % $groups}]] store read
+        lappend offsets [expr {$intercept + [lindex $reads $k] - $read - $gain * ([lindex $stores $k] - $store)}]
+    }
+    list $gain $offsets
+}
+
+# per-cell pedestal and gain from the input levels to OUT: the storage node of every cell at each test
+# level, and one read deck whose cells hold known storage levels
+proc model::transfer {levels stores held reads} {
+    set sampling [fit_cells $levels $stores]
+    lassign [read_line $held $reads [llength $levels]] read_gain offsets
+    set result {}
+    foreach cell $sampling offset $offsets {
+        lassign $cell base slope
+        lappend result [list [expr {$offset + $read_gain * $base}] [expr {$read_gain * $slope}]]
+    }
+    dict create cells $result read_gain $read_gain
+}
+
+# sampling instant of each cell after a clock edge: the mean of the strb fall and the strbb rise at
+# half supply, against the last clock crossing before it
+proc model::strobe_offsets {data vdd after} {
+    variable cells
+    set half [expr {$vdd / 2.0}]
+    set edges [crossings $data v(clkp) $half]
+    set offsets {}
+    for {set cell 0} {$cell < $cells} {incr cell} {
+        set rise [crossing $data v(strb$cell) $half rise $after]
+        set fall [crossing $data v(strb$cell) $half fall $rise]
+        set open [crossing $data v(strbb$cell) $half rise $rise]
+        set instant [expr {($fall + $open) / 2.0}]
+        set edge {}
+        foreach t $edges {
+            if {$t <= $instant} { set edge $t }
+        }
+        if {$edge eq {}} { error "cell $cell samples before the first clock edge" }
+        lappend offsets [expr {($instant - $edge) * 1e12}]
+    }
+    return $offsets
+}
+
+# level change of each storage node over a hold, in volts a second, positive when the level falls
+proc model::droop_rates {data stores from to} {
+    set rates {}
+    foreach store $stores {
+        lappend rates [expr {([value_at $data $store $from] - [value_at $data $store $to]) / ($to - $from)}]
+    }
+    return $rates
+}
+
+# time constant of the read settling, from the 63% point of out after ren rises in each slot
+proc model::settle_time {data first slot ren_at read_at count} {
+    set worst 0.0
+    for {set k 0} {$k < $count} {incr k} {
+        set start [expr {$first + $k * $slot + $ren_at}]
+        set before [value_at $data v(out) $start]
+        set after [value_at $data v(out) [expr {$first + $k * $slot + $read_at}]]
+        if {abs($after - $before) < 0.02} continue
+        set level [expr {$before + 0.632 * ($after - $before)}]
+        set direction [expr {$after > $before ? "rise" : "fall"}]
+        set worst [expr {max($worst, [crossing $data v(out) $level $direction $start] - $start)}]
+    }
+    if {$worst <= 0} { error "out moves by less than 20 mV in every slot" }
+    return $worst
+}
+
+proc model::write_parameters {path corner precharge settle cells} {
+    set handle [open $path w]
+    puts $handle "# lwb_channel_model parameters at $corner, written by tcl/model_bench.tcl"
+    puts $handle "# cell index, pedestal (V), gain, droop (V/s, positive falling), sampling offset (ps)"
+    puts $handle [format "precharge_v %.6f" $precharge]
+    puts $handle [format "settle_ps %.1f" [expr {$settle * 1e12}]]
+    set index 0
+    foreach cell $cells {
+        lassign $cell pedestal gain droop offset
+        puts $handle [format "cell %d %.6f %.6f %.5g %.2f" $index $pedestal $gain $droop $offset]
+        incr index
+    }
+    close $handle
+}
+
+# "read capture cell volts" lines of the model testbench, as a dict of capture to list of reads
+proc model::read_model {path} {
+    variable cells
+    if {![file readable $path]} { error "cannot read $path" }
+    set handle [open $path]
+    set reads {}
+    set number 0
+    while {[gets $handle line] >= 0} {
+        incr number
+        if {[lindex $line 0] ne "read"} continue
+        if {[llength $line] != 4 || ![string is integer -strict [lindex $line 1]]
+            || ![string is integer -strict [lindex $line 2]] || ![string is double -strict [lindex $line 3]]} {
+            close $handle
+            error "$path line $number: garbled read '$line'"
+        }
+        lassign $line - capture cell value
+        if {$cell != [llength [expr {[dict exists $reads $capture] ? [dict get $reads $capture] : {}}]]} {
+            close $handle
+            error "$path line $number: cell $cell out of order"
+        }
+        dict lappend reads $capture $value
+    }
+    close $handle
+    if {[dict size $reads] == 0} { error "$path holds no reads" }
+    dict for {capture values} $reads {
+        if {[llength $values] != $cells} { error "$path: capture $capture holds [llength $values] reads" }
+    }
+    return $reads
+}
+
+# worst |model - transistor| over captures and cells, with where it lies
+proc model::compare {model transistor} {
+    if {[llength $model] != [llength $transistor]} {
+        error "[llength $model] model captures against [llength $transistor] transistor captures"
+    }
+    set worst -1.0
+    set where {}
+    set capture 0
+    foreach modelled $model measured $transistor {
+        if {[llength $modelled] != [llength $measured]} { error "capture $capture: cell counts differ" }
+        set cell 0
+        foreach a $modelled b $measured {
+            if {![string is double -strict $a] || ![string is double -strict $b]} { error "capture $capture cell $cell: not a number" }
+            set error [expr {abs($a - $b)}]
+            if {$error > $worst} {
+                set worst $error
+                set where [list $capture $cell]
+            }
+            incr cell
+        }
+        incr capture
+    }
+    if {$worst < 0} { error "nothing to compare" }
+    list [expr {$worst * 1e3}] {*}$where
+}
