@@ -213,9 +213,10 @@ proc model::read_deck {path stores levels} {
         lappend lines [format ".ic v(%s)=%.6f" $store $level]
     }
 
-    # chgtol 3e-13 moves no read by more than 0.16 mv against reltol 1e-4 at tt, at 45% of its cpu,
-    # and the offset is the same in every read deck
-    lappend lines ".save v(out)" ".option method=gear reltol=1e-3 chgtol=3e-13 klu"
+    # chgtol 1e-13 and trtol 15 move no read by more than 0.15 mv against reltol 1e-4 at tt, at 45% of
+    # its cpu, and the offset is the same in every read deck. chgtol 3e-13 stopped on a timestep
+    # error at inbus at ss_cold.
+    lappend lines ".save v(out)" ".option method=gear reltol=1e-3 chgtol=1e-13 trtol=15 klu"
     lappend lines ".control" "tran 0.1n [ns $stop] 0 5n" "let steps = length(time)" "print steps"
     lappend lines "set wr_singlescale" "set wr_vecnames" "wrdata [file rootname [file tail $path]].txt v(out)" ".endc" ".end"
     write $path [join $lines \n]

@@ -1,0 +1,202 @@
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl model_fit.tcl]
+set cases [file join $root tests cases]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# a line through three levels, read in any order
+test model-fit-line "a straight line comes back exactly" -body {
+    lassign [model::fit {{0.70 1.872} {0.825 1.992} {0.95 2.112}}] pedestal gain
+    list [format %.4f $pedestal] [format %.4f $gain]
+} -result {1.2000 0.9600}
+
+test model-fit-order "the order of the levels does not matter" -body {
+    lassign [model::fit {{0.95 2.112} {0.70 1.872} {0.825 1.992}}] pedestal gain
+    list [format %.4f $pedestal] [format %.4f $gain]
+} -result {1.2000 0.9600}
+
+test model-fit-same "levels that do not differ fail" -body {
+    model::fit {{0.8 1.9} {0.8 1.91}}
+} -returnCodes error -match glob -result "*do not differ*"
+
+test model-fit-one "one level fails" -body {
+    model::fit {{0.8 1.9}}
+} -returnCodes error -match glob -result "*needs two levels*"
+
+test model-fit-falling "a falling read, as from swapped levels, fails" -body {
+    model::fit {{0.70 2.112} {0.95 1.872}}
+} -returnCodes error -match glob -result "*not positive*"
+
+test model-fit-garbled "a level that is not a number fails" -body {
+    model::fit {{0.70 1.872} {0,95 2.112}}
+} -returnCodes error -match glob -result "*not a number*"
+
+# read line: cells hold 0.70, 0.825, 0.95 in turn on a common bowed read curve
+proc bowed {store} {
+    expr {1.20 + 0.96 * $store - 0.05 * ($store - 0.825) * ($store - 0.825)}
+}
+
+proc held {} {
+    set stores {}
+    for {set k 0} {$k < 16} {incr k} { lappend stores [lindex {0.70 0.825 0.95} [expr {$k % 3}]] }
+    return $stores
+}
+
+test model-read-line-bow "the bow of a common read curve gives every cell the same offset" -body {
+    set stores [held]
+    lassign [model::read_line $stores [lmap store $stores {bowed $store}] 3] gain offsets
+    list [near $gain 0.96 1e-9] [expr {[tcl::mathfunc::max {*}$offsets] - [tcl::mathfunc::min {*}$offsets] < 1e-9}]
+} -result {1 1}
+
+test model-read-line-cell "a cell reading 2 mV high has an offset 2 mV above the rest of its group" -body {
+    set stores [held]
+    set reads [lmap store $stores {bowed $store}]
+    lset reads 4 [expr {[lindex $reads 4] + 0.002}]
+    lassign [model::read_line $stores $reads 3] gain offsets
+    list [format %.4f [expr {1e3 * ([lindex $offsets 4] - [lindex $offsets 1])}]] \
+        [format %.4f [expr {1e3 * ([lindex $offsets 7] - [lindex $offsets 1])}]]
+} -result {2.0000 0.0000}
+
+test model-read-line-short "a deck with fewer cells fails" -body {
+    model::read_line {0.7 0.8} {1.9 2.0} 2
+} -returnCodes error -match glob -result "*16 cells*"
+
+# transfer: storage node 5 mV + 1.03 v, read 0.96 s + 1.2
+proc transfer_case {extra} {
+    set levels {0.70 0.825 0.95}
+    set stores [lmap level $levels {lrepeat 16 [expr {0.005 + 1.03 * $level}]}]
+    set held {}
+    for {set k 0} {$k < 16} {incr k} { lappend held [lindex $stores [expr {$k % 3}] $k] }
+    set reads [lmap store $held {expr {1.2 + 0.96 * $store}}]
+    lset reads 9 [expr {[lindex $reads 9] + $extra}]
+    dict get [model::transfer $levels $stores $held $reads] cells
+}
+
+test model-transfer "pedestal and gain compose the sampling and read lines" -body {
+    lassign [lindex [transfer_case 0] 0] pedestal gain
+    list [format %.5f $pedestal] [format %.5f $gain]
+} -result {1.20480 0.98880}
+
+test model-transfer-cell "a cell reading 3 mV high gets a pedestal 3 mV higher" -body {
+    set cells [transfer_case 0.003]
+    format %.5f [expr {[lindex $cells 9 0] - [lindex $cells 0 0]}]
+} -result 0.00300
+
+test model-transfer-count "levels and sets of reads must match" -body {
+    model::fit_cells {0.70 0.95} [list [lrepeat 16 0.7]]
+} -returnCodes error -match glob -result "*2 levels but 1*"
+
+# strobe timing
+test model-offsets "each cell samples 405 + 2 k ps after its edge" -body {
+    set offsets [model::strobe_offsets [waves::load [file join $cases model_timing_good.txt]] 1.2 2e-9]
+    list [format %.1f [lindex $offsets 0]] [format %.1f [lindex $offsets 15]]
+} -result {405.0 435.0}
+
+test model-offsets-swapped "swapped strobe polarities fail" -body {
+    set data [waves::load [file join $cases model_timing_good.txt]]
+    set columns [dict get $data columns]
+    set strb [dict get $columns v(strb3)]
+    dict set columns v(strb3) [dict get $columns v(strbb3)]
+    dict set columns v(strbb3) $strb
+    dict set data columns $columns
+    model::strobe_offsets $data 1.2 2e-9
+} -returnCodes error -match glob -result "*v(strb3) never crosses*"
+
+test model-offsets-missing "a table without a strobe fails" -body {
+    set data [waves::load [file join $cases model_timing_good.txt]]
+    dict unset data columns v(strb7)
+    model::strobe_offsets $data 1.2 2e-9
+} -returnCodes error -match glob -result "*no column v(strb7)*"
+
+test model-offsets-absent "a missing timing file fails" -body {
+    waves::load [file join $cases model_timing_absent.txt]
+} -returnCodes error -match glob -result "*no such file*"
+
+# droop
+proc hold {slope} {
+    dict create columns {time 0 v(a) 1 v(b) 2} rows [list {0 0.95 0.70} [list 500e-9 [expr {0.95 - $slope * 500e-9}] [expr {0.70 + $slope * 500e-9}]]]
+}
+
+test model-droop "a level falling 1 mV in 500 ns droops 2000 V/s, a rising one -2000" -body {
+    lmap rate [model::droop_rates [hold 2000] {v(a) v(b)} 0 500e-9] {format %.1f $rate}
+} -result {2000.0 -2000.0}
+
+# read slots
+test model-slots "out at 45 ns of each slot" -body {
+    set reads [model::slot_reads [waves::load [file join $cases model_slots_good.txt]] 10e-9 50e-9 45e-9 4]
+    lmap read $reads {format %.4f $read}
+} -result {1.9000 1.9500 2.0000 2.0500}
+
+test model-settle "a 5 ns exponential settles in 5 ns" -body {
+    set tau [model::settle_time [waves::load [file join $cases model_slots_good.txt]] 10e-9 50e-9 6e-9 45e-9 4]
+    near $tau 5e-9 0.05e-9
+} -result 1
+
+test model-slots-late "a slot after the end of the waves fails" -body {
+    model::slot_reads [waves::load [file join $cases model_slots_good.txt]] 10e-9 50e-9 45e-9 5
+} -returnCodes error -match glob -result "*outside the waves*"
+
+# model testbench output
+test model-read-good "two captures of sixteen reads" -body {
+    set reads [model::read_model [file join $cases model_reads_good.txt]]
+    list [dict size $reads] [format %.4f [lindex [dict get $reads 1] 15]]
+} -result {2 2.0015}
+
+test model-read-garbled "a garbled read fails" -body {
+    model::read_model [file join $cases model_reads_garbled.txt]
+} -returnCodes error -match glob -result "*garbled read*"
+
+test model-read-short "a capture with fifteen reads fails" -body {
+    model::read_model [file join $cases model_reads_short.txt]
+} -returnCodes error -match glob -result "*15 reads*"
+
+test model-read-absent "a missing output fails" -body {
+    model::read_model [file join $cases model_reads_absent.txt]
+} -returnCodes error -match glob -result "*cannot read*"
+
+# comparison
+test model-compare-worst "the worst error wins in either order" -body {
+    set first [model::compare {{1.0 2.0} {1.5 1.5}} {{1.0001 2.002} {1.5 1.5}}]
+    set second [model::compare {{1.0 2.0} {1.5 1.5}} {{1.002 2.0001} {1.5 1.5}}]
+    list [lmap value $first {format %.2f $value}] [lmap value $second {format %.2f $value}]
+} -result {{2.00 0.00 1.00} {2.00 0.00 0.00}}
+
+test model-compare-sign "a model reading low counts as much as one reading high" -body {
+    format %.2f [lindex [model::compare {{1.997}} {{2.0}}] 0]
+} -result 3.00
+
+test model-compare-count "captures that do not pair up fail" -body {
+    model::compare {{1.0} {1.0}} {{1.0}}
+} -returnCodes error -match glob -result "*1 transistor captures*"
+
+test model-compare-garbled "a read that is not a number fails" -body {
+    model::compare {{1.0 x}} {{1.0 1.0}}
+} -returnCodes error -match glob -result "*not a number*"
+
+# parameter file, read back by the model in icarus
+test model-parameters "the model reads the parameter file it is given" -setup {
+    set folder [file join [temporaryDirectory] model_parameters]
+    file mkdir $folder
+} -body {
+    set cells {}
+    for {set k 0} {$k < 16} {incr k} { lappend cells [list [expr {1.2 + 0.001 * $k}] 0.96 0.0 450.0] }
+    model::write_parameters [file join $folder params.txt] tt 2.0 5e-9 $cells
+    set handle [open [file join $folder captures.txt] w]
+    puts $handle "normal 0.800"
+    close $handle
+    exec iverilog -g2012 -o [file join $folder model_tb] [file join $root model lwb_channel_model.sv] \
+        [file join $root model lwb_channel_model_tb.sv]
+    exec vvp -n [file join $folder model_tb] +lwb_params=[file join $folder params.txt] \
+        +captures=[file join $folder captures.txt] > [file join $folder reads.txt]
+    set reads [dict get [model::read_model [file join $folder reads.txt]] 0]
+    list [format %.4f [lindex $reads 0]] [format %.4f [lindex $reads 15]]
+} -cleanup {
+    file delete -force $folder
+} -result {1.9680 1.9830}
+
+cleanupTests
