@@ -4,7 +4,7 @@ CORNER ?= tt
 PLANS := channel pulse power
 STIMULI := $(PLANS:%=benches/%_stimulus.inc)
 
-.PHONY: all channel pulse test signoff check stimulus plots crossed layout layout-plot clean
+.PHONY: all channel pulse test signoff check stimulus plots crossed layout layout-plot model-sweep clean
 
 all: check
 
@@ -56,6 +56,14 @@ JOBS ?= 4
 crossed: $(STIMULI) build/layout/lwb_array.gds
 	-$(SIGNOFF) sim corners/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossed
 	tclsh tcl/crossed_table.tcl corners/crossed.toml build/crossed doc/crossed_corners.md
+
+# the model bench at tt for its parameters, then the records too long for ci through the model, with
+# plots and a results file in doc/ (gnuplot)
+MODEL_RUN := build/model_sweep
+
+model-sweep: build/layout/lwb_array.gds
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out $(MODEL_RUN)
+	tclsh tcl/model_sweep.tcl $(MODEL_RUN)/spec/model/tt/lwb_params.txt $(MODEL_RUN)/records doc/model_sweep.md
 
 # array layout from the kit's device generators
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -196,7 +196,8 @@ proc model::droop_rates {data stores from to} {
     return $rates
 }
 
-# time constant of the read settling, from the 63% point of out after ren rises in each slot
+# time constant of the read settling: the time from ren rising until out comes within 1% of its read
+# value, over ln 100, worst slot. a first-order model through that point matches out at the read.
 proc model::settle_time {data first slot ren_at read_at count} {
     set worst 0.0
     for {set k 0} {$k < $count} {incr k} {
@@ -204,9 +205,9 @@ proc model::settle_time {data first slot ren_at read_at count} {
         set before [value_at $data v(out) $start]
         set after [value_at $data v(out) [expr {$first + $k * $slot + $read_at}]]
         if {abs($after - $before) < 0.02} continue
-        set level [expr {$before + 0.632 * ($after - $before)}]
+        set level [expr {$before + 0.99 * ($after - $before)}]
         set direction [expr {$after > $before ? "rise" : "fall"}]
-        set worst [expr {max($worst, [crossing $data v(out) $level $direction $start] - $start)}]
+        set worst [expr {max($worst, ([crossing $data v(out) $level $direction $start] - $start) / log(100.0))}]
     }
     if {$worst <= 0} { error "out moves by less than 20 mV in every slot" }
     return $worst
