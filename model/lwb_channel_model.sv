@@ -23,7 +23,7 @@ module lwb_channel_model (
     real offset_ps [CELLS];
     real precharge_v = 1.920;
     real settle_ps = 4000.0;
-    real update_ps = 250.0;
+    real update_ps = 500.0;
 
     // held state of each cell
     real sample_v [CELLS];
@@ -166,10 +166,13 @@ module lwb_channel_model (
         target_v = read_target();
     endtask
 
-    always @(pre or ren or raddr)
+    // updates stop once out has settled to 1 uV, until the next read control changes
+    initial forever begin
+        if (out_v - target_v < 1e-6 && target_v - out_v < 1e-6)
+            @(pre or ren or raddr);
+        else
+            #(update_ps);
         settle();
-
-    always #(update_ps)
-        settle();
+    end
 
 endmodule

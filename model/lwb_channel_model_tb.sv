@@ -20,29 +20,25 @@ module lwb_channel_model_tb;
 
     lwb_channel_model dut (.*);
 
-    task automatic half_period();
-        #(PERIOD_PS / 2);
+    always #(PERIOD_PS / 2) begin
         clkp = ~clkp;
         clkn = ~clkn;
-    endtask
+    end
 
-    // four edges, reset, run for RUN_EDGES edges a quarter period off the edges, six edges after the stop
+    // four edges, reset, run for RUN_EDGES edges with run moving a quarter period after an edge, six
+    // edges after the stop
     task automatic capture();
-        repeat (4) half_period();
+        repeat (4) @(clkp);
         #(PERIOD_PS / 4) rstb = 1'b0;
-        half_period();
+        @(clkp);
         #(PERIOD_PS / 4) rstb = 1'b1;
-        half_period();
+        @(clkp);
         #(PERIOD_PS / 4) run = 1'b1;
-        #(PERIOD_PS / 4);
-        repeat (RUN_EDGES) half_period();
+        repeat (RUN_EDGES) @(clkp);
         #(PERIOD_PS / 4) run = 1'b0;
-        #(PERIOD_PS / 4);
-        repeat (6) half_period();
+        repeat (6) @(clkp);
     endtask
 
-    // slots in address order: ren low and pre high, address at 1 ns, pre low and ren high at 6 ns,
-    // read at 45 ns
     task automatic read_cells(input int number);
         for (int index = 0; index < 16; index++) begin
             ren = 1'b0;

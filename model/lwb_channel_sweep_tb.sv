@@ -27,28 +27,36 @@ module lwb_channel_sweep_tb;
     real onset_ps = 0.0;
     real last_edge_ps = 0.0;
 
-    task automatic half_period();
-        #(PERIOD_PS / 2);
-        clkp = ~clkp;
-        clkn = ~clkn;
-    endtask
+    // clock held low through the reads
+    logic clock_on = 1'b0;
 
-    // four edges, reset, run for a number of edges a quarter period off the edges, six edges after
-    // the stop. the newest cell samples on the third edge after run falls.
-    task automatic capture(input int edges);
-        repeat (4) half_period();
+    always #(PERIOD_PS / 2)
+        if (clock_on) begin
+            clkp = ~clkp;
+            clkn = ~clkn;
+        end
+
+    // four edges, reset, run for a number of edges with run moving a quarter period after an edge, six
+    // edges after the stop. the newest cell samples on the third edge after run falls.
+    task automatic capture(input int edges, input logic pulse, input real phase_ps);
+        clock_on = 1'b1;
+        repeat (4) @(clkp);
         #(PERIOD_PS / 4) rstb = 1'b0;
-        half_period();
+        @(clkp);
         #(PERIOD_PS / 4) rstb = 1'b1;
-        half_period();
+        @(clkp);
         #(PERIOD_PS / 4) run = 1'b1;
-        #(PERIOD_PS / 4);
-        repeat (edges) half_period();
+        last_edge_ps = $realtime - PERIOD_PS / 4 + (edges + 3) * PERIOD_PS / 2;
+        if (pulse) begin
+            onset_ps = last_edge_ps - 12000.0 + phase_ps;
+            pulsed = 1'b1;
+        end
+        repeat (edges) @(clkp);
         #(PERIOD_PS / 4) run = 1'b0;
-        #(PERIOD_PS / 4);
-        repeat (3) half_period();
-        last_edge_ps = $realtime;
-        repeat (3) half_period();
+        repeat (6) @(clkp);
+        if (clkp)
+            @(clkp);
+        clock_on = 1'b0;
     endtask
 
     task automatic read_cells(input int number);
@@ -79,15 +87,19 @@ module lwb_channel_sweep_tb;
         return LOW_V + (HIGH_V - LOW_V) * $exp(-(age - 1000.0) / 4000.0);
     endfunction
 
-    // 1 ps updates over the rise and 5 ps over the fall keep the input within 0.3 mV of the shape
+    // 1 ps updates over the rise and 10 ps over the fall keep the input within 0.7 mV of the shape
     initial forever begin
         in_v = input_level($realtime);
-        if (pulsed && $realtime > onset_ps - 10.0 && $realtime < onset_ps + 1010.0)
+        if (!pulsed)
+            @(pulsed or dc_v);
+        else if ($realtime < onset_ps - 10.0)
+            #(onset_ps - 10.0 - $realtime);
+        else if ($realtime < onset_ps + 1010.0)
             #1;
-        else if (pulsed && $realtime > onset_ps && $realtime < onset_ps + 40000.0)
-            #5;
+        else if ($realtime < onset_ps + 16000.0)
+            #10;
         else
-            #100;
+            @(pulsed);
     end
 
     initial begin
@@ -109,7 +121,7 @@ module lwb_channel_sweep_tb;
             pulsed = 1'b0;
             dc_v = level;
             #10000;
-            capture(18);
+            capture(18, 1'b0, 0.0);
             $display("level %0d %.6f", number, level);
             #4000;
             read_cells(number);
@@ -124,11 +136,7 @@ module lwb_channel_sweep_tb;
             phase_ps = PERIOD_PS * ($urandom(seed) % 100000) / 100000.0;
             seed = seed + 1;
             #10000;
-            // the third edge after run falls, on which the newest cell samples, comes 12 ns plus the
-            // run edges after the capture starts
-            onset_ps = $realtime + edges * PERIOD_PS / 2 + phase_ps;
-            pulsed = 1'b1;
-            capture(edges);
+            capture(edges, 1'b1, phase_ps);
             $display("pulse %0d %0d %.3f", number, pos, onset_ps - last_edge_ps);
             #4000;
             read_cells(number);

@@ -7,7 +7,7 @@ source [file join [file dirname [info script]] model_fit.tcl]
 namespace eval sweep {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable levels 101
-    variable pulses 2000
+    variable pulses 1000
     variable seed 7
     variable low 0.70
     variable high 0.95
@@ -265,9 +265,9 @@ proc sweep::report {path result parameters} {
     puts $handle "around it, less 0.5 ns for the 1 ns linear rise. The error against the phase of the onset is the"
     puts $handle "interpolation error of a 1 GS/s record of a 1 ns edge."
     puts $handle ""
-    puts $handle "![linearity](model_linearity.png)"
+    puts $handle {![linearity](model_linearity.png)}
     puts $handle ""
-    puts $handle "![pulse timing](model_pulse_timing.png)"
+    puts $handle {![pulse timing](model_pulse_timing.png)}
     close $handle
 }
 

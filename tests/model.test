@@ -199,4 +199,47 @@ test model-parameters "the model reads the parameter file it is given" -setup {
     file delete -force $folder
 } -result {1.9680 1.9830}
 
+# sweep measurements
+source [file join $root tcl model_sweep.tcl]
+
+test model-sweep-onset "a 1 ns rise starting at 250 ps is found at 250 ps" -body {
+    set times {-1000.0 0.0 1000.0 2000.0}
+    set volts [lmap t $times {expr {$t <= 250 ? 0.70 : ($t >= 1250 ? 0.95 : 0.70 + 0.25 * ($t - 250) / 1000.0)}}]
+    lset times 1 500.0
+    lset volts 1 [expr {0.70 + 0.25 * 0.25}]
+    format %.1f [sweep::onset $times $volts 0.70 0.95]
+} -result 250.0
+
+test model-sweep-onset-late "a later rise gives a later onset" -body {
+    set early [sweep::onset {0 1000 2000} {0.70 0.80 0.95} 0.70 0.95]
+    set late [sweep::onset {0 1000 2000} {0.70 0.75 0.95} 0.70 0.95]
+    format %.1f [expr {$late - $early}]
+} -result 208.3
+
+test model-sweep-onset-none "samples that never cross the middle fail" -body {
+    sweep::onset {0 1000} {0.70 0.80} 0.70 0.95
+} -returnCodes error -match glob -result "*never cross*"
+
+test model-sweep-order "the oldest cell follows the stop position" -body {
+    list [lrange [sweep::order 3] 0 1] [lindex [sweep::order 3] end]
+} -result {{4 5} 3}
+
+test model-sweep-calibrate "reads are referred to the input by each cell's own line" -body {
+    lmap value [sweep::calibrate {1.872 2.0} {{1.2 0.96 0 0} {1.1 1.0 0 0}}] {format %.3f $value}
+} -result {0.700 0.900}
+
+test model-sweep-parameters "a garbled parameter line fails" -setup {
+    set path [makeFile "cell 0 1.2 0.96 0 4x0\n" params_garbled.txt]
+} -body {
+    sweep::parameters $path
+} -cleanup {
+    removeFile params_garbled.txt
+} -returnCodes error -match glob -result "*garbled line*"
+
+test model-sweep-statistics "mean and sigma of a known set, in either order" -body {
+    set first [sweep::statistics {1.0 3.0 5.0}]
+    set second [sweep::statistics {5.0 1.0 3.0}]
+    list [format %.4f [dict get $first sigma]] [dict get $first max] [dict get $second max] [dict get $second min]
+} -result {1.6330 5.0 5.0 1.0}
+
 cleanupTests
