@@ -366,3 +366,44 @@ own poly; and the 0.3 um lv dummy's diffusion vias crowded its gate via, so it i
 The first extraction also showed 2.85 fF from INBUS to the storage node, mostly from the long source
 and drain stubs of the 6.4 um switch side by side. The stubs are now short and at opposite ends, which
 gives 1.9 fF.
+
+## Model against the transistors (row model, attempt 1)
+
+The first model bench missed the row at tt with 3.32 mV. The test-mode captures ran one turn from
+whatever the cells held before, and the charge that each newly strobed cell brings to INBUS settles
+through the test gate in about 2 ns, while the cell before it samples 1 ns later. The captures also ran
+in one deck whose tolerance phases did nothing (see below), so the charge injection was integrated at
+reltol 1e-3 and came out 2.6 mV low. Each capture now runs in its own deck, every storage node starting
+at the level as after the turns that a tester runs first, at trapezoidal steps with reltol 2e-4 and
+chgtol 1e-14 (0.14 mV from a run at reltol 5e-5 and chgtol 1e-15).
+
+## Model against the transistors (row model, attempt 2)
+
+With two test levels at 0.737 and 0.913 V the model read 1.9 mV low at 0.95 V and 3.2 mV low on the
+last cell of the capture, because the read path compresses toward the top of the span and the line
+through two inner levels extrapolates it. The fit now takes three test levels, 0.70, 0.825 and 0.95 V.
+The one test read deck holds them in turn over the cells, and each cell's read offset is taken against
+the mean of its own group, because against a single line the bow of the read path put 1 mV into the
+offsets of the cells read at 0.825 V.
+
+## Model against the transistors (row model, attempt 3)
+
+The model's read settling took its time constant from the 63% point of OUT (9.5 ns at tt), which left
+1.6% of the step at 45 ns, and the model read 3.3 mV off at tt. OUT slews first and then settles
+fast, so the time constant is now taken through the 1% point (2.0 to 2.7 ns over the corners). The row
+is met at every corner with 2.25 to 2.43 mV. The worst cell is always the last one to sample before
+the stop, read at 0.95 V: with no cell tracking behind it, its charge injection depends on the source
+impedance of INBUS, which differs between the test gate and the signal gate by about 1 mV.
+
+## Read deck stopped at INBUS
+
+A read deck at chgtol 3e-13 stopped at ss_cold on "timestep too small" at INBUS, which is held by a
+50 ohm source while the cells are read. The read decks run at chgtol 1e-13 with trtol 15, which moves no
+read by more than 0.02 mV from chgtol 1e-13 alone and passes at every corner.
+
+## Tolerance phases have no effect
+
+An `option` command given between `stop` and `resume` leaves the resumed transient at the tolerances
+it started with (ngspice 45 here, shown by a small RC deck whose step count did not change between
+reltol 1e-2 and 1e-6 after the stop). The channel and pulse benches set their tight tolerances this
+way, so they run at their loose set throughout. The model bench sets its tolerances once a deck.
