@@ -372,7 +372,7 @@ gives 1.9 fF.
 The first model bench missed the row at tt with 3.32 mV. The test-mode captures ran one turn from
 whatever the cells held before, and the charge that each newly strobed cell brings to INBUS settles
 through the test gate in about 2 ns, while the cell before it samples 1 ns later. The captures also ran
-in one deck whose tolerance phases did nothing (see below), so the charge injection was integrated at
+in one deck whose tolerance phases never applied (see below), so the charge injection was integrated at
 reltol 1e-3 and came out 2.6 mV low. Each capture now runs in its own deck, every storage node starting
 at the level as after the turns that a tester runs first, at trapezoidal steps with reltol 2e-4 and
 chgtol 1e-14 (0.14 mV from a run at reltol 5e-5 and chgtol 1e-15).
@@ -401,9 +401,11 @@ A read deck at chgtol 3e-13 stopped at ss_cold on "timestep too small" at INBUS,
 50 ohm source while the cells are read. The read decks run at chgtol 1e-13 with trtol 15, which moves no
 read by more than 0.02 mV from chgtol 1e-13 alone and passes at every corner.
 
-## Tolerance phases have no effect
+## Tolerance phases started by the tran command
 
-An `option` command given between `stop` and `resume` leaves the resumed transient at the tolerances
-it started with (ngspice 45 here, shown by a small RC deck whose step count did not change between
-reltol 1e-2 and 1e-6 after the stop). The channel and pulse benches set their tight tolerances this
-way, so they run at their loose set throughout. The model bench sets its tolerances once a deck.
+An `option` command given between `stop` and `resume` left the resumed transient at its starting
+tolerances when the transient was started by a `tran` command in the control block (ngspice 45 here,
+shown by a small RC deck whose step count did not change between reltol 1e-2 and 1e-6 after the stop).
+Started from a `.tran` card by `run`, as the channel and pulse benches do, the same change takes effect
+(228 against 759 points in that deck). The first model capture deck used `tran`, so its tight phases
+never applied. The model bench now sets its tolerances once a deck.
