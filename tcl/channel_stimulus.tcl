@@ -2,6 +2,7 @@
 # writes benches/PLAN_stimulus.inc, or the file named second, from tcl/channel_plan.tcl (make stimulus)
 
 source [file join [file dirname [info script]] channel_plan.tcl]
+source [file join [file dirname [info script]] pwl.tcl]
 
 set plan [expr {$argc ? [lindex $argv 0] : "channel"}]
 channel::use $plan
@@ -10,24 +11,6 @@ set edge 50e-12
 
 # read controls pass through kit buffers, so slower source edges only save time steps
 set control_edge 300e-12
-
-proc ns {seconds} {
-    format %.4fn [expr {$seconds * 1e9}]
-}
-
-# pwl of a logic signal from a sorted list of {time level} changes, level 0 or 1
-proc logic_pwl {changes initial edge} {
-    set points [list 0 [expr {$initial ? "{vdd}" : 0}]]
-    set state $initial
-    foreach change $changes {
-        lassign $change time level
-        if {$level == $state} continue
-        lappend points [ns [expr {$time - $edge / 2}]] [expr {$state ? "{vdd}" : 0}]
-        lappend points [ns [expr {$time + $edge / 2}]] [expr {$level ? "{vdd}" : 0}]
-        set state $level
-    }
-    return $points
-}
 
 # pwl of an analog level from {time volts} corners, each held until the next
 proc level_pwl {corners} {
@@ -44,15 +27,6 @@ proc level_pwl {corners} {
         set last $volts
     }
     return $points
-}
-
-proc card {name plus minus points} {
-    set lines [list "$name $plus $minus pwl("]
-    foreach {time value} $points {
-        lappend lines "+ $time $value"
-    }
-    lappend lines "+ )"
-    join $lines \n
 }
 
 set clock {}

@@ -3,6 +3,7 @@
 # model against a separate normal-mode transistor readback
 
 source [file join [file dirname [info script]] model_fit.tcl]
+source [file join [file dirname [info script]] pwl.tcl]
 
 namespace eval model {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -41,20 +42,12 @@ namespace eval model {
     variable edge 0.05
 }
 
-proc model::ns {t} { format %.4fn $t }
+# seconds from ns, the unit of the timelines above
+proc model::seconds {t} { expr {$t * 1e-9} }
 
-# pwl of a logic signal from {time level} changes, edges centred on the change
-proc model::logic_pwl {changes initial edge} {
-    set points [list 0 [expr {$initial ? "{vdd}" : 0}]]
-    set state $initial
-    foreach change $changes {
-        lassign $change t level
-        if {$level == $state} continue
-        lappend points [ns [expr {$t - $edge / 2}]] [expr {$state ? "{vdd}" : 0}]
-        lappend points [ns [expr {$t + $edge / 2}]] [expr {$level ? "{vdd}" : 0}]
-        set state $level
-    }
-    return $points
+# {time level} changes in ns, as seconds
+proc model::changes {list} {
+    lmap change $list {list [seconds [lindex $change 0]] [lindex $change 1]}
 }
 
 # pwl of a level from {time volts} steps
@@ -64,19 +57,10 @@ proc model::level_pwl {steps} {
     set last [lindex $steps 0 1]
     foreach step [lrange $steps 1 end] {
         lassign $step t volts
-        lappend points [ns [expr {$t - $edge / 2}]] [format %.4f $last] [ns [expr {$t + $edge / 2}]] [format %.4f $volts]
+        lappend points [ns [seconds [expr {$t - $edge / 2}]]] [format %.4f $last] [ns [seconds [expr {$t + $edge / 2}]]] [format %.4f $volts]
         set last $volts
     }
     return $points
-}
-
-proc model::card {name plus points} {
-    set lines [list "$name $plus 0 pwl("]
-    foreach {t value} $points {
-        lappend lines "+ $t $value"
-    }
-    lappend lines "+ )"
-    join $lines \n
 }
 
 proc model::head {title} {
@@ -137,7 +121,7 @@ proc model::capture_deck {path stores mode level hold} {
 
     set lines [list [head "model bench: one capture of every cell"]]
     lappend lines "vdd vdd 0 {vdd}" "vhv vddhv 0 {vddhv}"
-    lappend lines [card vin in_source [level_pwl $input]] "rin in_source in 50"
+    lappend lines [card vin in_source 0 [level_pwl $input]] "rin in_source in 50"
     lappend lines "vvtest vtest_source 0 [expr {$test ? $level : [lindex [normal_levels] 0]}]" "rvtest vtest_source vtest 50"
     lappend lines "vtest test_source 0 [expr {$test ? "{vdd}" : 0}]" "xbuf_test test test_source vdd 0 sg13g2_buf_4"
     lappend lines "xmux in vtest test inbus vdd vddhv 0 lwb_inmux"
@@ -145,7 +129,7 @@ proc model::capture_deck {path stores mode level hold} {
     # strobes through the ring's own drivers, their inputs from kit inverters
     for {set k 0} {$k < $cells} {incr k} {
         set rise [expr {$strobe_start + $k}]
-        lappend lines [card vp$k p$k [logic_pwl [list [list $rise 1] [list [expr {$rise + 2}] 0]] 0 $edge]]
+        lappend lines [card vp$k p$k 0 [logic_pwl [changes [list [list $rise 1] [list [expr {$rise + 2}] 0]]] 0 [seconds $edge]]]
         lappend lines "xdx$k x$k p$k vdd 0 sg13g2_inv_1" "xdq$k q$k x$k vdd 0 sg13g2_inv_1"
         lappend lines "xdrv$k x$k q$k strb$k strbb$k vdd 0 lwb_ring_driver"
     }
@@ -159,7 +143,7 @@ proc model::capture_deck {path stores mode level hold} {
 
     set saved [concat v(in) v(vtest) v(inbus) [lmap store $stores {string cat v( $store )}]]
     lappend lines ".save $saved" ".option $capture_options klu"
-    lappend lines ".control" "tran 10p [ns $stop] 0 2n" "let steps = length(time)" "print steps"
+    lappend lines ".control" "tran 10p [ns [seconds $stop]] 0 2n" "let steps = length(time)" "print steps"
     lappend lines "set wr_singlescale" "set wr_vecnames" "wrdata [file rootname [file tail $path]].txt $saved" ".endc" ".end"
     write $path [join $lines \n]
     return $stop
@@ -197,10 +181,10 @@ proc model::read_deck {path stores levels} {
     set lines [list [head "model bench: sixteen held cells read in turn"]]
     lappend lines "vdd vdd 0 {vdd}" "vhv vddhv 0 {vddhv}"
     lappend lines "vinbus inbus_source 0 $read_bus_level" "rinbus inbus_source inbus 50"
-    lappend lines [card vren ren_source [logic_pwl $enable 0 0.3]] "xbuf_ren ren ren_source vdd 0 sg13g2_buf_4"
-    lappend lines [card vpre pre_source [logic_pwl $precharge 1 0.3]] "xbuf_pre pre pre_source vdd 0 sg13g2_buf_4"
+    lappend lines [card vren ren_source 0 [logic_pwl [changes $enable] 0 0.3e-9]] "xbuf_ren ren ren_source vdd 0 sg13g2_buf_4"
+    lappend lines [card vpre pre_source 0 [logic_pwl [changes $precharge] 1 0.3e-9]] "xbuf_pre pre pre_source vdd 0 sg13g2_buf_4"
     for {set bit 0} {$bit < 4} {incr bit} {
-        lappend lines [card vraddr$bit raddr${bit}_source [logic_pwl [lindex $address $bit] 0 0.3]]
+        lappend lines [card vraddr$bit raddr${bit}_source 0 [logic_pwl [changes [lindex $address $bit]] 0 0.3e-9]]
         lappend lines "xbuf_raddr$bit raddr$bit raddr${bit}_source vdd 0 sg13g2_buf_4"
     }
     lappend lines "xarr inbus [lrepeat $cells 0] [lrepeat $cells vdd] [bus rselb] rbus vdd vddhv 0 lwb_array"
@@ -217,7 +201,7 @@ proc model::read_deck {path stores levels} {
     # its cpu, and the offset is the same in every read deck. chgtol 3e-13 stopped on a timestep
     # error at inbus at ss_cold.
     lappend lines ".save v(out)" ".option method=gear reltol=1e-3 chgtol=1e-13 trtol=15 klu"
-    lappend lines ".control" "tran 0.1n [ns $stop] 0 5n" "let steps = length(time)" "print steps"
+    lappend lines ".control" "tran 0.1n [ns [seconds $stop]] 0 5n" "let steps = length(time)" "print steps"
     lappend lines "set wr_singlescale" "set wr_vecnames" "wrdata [file rootname [file tail $path]].txt v(out)" ".endc" ".end"
     write $path [join $lines \n]
 }
@@ -235,13 +219,13 @@ proc model::timing_deck {path} {
     lappend lines "vclkp clkp_source 0 pulse(0 {vdd} 0.975n 50p 50p 950p 2n)"
     lappend lines "vclkn clkn_source 0 pulse({vdd} 0 0.975n 50p 50p 950p 2n)"
     lappend lines "vrstb rstb_source 0 pwl(0 {vdd} 4.4n {vdd} 4.45n 0 5.4n 0 5.45n {vdd})"
-    lappend lines "vrun run_source 0 pwl(0 0 [ns $run_rise] 0 [ns [expr {$run_rise + 0.05}]] {vdd} [ns $run_fall] {vdd} [ns [expr {$run_fall + 0.05}]] 0)"
+    lappend lines "vrun run_source 0 pwl([join [logic_pwl [changes [list [list $run_rise 1] [list $run_fall 0]]] 0 [seconds $edge]]])"
     set saved [concat v(clkp) [lmap node [bus strb] {string cat v( $node )}] [lmap node [bus strbb] {string cat v( $node )}]]
     lappend lines ".save $saved"
 
     # timing only: gear at reltol 1e-3 keeps every offset within a few ps of the pointer deck's setting
     lappend lines ".option method=gear reltol=1e-3 chgtol=1e-13 klu"
-    lappend lines ".control" "tran 5p [ns $timing_stop] 0 500p uic" "let steps = length(time)" "print steps"
+    lappend lines ".control" "tran 5p [ns [seconds $timing_stop]] 0 500p uic" "let steps = length(time)" "print steps"
     lappend lines "set wr_singlescale" "set wr_vecnames" "wrdata timing.txt $saved" ".endc" ".end"
     write $path [join $lines \n]
 }
@@ -344,13 +328,18 @@ proc model::run {} {
     }
     write_parameters lwb_params.txt $env(SIGNOFF_CORNER) $precharge $settle $parameters
 
-    # the model on the normal-mode captures
-    set plan_file model_captures.txt
-    write $plan_file [join [lmap level $normal_levels {format "normal %.4f" $level}] \n]
+    # the model at the normal-mode levels, which its testbench spaces evenly over the span
     set sources [list [file join $root model lwb_channel_model.sv] [file join $root model lwb_channel_model_tb.sv]]
     if {[catch {exec iverilog -g2012 -o model_tb {*}$sources 2>@1} message]} { error "iverilog failed: $message" }
-    if {[catch {exec vvp -n model_tb +lwb_params=lwb_params.txt +captures=$plan_file > model_reads.txt 2>@1} message]} {
+    if {[catch {exec vvp -n model_tb +lwb_params=lwb_params.txt +levels=[llength $normal_levels] > model_reads.txt 2>@1} message]} {
         error "the model run failed: $message"
+    }
+    set handle [open model_reads.txt]
+    set modelled_levels [lmap {- - level} [regexp -all -inline -line {^level (\d+) (\S+)$} [read $handle]] {set level}]
+    close $handle
+    if {[llength $modelled_levels] != [llength $normal_levels]} { error "the model ran [llength $modelled_levels] levels" }
+    foreach modelled $modelled_levels level $normal_levels {
+        if {abs($modelled - $level) > 1e-6} { error "the model ran $modelled V where the transistors ran $level V" }
     }
     set modelled [dict values [read_model model_reads.txt]]
     lassign [compare $modelled [lrange $reads 1 end]] error_mv capture cell

@@ -183,7 +183,7 @@ proc sweep::main {parameters folder doc} {
 
     set cells [parameters $parameters]
     file mkdir $folder
-    set sources [list [file join $root model lwb_channel_model.sv] [file join $root model lwb_channel_sweep_tb.sv]]
+    set sources [list [file join $root model lwb_channel_model.sv] [file join $root model lwb_channel_model_tb.sv]]
     set linear_file [file join $folder linearity.txt]
     set pulse_file [file join $folder pulses.txt]
     set start [clock milliseconds]

@@ -185,19 +185,16 @@ test model-parameters "the model reads the parameter file it is given" -setup {
 } -body {
     set cells {}
     for {set k 0} {$k < 16} {incr k} { lappend cells [list [expr {1.2 + 0.001 * $k}] 0.96 0.0 450.0] }
-    model::write_parameters [file join $folder params.txt] tt 2.0 5e-9 $cells
-    set handle [open [file join $folder captures.txt] w]
-    puts $handle "normal 0.800"
-    close $handle
+    model::write_parameters [file join $folder params.txt] tt 2.0 2e-9 $cells
     exec iverilog -g2012 -o [file join $folder model_tb] [file join $root model lwb_channel_model.sv] \
         [file join $root model lwb_channel_model_tb.sv]
     exec vvp -n [file join $folder model_tb] +lwb_params=[file join $folder params.txt] \
-        +captures=[file join $folder captures.txt] > [file join $folder reads.txt]
+        +levels=3 > [file join $folder reads.txt]
     set reads [dict get [model::read_model [file join $folder reads.txt]] 0]
     list [format %.4f [lindex $reads 0]] [format %.4f [lindex $reads 15]]
 } -cleanup {
     file delete -force $folder
-} -result {1.9680 1.9830}
+} -result {1.8720 1.8870}
 
 # sweep measurements
 source [file join $root tcl model_sweep.tcl]
