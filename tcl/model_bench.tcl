@@ -197,9 +197,9 @@ proc model::read_deck {path stores levels} {
         lappend lines [format ".ic v(%s)=%.6f" $store $level]
     }
 
-    # chgtol 1e-13 and trtol 15 move no read by more than 0.15 mv against reltol 1e-4 at tt, at 45% of
-    # its cpu, and the offset is the same in every read deck. chgtol 3e-13 stopped on a timestep
-    # error at inbus at ss_cold.
+    # chgtol 1e-13 and trtol 15 keep every read within 0.15 mv of a run at reltol 1e-4 at tt, at a
+    # third of its cpu, and the offset is the same in every read deck. chgtol 3e-13 stopped on a
+    # timestep error at inbus at ss_cold.
     lappend lines ".save v(out)" ".option method=gear reltol=1e-3 chgtol=1e-13 trtol=15 klu"
     lappend lines ".control" "tran 0.1n [ns [seconds $stop]] 0 5n" "let steps = length(time)" "print steps"
     lappend lines "set wr_singlescale" "set wr_vecnames" "wrdata [file rootname [file tail $path]].txt v(out)" ".endc" ".end"
@@ -208,6 +208,7 @@ proc model::read_deck {path stores levels} {
 
 proc model::timing_deck {path} {
     variable root
+    variable edge
     variable run_rise
     variable run_edges
     variable timing_stop
@@ -223,7 +224,8 @@ proc model::timing_deck {path} {
     set saved [concat v(clkp) [lmap node [bus strb] {string cat v( $node )}] [lmap node [bus strbb] {string cat v( $node )}]]
     lappend lines ".save $saved"
 
-    # timing only: gear at reltol 1e-3 keeps every offset within a few ps of the pointer deck's setting
+    # timing only: a 500 ps maximum step moves no offset by 0.4 ps against 100 ps, where reltol 2e-3
+    # moved them by up to 60 ps
     lappend lines ".option method=gear reltol=1e-3 chgtol=1e-13 klu"
     lappend lines ".control" "tran 5p [ns [seconds $timing_stop]] 0 500p uic" "let steps = length(time)" "print steps"
     lappend lines "set wr_singlescale" "set wr_vecnames" "wrdata timing.txt $saved" ".endc" ".end"
@@ -282,7 +284,7 @@ proc model::run {} {
     foreach capture $captures {
         lassign $capture mode level
         set hold [expr {$index == [llength $captures] - 1}]
-        set stop [capture_deck model_capture_$index.sp $stores $mode $level $hold]
+        capture_deck model_capture_$index.sp $stores $mode $level $hold
         incr steps [simulate $folder model_capture_$index.sp]
         set data [waves::load model_capture_$index.txt]
         lappend snapshots [lmap store $stores {value_at $data v($store) [expr {$snapshot_at * 1e-9}]}]
