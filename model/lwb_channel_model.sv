@@ -21,8 +21,8 @@ module lwb_channel_model (
     real gain [CELLS];
     real droop_v_per_s [CELLS];
     real offset_ps [CELLS];
-    real precharge_v = 1.920;
-    real settle_ps = 4000.0;
+    real precharge_v = 2.012;
+    real settle_ps = 2500.0;
     real update_ps = 500.0;
 
     // held state of each cell
@@ -45,10 +45,10 @@ module lwb_channel_model (
     initial begin
         string path;
         for (int i = 0; i < CELLS; i++) begin
-            pedestal_v[i] = 1.177;
-            gain[i] = 0.985;
-            droop_v_per_s[i] = 0.0;
-            offset_ps[i] = 450.0;
+            pedestal_v[i] = 1.2005;
+            gain[i] = 0.980;
+            droop_v_per_s[i] = 177.0;
+            offset_ps[i] = 438.0;
             sample_v[i] = 0.825;
             sample_time_ps[i] = 0.0;
             fall_edge[i] = -1;
@@ -112,7 +112,9 @@ module lwb_channel_model (
         end
 
     // ring, on both clock edges
-    // run is retimed on every edge, and a strobe rises one edge after the retimed run has enabled it
+    // run is retimed on every edge. the first edge that sees the retimed run high moves the start
+    // latch into the ring, every later one launches the next strobe, and a strobe falls two edges
+    // after the edge that launched it
     always @(clkp) begin
         logic enable;
         if ((clkp === 1'b0 || clkp === 1'b1) && (clock_before === 1'b0 || clock_before === 1'b1)) begin
