@@ -157,7 +157,31 @@ window in which the readout bench judges every cell. The oldest sample sits in c
 
 ## Test sequencer
 
-@SEQUENCER@
+rtl/lwb_sequencer.sv is synthesisable SystemVerilog that runs one capture and read-out of the channel
+for each start pulse, from the 500 MHz clock and a copy of it a quarter period later. It passes the
+clock to CLKP and CLKN through a latch-based clock gate of its own (the kit's sg13g2_lgcp_1 after
+synthesis), loads the ring with RSTB after four edges, launches RUN a quarter period from the clock
+edges, stops after the programmed count on the chosen half period, holds CLKP low through the 16 read
+slots, steps RADDR with PRE and REN at 20 MS/s, and compares the POS read after the stop with the one
+its settings give. Its settings are taken when start is sampled.
+
+| Setting | Bits | Effect |
+|---|---|---|
+| test_mode | 1 | TEST high for the capture: the cells sample VTEST |
+| level_high | 1 | the injection level select given to the tester (LEVEL) |
+| stop_count | 8 | whole clock periods S from RUN rising to RUN falling, at least 1 |
+| stop_phase | 1 | RUN falls half a period later (P), so that POS = (2S + P - 2) mod 16 reaches all 16 cells |
+| read_clock | 1 | one clock period passes the gate 40 ns into every read slot |
+
+| Status | Bits | Content |
+|---|---|---|
+| busy, done | 1, 1 | a sequence is running, the last one has ended |
+| pos_expected | 4 | (2S + P - 2) mod 16 |
+| pos_read | 4 | POS read before the first slot |
+| pos_error | 1 | the two differ |
+
+A sequence lasts (409 + S) clock periods, 866 ns at S = 24. The README lists every port and register,
+and doc/sequencer.md the timeline cycle by cycle. @SEQFIGURES@
 
 ## Model
 
