@@ -58,8 +58,11 @@ ac dec 100 1meg 100g
 wrdata bandwidth.txt v(xarr.x15.store)
 let gain = db(v(xarr.x15.store) / v(xarr.x15.store)[0])
 meas ac f3db when gain=-3
-let f3db_mhz = f3db / 1e6
+
+* the corner is taken under the low-frequency level, so a path that has lost its level at 1 mhz
+* (a dead input gate) would still show one; it gives no bandwidth instead
 let lf_gain = mag(v(xarr.x15.store)[0])
+let f3db_mhz = f3db / 1e6 * (lf_gain gt 0.9)
 print f3db_mhz
 print lf_gain
 rusage time
