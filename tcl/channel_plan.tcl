@@ -16,11 +16,12 @@ namespace eval channel {
     variable lag 1e-9
 
     # tolerances: tight over the last turn of writes and the stop of a pass, loose elsewhere.
-    # the loose set damps the trapezoidal steps (xmu 0.3), because undamped steps of that size ring
-    # into the held levels by up to 3 mv.
+    # the loose set damps the trapezoidal steps (xmu 0.4), because undamped steps of that size ring
+    # into the held levels by up to 3 mv. under d_cosim the damping of xmu 0.3 stopped the bench on
+    # time steps of 1e-20 s at ss_cold and sf_cold, and 0.4 runs every corner.
     variable tolerances {
         tight {reltol=2e-4 chgtol=1e-14 xmu=0.5}
-        loose {reltol=1e-3 chgtol=1e-13 xmu=0.3}
+        loose {reltol=1e-3 chgtol=1e-13 xmu=0.4}
     }
 
     # plans whose benches read the cells back and run in phases of tolerance

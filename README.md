@@ -131,11 +131,48 @@ leave out:
 | supply_order | supply_order.orders_ok, safe state until VDD is up in three supply orders | at least 3 | tt, ss_cold, sf_cold |
 | supply_current | supply_order.ihv_ratio, worst 50 ns mean of VDDHV current over its quiescent value | at most 1.5 | tt, ss_cold, sf_cold |
 | input_range | overrange.abs_max_v, absolute maximum on IN and VTEST | at least 0.95 V | ff_hot at VDD 1.08 V |
+| run_margin | channel.run_margin_ps, RUN at the retiming latches from the nearest retiming edge, sequencer launch | at least 200 ps | every corner |
 
-Two planted faults are [[fault]] entries, each applied by signoff to a copy of the project:
-tests/faults/ota_short_nulling_resistor.patch (the OTA's nulling resistor 1 um long instead of 8 um,
-caught by the stability row) and tests/faults/follower_well_on_vddhv.patch (every follower's n-well
-strapped to VDDHV in the layout, caught by LVS).
+The sequencer's bench and flow are command benches with no corner of their own (rows logic_bench,
+logic_reset and flow_* at tt). The model bench runs at every corner.
+
+Four planted faults are [[fault]] entries, each applied by signoff to a copy of the project:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| fault_circuit | tests/faults/ota_short_nulling_resistor.patch: the OTA's nulling resistor 1 um long instead of 8 um | stability row |
+| fault_circuit_model | tests/faults/mux_gate_drive_on_vdd.patch: the pull-up of the input mux's signal-gate driver on VDD instead of VDDHV, so normal mode loses its input and test mode keeps it | bandwidth row at every corner (seconds); the model row moves from 2.3 to 2.4 mV to 12 to 86 mV |
+| layout (lwb_array.toml) | tests/faults/follower_well_on_vddhv.patch: every follower's n-well strapped to VDDHV in the layout | LVS |
+| fault_logic | tests/faults/stop_phase_ignored.patch: the sequencer launches RUN from run_rise alone, so only even stop counts are reached | logic_bench row (98 failures) |
+
+The model fault names the bandwidth row because the model row would cost about 10 CPU-minutes over
+its four corners. Under it the bandwidth bench finds the path's level at 1 MHz down to 0.008 to 0.07
+at three corners, where a corner taken under that level would still read 964 to 2 502 MHz, so the
+bench gives no bandwidth to a path that has lost a tenth of its level (0 MHz at tt, ss_cold and
+sf_cold, 55 MHz at ff_hot, `signoff sim` of the patched copy). The model row's figures under the fault
+come from `signoff sim` of the model bench on a patched copy (tt, ss_cold, ff_hot, sf_cold).
+
+## Model
+
+model/lwb_channel_model.sv is a real-number model of the channel for a chip's simulations. Its ports
+are the channel's pins, with IN, VTEST and OUT as reals. The ring, RUN's retiming, the stop and POS
+follow the transistors cycle by cycle. Each cell holds pedestal + gain x v(t_sample) - droop x t_hold,
+where t_sample is its strobe's falling edge plus its own offset, and OUT goes to the precharge level
+while PRE is high and settles toward the addressed cell through the read path's time constant while
+REN is high. The parameters are read from the file named by `+lwb_params=PATH`; without it the model
+uses nominal tt values typed into it.
+
+The model bench (tcl/model_bench.tcl, a command bench over every leaf block) runs eleven decks at the
+corner through the netlists that signoff supplies: captures of the input mux and array strobed by the
+ring's own drivers at three test-mode levels (0.70, 0.825 and 0.95 V), the reads of those cells, a
+500 ns hold for the droop, and one turn of the pointer for each cell's sampling offset. Pedestal and
+gain come from the test-mode data alone. It writes the parameter file into its run folder (it is not
+committed, because the parameters come from the same run that judges them), runs the model in Icarus
+on three separate normal-mode captures and reads at the same levels, and prints error_mv, the worst
+difference over the 16 cells and three levels. `make model-sweep` runs the model bench at tt and then
+the records too long for CI through the model: 101 levels over the span and 1 000 SiPM-like pulses at
+random phases and stop positions (doc/model_sweep.md, with its plots).
+
 
 ## Results
 

@@ -185,7 +185,27 @@ and doc/sequencer.md the timeline cycle by cycle. @SEQFIGURES@
 
 ## Model
 
-@MODEL@
+model/lwb_channel_model.sv is a real-number SystemVerilog model of the channel for a chip's
+simulations, with IN, VTEST and OUT as reals and the digital pins as logic. The ring, RUN's retiming,
+the stop and POS follow the transistors cycle by cycle. Cell i reads back
+
+    OUT = pedestal_i + gain_i x v(t_sample,i) - droop_i x (t - t_sample,i)
+
+where t_sample,i is the fall of its strobe plus the cell's own sampling offset. OUT goes to the
+precharge level while PRE is high and settles toward the addressed cell through the read path's time
+constant while REN is high. The parameters come from a file named by `+lwb_params=PATH`, which the
+model bench writes from block simulations at the corner: test-mode captures and reads at 0.70, 0.825
+and 0.95 V (pedestal and gain of every cell), a 500 ns hold (droop) and one turn of the pointer
+(offsets). Without the file the model uses nominal tt values.
+
+@MODELTABLE@
+
+The model's transfer is linear by construction, so its long records show the spread between cells,
+the droop over the reads and the timing of a 1 GS/s record, and not the transistor INL, which the inl
+row judges. `make model-sweep` ran 101 levels and 1 000 SiPM-like pulses at random phases and stop
+positions through it (doc/model_sweep.md): the cells spread 1.65 mV before their own calibration and
+0.14 mV after it, and a pulse's onset is found within -88 to +122 ps (sigma 74 ps) by interpolating
+between two samples, the error of a 1 GS/s record of a 1 ns edge.
 
 ## Layout
 
@@ -203,4 +223,40 @@ with every hv device from the generator.
 
 ## Typical curves
 
-@CURVES@
+Every curve below was redrawn by `make plots` or `make model-sweep` from the run it names.
+
+![pulse read back](pulse_readback.png)
+
+A SiPM-like pulse (1 ns rise from 0.70 to 0.95 V, 4 ns fall) from 50 ohm, sampled at 1 GS/s, stopped
+10 ns after its onset and read back oldest cell first (`make pulse`, tt, extracted array, controls
+from the test sequencer).
+
+![read slots](readout_slots.png)
+
+OUT through the 16 read slots of the same run.
+
+![inl residual](inl_residual.png)
+
+Readback residuals of one cell after its gain and offset fit, 7 levels taken in a scrambled order
+(inl bench, tt, extracted array).
+
+![bandwidth](bandwidth.png)
+
+Transfer from the 50 ohm source to the far cell at 0.70 V with its neighbour tracking (bandwidth
+bench, tt, extracted array).
+
+![noise spectrum](noise_spectrum.png)
+
+Input-referred noise density of the read path (.noise at OUT over the channel gain) beside the kT/C
+part (noise bench, tt, extracted array). It is an estimate, because ngspice has no periodic noise
+analysis and its devices are silent in a transient.
+
+![droop](droop.png)
+
+Change of two held cells over 500 ns of hold, at tt and ff_hot (droop bench, extracted array).
+
+![model linearity](model_linearity.png)
+
+![model pulse timing](model_pulse_timing.png)
+
+The model's records (`make model-sweep`, parameters from the model bench at tt).

@@ -468,3 +468,47 @@ shown by a small RC deck whose step count did not change between reltol 1e-2 and
 Started from a `.tran` card by `run`, as the channel and pulse benches do, the same change takes effect
 (228 against 759 points in that deck). The first model capture deck used `tran`, so its tight phases
 never applied. The model bench now sets its tolerances once a deck.
+
+## Time steps of the channel bench doubled under d_cosim
+
+The first channel bench driven by the sequencer through d_cosim took 2 500 steps for the first 40 ns
+against 1 270 with PWL controls, 2.0 times, and the same with the clock from a PWL source and only the
+other controls from d_cosim. ngspice lowers trtol from 7 to 1 in any deck with A devices ("Reducing
+trtol to 1 for xspice 'A' devices"), which shortens every step. The bridges carry logic only, so the
+channel, pulse and power decks set `xtrtol=7`, the value every other bench runs at: 1 217 steps for the
+same 40 ns.
+
+## Sequencer events in the past of a long step
+
+With d_cosim's delay at 1 ns, a loose time step of several ns that passed one of the sequencer's read
+slot events made d_cosim truncate a step that ngspice had taken, and the Icarus side printed "time
+reversal" three times in a run, which voids it. A delay of 12 ns, longer than any step, ran the logic
+12 ns ahead of the bench, and the sequencer then took POS 8.5 ns after RUN fell in its own time, before
+the channel had stopped (pos_read 14 against 3), and a read slot event of that run also stopped on a
+time step of 1e-20 s. The delay is back at 1 ns, and a PWL source on its own resistor puts a time mark
+10 ps before each output that follows a quiet stretch, which costs about 1 100 steps a corner.
+
+## Channel bench stopped on time steps of 1e-20 s under d_cosim (attempts 1 to 6)
+
+With the sequencer driving the channel through d_cosim, the channel bench stopped at ss_cold and
+sf_cold on "timestep too small" (1.25e-20 s, an eighth of ngspice's smallest step at a 10 ns maximum)
+during the loose capture of the test_high pass (2.66 us), once at "node clkp" and once with no cause
+given. ngspice then restarted the transient, d_cosim could not reuse its Icarus image, and the run hung
+with its threads waiting on each other until it was killed. The same loose set (damped trapezoidal
+steps, xmu 0.3, reltol 1e-3, chgtol 1e-13) ran every corner with PWL controls. Runs of the same
+netlist to the end, at ss_cold and sf_cold:
+
+| Attempt | Loose set | ss_cold | sf_cold |
+|---|---|---|---|
+| 1 | the CI run's (xmu 0.3) | stopped at 2.668 us | stopped at 2.663 us |
+| 2 | no POS bridge into d_cosim | stopped at 2.663 us (node clkp) | |
+| 3 | POS bridge with a window of 0.3 to 0.7 VDD | stopped at 2.668 us | |
+| 4 | trtol 1 (XSPICE's own) | | stopped at 2.717 us (node in) |
+| 5 | chgtol 1e-14 | ran, 14 777 steps | stopped at 4.225 us |
+| 6 | undamped (xmu 0.5) | ran, 15 cells | ran, 0 cells: the reads ring for 41 to 43 ns |
+| 7 | gear throughout | stopped at 13.6 ns | |
+| 8 | xmu 0.4 | ran, 16 cells, 10 386 steps | ran, 16 cells, 10 535 steps |
+
+The loose set is now xmu 0.4. The cause of the collapse was not found: every failure was a Newton
+iteration that did not converge at any step size at one time point, in a stretch of the run where
+nothing else happens, which points at the bridges' outputs rather than at a device.
