@@ -184,7 +184,8 @@ found R6 to R9.
        benches keep the 500 MHz clock inside d_cosim, where its events add no time points. XSPICE also
        cuts trtol from 7 to 1 in a deck with A devices, which doubled the steps of a capture; the decks
        set xtrtol back to 7, as every other bench runs.
-     - channel bench: held_read_steps_per_ns (RESULT_STEPS) and its CPU in the README's bench table
+     - channel bench: held_read_steps_per_ns, 0.83 to 0.89 at the four corners against 2.9 to 3.0
+       for the readout bench, and 10 400 to 10 900 steps a corner; its CPU in the README's bench table
    * - R2
      - RUN launched at a clock edge reaches the ring's retiming latches within tens of ps of the PH1
        and PH2 edges that sample it, and those edges move about 70 ps between ff_hot and ss_cold: the
@@ -193,8 +194,8 @@ found R6 to R9.
      - The sequencer launches RUN from clk_run, a copy of the clock a quarter period later, on its
        rising edge or, with the stop-phase bit set, on its falling edge. The flow times clk_run as a
        second clock with that offset.
-     - channel bench: run_margin_ps at every corner (RESULT_MARGIN), at least 200 ps, over both
-       phases of the stop; sequencer bench over the 16 stop positions; flow slack
+     - row run_margin: channel.run_margin_ps at least 200 ps at every corner, over both phases of the
+       stop (446 to 478 ps); sequencer bench over the 16 stop positions; flow slack at both corners
    * - R3
      - Droop is judged at VDD 1.32 V at ff_hot, where the off PMOS has 0.24 V more reverse bias than at
        1.08 V.

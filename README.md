@@ -176,13 +176,15 @@ random phases and stop positions (doc/model_sweep.md, with its plots).
 
 ## Results
 
-The figures below come from a run of `.ci/run` in a fresh clone on this machine (8 cores), which ran
-`signoff run` on both configurations. An earlier run of the same design gave the same figures except
-mismatch_read, whose readout bench then ran trapezoidal steps and stopped in one sample (doc/failures.md). Every bench that holds the array simulates its extracted netlist
-(Magic, capacitance only) with the other blocks as schematics, so bandwidth, droop and every row below
-on the array are extracted figures. The schematic columns of bandwidth and droop are `signoff sim
---schematic` runs of the same benches on the same commit, without wire loads, which left the array's
-schematic with the layout. No figure comes from the model.
+The figures below come from the final run of `.ci/run` in a fresh clone on this machine (8 cores),
+which ran `signoff run` on both configurations: SIGNOFF OPEN on lwb_array (the storage row) and
+SIGNOFF PASS on lynwavebuffer, with every row of the specification run and met there. Every bench that
+holds the array simulates its extracted netlist (Magic, capacitance only) with the other blocks as
+schematics, so bandwidth, droop and every row below on the array are extracted figures, although
+signoff's table calls them "met on the schematic". The schematic columns of bandwidth and droop are
+`signoff sim --schematic` runs of the same benches on an earlier commit of the same circuits, without
+wire loads. The model row compares the model with those extracted transistor runs; the logic and flow
+rows come from Icarus and from the routed sequencer.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | Status |
 |---|---|---|---|---|---|---|
@@ -196,85 +198,108 @@ schematic with the layout. No figure comes from the model.
 | noise, kT/C plus .noise estimate (mV rms) | at most 0.8 | 0.48 | 0.42 | 0.56 | 0.44 | met |
 | droop over 500 ns (mV), extracted | at most 5 | 0.086 | 0.020 | 0.262 | 0.122 | met |
 | droop, schematic (mV) | | 0.104 | 0.023 | 0.360 | 0.147 | |
-| power while sampling, both supplies (mW) | at most 3.5 | 1.80 | | | | met |
+| power while sampling, both supplies (mW) | at most 3.5 | 1.84 | | | | met |
 | stability, worst phase margin over three read levels (deg) | at least 60 | 74.7 | 75.7 | 72.8 | 74.7 | met |
 | startup, bias settled after 90% of VDDHV (us) | at most 2 | 0.65 | 0.83 | 0.49 | 0.64 | met |
+| model, model against the transistors (mV) | at most 3 | 2.39 | 2.43 | 2.25 | 2.39 | met |
+| logic_bench, sequencer failures around the model | at most 0 | 0 of 2 178 checks | | | | met |
+| logic_reset, sequencer outputs unknown after reset | at most 0 | 0 | | | | met |
+| flow_routed, route violations | at most 0 | 0 | | | | met |
+| flow_slack_slow, worst slack at the slow corner, 5% derate (ns) | at least 0 | +0.044 | | | | met |
+| flow_slack_fast, worst slack at the fast corner, 5% derate (ns) | at least 0 | +0.163 | | | | met |
+| rate_2gsps (stretch), whole channel at 2 GS/s | at least 16 | 16 | | | | met |
 | clock_1ns, ring from a 1 ns clock | at least 16 | 16 | 16 | 16 | 16 | met |
+| run_margin, RUN from the retiming edges (ps) | at least 200 | 469 | 446 | 478 | 464 | met |
 | supply_order, three supply orders | at least 3 | 3 | 3 | | 3 | met |
 | supply_current, VDDHV over quiescent, worst 50 ns | at most 1.5 | 1.25 | 1.21 | | 1.42 | met |
 | input_range, absolute maximum on IN and VTEST at VDD 1.08 V (V) | at least 0.95 | | | 0.998 | | met |
 | storage, node capacitance of every cell (fF), lwb_array | at most 126 | 117.5 | 127.4 | 107.8 | 117.6 | pending |
-| model, logic and flow rows | | | | | | not built, pending |
 
-The array passes DRC with zero errors and matches its schematic in LVS (7 600 um2), and both planted
-faults are caught. The channel's read gain from IN to OUT is 0.983 to 0.990 at tt and 0.961 to 1.015
-over the corners, against a window of 0.80 to 1.05, and its ramp pass rises 14.2 to 17.6 mV a cell
-against 15.6 +- 5 mV. Power splits into 0.53 mW from VDD and 1.27 mW from VDDHV at tt. Under mismatch at
-ss_cold the sampling instants stay 971 to 1030 ps apart, the follower offsets spread over 13 to 27 mV
-within one sample, and every read lies within 14.8 mV of the line through its level's median. The loop
-gain crosses unity at 63 to 106 MHz. The noise figure is an estimate, because ngspice has no periodic
-noise analysis and its devices are silent in a transient. The droop figures are small but real (they
-hold at reltol 1e-6), so the bench lists droop_mv under `as_printed` to keep signoff from reading it as
-a unit slip. The supply_current figure is the worst 50 ns mean, because every precharge and select
-edge of a normal read already draws 1.9 times the quiescent current for a few ns. The instantaneous
-peak on the way up is 2.5 times at tt and 3.3 times at sf_cold.
+The array passes DRC with zero errors and matches its schematic in LVS (7 600 um2), and all four
+planted faults are caught. The channel's read gain from IN to OUT is 0.985 to 0.993 at tt and 0.961 to
+1.024 over the corners, against a window of 0.80 to 1.05, and its ramp pass rises 14.2 to 17.3 mV a
+cell against 15.6 +- 5 mV. POS reads 3, 6, 14, 15 and 9 in the five passes at every corner, as the
+sequencer expects. OUT settles to 1 mV 22 to 24 ns after REN rises, and the held reads take 0.83 to
+0.89 time points a ns, against 2.9 to 3.0 in the readout bench, whose maximum step is 2.5 ns. Power
+splits into 0.55 mW from VDD and 1.29 mW from VDDHV at tt. The 2 GS/s bench reads its 16 cells with
+gains of 0.981 to 0.992 and ramp steps of 13.7 to 18.1 mV, RUN 220 ps from the retiming edges at a
+1 ns clock. Under mismatch at ss_cold the sampling instants stay 971 to 1030 ps apart, the follower
+offsets spread over 13 to 27 mV within one sample, and every read lies within 14.8 mV of the line
+through its level's median. The loop gain crosses unity at 63 to 106 MHz. The noise figure is an
+estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient.
+The droop figures are small but real (they hold at reltol 1e-6), so the bench lists droop_mv under
+`as_printed` to keep signoff from reading it as a unit slip. The supply_current figure is the worst
+50 ns mean, because every precharge and select edge of a normal read already draws 1.9 times the
+quiescent current for a few ns. The instantaneous peak on the way up is 2.5 times at tt and 3.3 times
+at sf_cold.
 
 doc/crossed_corners.md gives every block's shortest bench at 13 crossings of the ranges (extracted
-array, the `make crossed` run of the same design as the CI run). Every row holds there: the ring
-stops from a 1 ns clock and the 500 MHz pointer reads 16, the supply-order row reads 3 of 3 and the
+array, a `make crossed` run of the same circuits before the sequencer drove the channel). Every row
+holds there: the ring stops from a 1 ns clock and the 500 MHz pointer reads 16, the supply-order row reads 3 of 3 and the
 readout 16 at every crossing. The lowest bandwidth there is 448 MHz (ss, -20 C, high supplies), the
 largest droop 1.73 mV (ff, 85 C, VDD 1.08 V) and the lowest phase margin 70.9 deg.
 
-![pulse read back](doc/pulse_readback.png)
-
-The plot above is the pulse bench at tt (`make pulse`, extracted array): a SiPM-like pulse from a
-50 ohm source, stopped 10 ns after its onset and read back oldest cell first. The plot below is OUT
-through the 16 read slots of the same run.
-
-![read slots](doc/readout_slots.png)
+doc/datasheet.md shows the main curves: the pulse readback, the read slots, the INL residual, the
+bandwidth, the noise spectrum, the droop and the model's records.
 
 ## Benches
 
 Each bench is a plain ngspice deck in benches/, whose transients give their maximum step and print
-`steps = N`. Steps and CPU are from the final CI run (8 cores, with a crossed-corner run sharing the
-machine). ngspice prints wall time only, so each run's analysis time is scaled by one factor (0.775)
-so that the runs add up to the CPU that .ci/run printed, which also holds DRC, LVS, extraction and the
-fault run. The CPU figures are therefore estimates.
+`steps = N`, except the model, sequencer and flow benches, which are commands. Steps are from the
+final CI run (8 cores, three runs at a time). ngspice prints wall time only, and the CI machine ran
+nothing else, so the CPU of each ngspice run is taken as its analysis time; the command benches were
+timed with `/usr/bin/time` around `signoff sim` while designing. The CPU figures are therefore
+estimates, and they add up to the 142 CPU-minutes that .ci/run printed within a few percent.
 
 | Bench | Holds | Prints | Runs | Steps a run | CPU a run | CPU in all |
 |---|---|---|---|---|---|---|
-| channel | lwb_channel | cells_ok over five passes, POS of each, gains, ramp steps | 4 | 11 392 to 11 712 | 12.2 min | 48.7 min |
-| readout | array, decoder, readbus, ota, bias | cells_ok, residuals, offsets | 30 | 2 348 to 2 408 | 0.9 min | 27.5 min |
-| pointer | clkgen, ring, array | strobes_ok, spacing, gap, duty error, stop figures | 30 | 863 to 875 | 0.7 min | 21.5 min |
-| inl | inmux, array, read side | inl_pp_mv | 4 | 3 441 to 3 577 | 1.6 min | 6.5 min |
-| pointer_1ns | clkgen, ring, array | strobes_ok and run_margin_ps at a 1 ns clock | 4 | 1 561 to 1 802 | 1.1 min | 4.2 min |
-| power | lwb_channel | sampling_mw over two turns after the first | 1 | 1 694 | 1.8 min | 1.8 min |
-| ota_loop | array, decoder, bias, readbus, ota | phase margin at three read levels | 4 | | 0.4 min | 1.4 min |
-| startup | bias, readbus, ota, decoder | settle_us (0.2 and 100 us ramps) | 4 | 1 175 to 2 266 | 0.3 min | 1.4 min |
+| channel | lwb_channel and the sequencer (d_cosim) | cells_ok over five passes, POS of each, run margin, held-read steps a ns, read settling, gains, ramp steps | 4 | 10 386 to 11 035 | 12.5 min | 49.9 min |
+| readout | array, decoder, readbus, ota, bias | cells_ok, residuals, offsets | 30 | 2 348 to 2 408 | 1.0 min | 30.5 min |
+| pointer | clkgen, ring, array | strobes_ok, spacing, gap, duty error, stop figures | 30 | 863 to 875 | 0.6 min | 18.7 min |
+| model | every leaf, command | error_mv, pedestals, gains, offsets, droop, settling | 4 | about 6 500 in eleven decks | 2.4 min | 9.5 min |
+| inl | inmux, array, read side | inl_pp_mv | 4 | 3 441 to 3 577 | 1.4 min | 5.8 min |
+| channel_2g | lwb_channel, PWL controls | cells_ok over two levels and a ramp at 2 GS/s | 1 | 5 297 | 5.1 min | 5.1 min |
+| pointer_1ns | clkgen, ring, array | strobes_ok and run_margin_ps at a 1 ns clock | 4 | 1 561 to 1 802 | 1.3 min | 5.0 min |
+| flow | sequencer, command | route_violations, slack_slow_ns, slack_fast_ns | 1 | | 2.5 min | 2.5 min |
+| power | lwb_channel and the sequencer (d_cosim) | sampling_mw over two turns after the first | 1 | 1 496 | 1.3 min | 1.3 min |
+| ota_loop | array, decoder, bias, readbus, ota | phase margin at three read levels | 4 | | 0.3 min | 1.3 min |
+| startup | bias, readbus, ota, decoder | settle_us (0.2 and 100 us ramps) | 4 | 1 175 to 2 266 | 0.3 min | 1.1 min |
 | noise | array, read side | input_noise_mv (.noise) | 4 | | 0.2 min | 0.9 min |
 | supply_order | inmux, array, decoder, readbus, ota, bias | orders_ok, ihv_ratio (three orders) | 3 | 680 to 859 an order | 0.2 min | 0.6 min |
 | droop | inmux, array | droop_mv | 4 | 711 to 717 | 4 s | 0.2 min |
+| sequencer | sequencer and model, command | failures, unknown_outputs | 1 | | 8 s | 0.1 min |
 | overrange | inmux, array | abs_max_v, droop_top_mv (ten levels) | 1 | 444 to 473 a level | 2 s | 0.0 min |
-| bandwidth | inmux, array | f3db_mhz (.ac) | 4 | | 1 s | 0.0 min |
+| bandwidth | inmux, array | f3db_mhz (.ac), lf_gain | 4 | | 1 s | 0.0 min |
 | storage (lwb_array) | array | storage_max_ff (.ac) | 4 | | 1 s | 0.0 min |
-| pulse (`make pulse`, not in CI) | lwb_channel | the 16 reads of a pulse, for the plots | 1 | 3 593 | 3.2 min | |
+| pulse (`make pulse`, not in CI) | lwb_channel and the sequencer (d_cosim) | the 16 reads of a pulse, for the plots | 1 | 3 450 | 3.1 min | |
 
-The final run of .ci/run in a fresh clone printed 6 860 s of user and 25 s of system CPU, 115
-CPU-minutes, in 20 minutes of wall time, and ended in SIGNOFF OPEN on both configurations. That is
-within the 125 CPU-minutes that leave room for the model, the flow and the stretch bench under the 150
-that keep CI inside its time on a 2-core machine. The channel bench took 11.0 CPU-minutes at tt when
-run alone (`/usr/bin/time` around `signoff sim`) and about 12.2 a corner in CI by the scaled estimate.
+The three planted faults of signoff/lynwavebuffer.toml took 57 s of wall time (bandwidth and
+stability at four corners, the sequencer bench once), and DRC, LVS, extraction and the layout fault of
+lwb_array.toml about 20 s. The final run of .ci/run in a fresh clone printed 8 467 s of user and 48 s
+of system CPU, 142 CPU-minutes, in 21 minutes of wall time, and ended in SIGNOFF OPEN on lwb_array and
+SIGNOFF PASS on lynwavebuffer. That is within the 150 CPU-minutes that keep CI inside its time on a
+2-core machine. The channel bench took 13.6 CPU-minutes at tt when run alone today (`/usr/bin/time`
+around `signoff sim`, 10 631 steps), and the last bench with PWL controls (11 492 steps) took 13.0 beside
+it on the same machine, where it had taken 11.0 in an earlier session. Both are over the 12
+CPU-minutes a corner that the channel bench should stay within (channel_cpu in signoff/pending): the
+sequencer's bench takes 7% fewer steps, but each costs about 12% more CPU under d_cosim.
 
 The channel bench runs five passes: two normal-mode DC passes (0.70 and 0.95 V, stops after 21 and 24
 edges), two test-mode passes (48 and 49 edges, each following the other level) and a normal-mode 250 mV
-ramp over 16 ns (27 edges). After every stop the input steps by 250 mV before the first read. The clock
-runs four edges before RSTB and six after RUN falls, and is held through the reads, except in the
-normal_high pass, where it toggles 40 ns into every read slot so that each read settles after a clock
-edge. Keeping the 500 MHz clock through one pass of reads would add about 33 000 steps a corner.
+ramp over 16 ns (27 edges). After every stop the input steps by 250 mV before the first read. The
+sequencer's gate passes the clock for four edges before RSTB and six or seven after RUN falls, and
+holds CLKP low through the reads, except in the normal_high pass, whose read_clock setting lets one
+clock period through 40 ns into every read slot, so that each read settles after two clock edges.
+Keeping the 500 MHz clock running through one pass of reads would add about 33 000 steps a corner.
+The check also prints run_margin_ps (the nearest PH1 or PH2 closing edge to either edge of RUN at the
+retiming latches, over all five passes), held_read_steps_per_ns (the bench's time points a ns over the
+reads of the four passes whose clock is held) and read_settle_ns (the longest time from REN rising
+until OUT stays within 1 mV of its end-of-slot value), and it voids the run when REN does not rise
+within 0.5 ns of the plan's time in every slot, because the reads are taken from the plan.
 
 The channel and pulse benches change their tolerances with the phase of the run. A control block at
 the end of the generated stimulus sets damped trapezoidal steps at reltol 1e-3 and chgtol 1e-13
-(xmu 0.3), stops the transient 16 ns before each RUN falls, runs plain trapezoidal steps at reltol
+(xmu 0.4), stops the transient 16 ns before each RUN falls, runs plain trapezoidal steps at reltol
 2e-4 through the last turn of writes and the stop, and loosens again 4 ns after RUN falls, before the
 input step and the reads. Every final write of a cell is thus taken at the tight setting, and the
 loose steps, which would put a cell written under them up to 3 mV off, only carry the bench between
@@ -283,7 +308,8 @@ gear at reltol 1e-3, because trapezoidal steps, even damped, stopped on timestep
 behind its 50 ohm source. The pointer deck runs trapezoidal steps at reltol 2e-4 with chgtol 1e-13,
 and the power bench gear at reltol 1e-3 with chgtol 1e-13, all with KLU, where signoff's default is
 gear at 1e-4. Each choice was compared with the tighter setting on the same netlist: the channel's
-reads within 0.7 mV of a run at reltol 5e-5, the pointer within 4 ps of spacing and gap, the readout
+reads within 0.7 mV of a run at reltol 5e-5 (with PWL controls and xmu 0.3; with the sequencer at
+ss_cold the xmu 0.4 set reads within 0.4 mV of a loose set at chgtol 1e-14 and xmu 0.3), the pointer within 4 ps of spacing and gap, the readout
 within 0.1 mV, the power figure within 0.25%, and the inl bench's 2.5 ns maximum step within 0.01 mV.
 
 ## Files
@@ -292,16 +318,20 @@ within 0.1 mV, the power figure within 0.25%, and the inl bench's 2.5 ns maximum
 |---|---|
 | cells/ | one SPICE subcircuit a block, lwb_channel.spice connects them |
 | layout/ | the array's Magic script and the script of its plot |
-| benches/ | the ngspice decks, channel_rig.inc and pointer_rig.inc (sources and loads), and the generated stimuli |
-| tcl/ | the project's measurements (run by signoff after a deck), the stimulus generator, the crossed-corner table and the plots |
+| rtl/ | the test sequencer |
+| model/ | the channel's real-number model and its testbench |
+| flow/ | the sequencer's flow script, SDC and configuration for OpenROAD-flow-scripts |
+| benches/ | the ngspice decks, channel_rig.inc (supplies and the sequencer under d_cosim), channel_fixture.inc and pointer_rig.inc (sources and loads), the d_cosim driver, the sequencer's testbenches, and the generated stimuli and programs |
+| tcl/ | the project's measurements (run by signoff after a deck), the stimulus generator, the model bench and sweep, the sequencer's runner, the crossed-corner table and the plots |
 | tests/ | tcltest tests of the measurements, tests/cases/ their inputs and generators, tests/faults/ the planted faults |
 | signoff/ | the two configurations, the locked limits and the pending list |
 | corners/ | the crossed corners, run outside CI |
-| doc/ | design review, design failures, crossed corners, plots |
+| doc/ | datasheet, sequencer reference, design review, design failures, crossed corners, model sweep, plots |
 
-The stimuli in benches/*_stimulus.inc are written by `tclsh tcl/channel_stimulus.tcl PLAN` from the
-timeline in tcl/channel_plan.tcl, and `make test` fails when a committed stimulus differs from it.
-doc/crossed_corners.md is written by `make crossed`.
+The stimuli in benches/*_stimulus.inc and the programs in benches/*_program.svh are written by `tclsh
+tcl/channel_stimulus.tcl PLAN` from the timeline in tcl/channel_plan.tcl, and `make test` fails when a
+committed one differs from it. doc/crossed_corners.md is written by `make crossed` and
+doc/model_sweep.md by `make model-sweep`.
 
 ## Open items
 
@@ -309,5 +339,7 @@ signoff/pending lists every row not met and every part not built yet. The storag
 array is 127.4 fF at ss_cold against 126 fF after three layout attempts. The absolute maximum on IN and
 VTEST lies below VDD at ff, 85 C and VDD 1.08 V, and INBUS is neither clamped nor isolated. The
 supply-order check misjudges two ramps found in review and left out of its row (100 us at ff_hot and
-0.2 us at sf_cold). The real-number model, the sequencer and its flow, the datasheet, the model and
-logic faults and the 2 GS/s stretch bench are not built.
+0.2 us at sf_cold). The cause of the channel bench's collapsing time steps under d_cosim with the
+damped loose set of xmu 0.3 was not found (doc/failures.md); the bench runs at xmu 0.4. The kit's
+clock-gate cell has no reset, so in the synthesized sequencer CLKP and CLKN stay unknown after reset
+until clk first goes low (doc/sequencer.md); the reset row judges the RTL.

@@ -82,7 +82,35 @@ input bus is neither clamped nor isolated.
 
 ## Electrical characteristics
 
-@CHARACTERISTICS@
+The table gives each figure at the four corners, from the final CI run (`.ci/run` in a fresh clone,
+`signoff run` on both configurations). Extracted means the array's extracted netlist with the other
+blocks as schematics.
+
+| Parameter | tt | ss_cold | ff_hot | sf_cold | Unit | Limit | Source (bench) |
+|---|---|---|---|---|---|---|---|
+| Sampling rate (500 MHz clock) | 1 | 1 | 1 | 1 | GS/s | | channel |
+| Cells read back in both modes, two levels, ramp, POS right | 16 | 16 | 16 | 16 | cells | at least 16 | extracted (channel) |
+| Read gain, IN to OUT | 0.985 to 0.993 | 1.006 to 1.024 | 0.961 to 0.969 | 0.968 to 0.977 | | 0.80 to 1.05 | extracted (channel) |
+| Ramp step a cell after the per-cell fit | 14.4 to 16.8 | 14.6 to 17.3 | 14.2 to 16.8 | 14.8 to 16.9 | mV | 15.6 +- 5 | extracted (channel) |
+| Input bandwidth, 50 ohm to the far cell at 0.70 V | 891 | 554 | 1351 | 1084 | MHz | at least 400 | extracted (bandwidth) |
+| Readback INL, 7 levels after gain and offset fit | 1.72 | 1.25 | 2.22 | 2.20 | mV | at most 2.5 | extracted (inl) |
+| Input-referred read noise | 0.48 | 0.42 | 0.56 | 0.44 | mV rms | at most 0.8 | estimate, kT/C plus .noise (noise) |
+| Hold droop over 500 ns | 0.086 | 0.020 | 0.262 | 0.122 | mV | at most 5 | extracted (droop) |
+| Storage node capacitance, worst cell | 117.5 | 127.4 | 107.8 | 117.6 | fF | at most 126 | extracted (storage, lwb_array) |
+| Power while sampling, both supplies (0.55 from VDD, 1.29 from VDDHV) | 1.84 | | | | mW | at most 3.5 | extracted (power) |
+| Output buffer phase margin into 2 pF | 74.7 | 75.7 | 72.8 | 74.7 | deg | at least 60 | extracted (ota_loop) |
+| Bias start-up after VDDHV reaches 90% | 0.65 | 0.83 | 0.49 | 0.64 | us | at most 2 | schematic (startup) |
+| Read settling from REN rising, to 1 mV | 22.2 | 23.4 | 23.8 | 22.3 | ns | | extracted (channel) |
+| RUN margin to the retiming edges | 469 | 446 | 478 | 464 | ps | at least 200 | extracted (channel) |
+| Ring from a 1 ns clock | 16 | 16 | 16 | 16 | cells | at least 16 | extracted (pointer_1ns) |
+| Model against the transistors | 2.39 | 2.43 | 2.25 | 2.39 | mV | at most 3 | model and extracted (model) |
+| Whole channel at 2 GS/s from a 1 GHz clock (stretch) | 16 | | | | cells | at least 16 | extracted (channel_2g) |
+
+Under mismatch at ss_cold (30 fixed-seed samples) the pointer reads 16 in every sample with sampling
+instants 971 to 1030 ps apart, and the read path reads every cell within its window, the follower
+offsets spreading over 13 to 27 mV within one sample (pointer and readout benches). The untrimmed
+pedestal, the same in both modes, is what the per-cell gain and offset fit removes; the ADC's input
+range must cover the read span plus 50 mV on either side.
 
 ## Capture
 
@@ -99,7 +127,7 @@ The ring shifts and stops from a held clock up to a 1 ns clock period.
 | Clock edges before RSTB | at least 4 | pointer bench |
 | RUN against the clock | a quarter period after an edge | pointer_edge bench |
 | RUN sampled after each clock edge | 7 to 30 ps | pointer_edge bench, every corner |
-| RUN margin to the retiming edges, 500 MHz, sequencer launch | @MARGIN@ | channel bench, every corner |
+| RUN margin to the retiming edges, 500 MHz, sequencer launch | 446 to 478 ps | channel bench, every corner |
 | RUN margin to the retiming edges, 1 ns clock | 174 to 203 ps | pointer_1ns bench, every corner |
 | Last strobe falls after RUN falls | 2.2 to 3.6 ns (third clock edge) | pointer_stop and pointer_edge benches |
 | Latest strobe rise after RUN falls | 1.52 ns (ss_cold) | pointer_stop bench |
@@ -150,7 +178,10 @@ not depend on the read history of the cell.
 | 45 ns | the ADC samples OUT |
 | 50 ns | next slot |
 
-@SETTLE@
+OUT settles to within 1 mV of its end-of-slot level 22 to 24 ns after REN rises, the select change,
+at every corner (channel bench, extracted array, worst slot of five passes). The address must
+therefore be stepped while REN is low, at the start of the slot, so that a whole settling time lies
+between the select change and the ADC's sample at 45 ns, about 20 ns more than it needs.
 
 The ADC's input range must cover the read span plus 50 mV of untrimmed pedestal on either side, the
 window in which the readout bench judges every cell. The oldest sample sits in cell POS + 1 (mod 16).
@@ -181,7 +212,12 @@ its settings give. Its settings are taken when start is sampled.
 | pos_error | 1 | the two differ |
 
 A sequence lasts (409 + S) clock periods, 866 ns at S = 24. The README lists every port and register,
-and doc/sequencer.md the timeline cycle by cycle. @SEQFIGURES@
+and doc/sequencer.md the timeline cycle by cycle. Its self-checking
+testbench runs it against the model over all 16 stop positions, both modes and both levels (2 178
+checks, no failure), its reset test in Icarus leaves no output unknown, and the kit's stock OpenROAD
+flow routes it (553 cells, 8 715 um2) with no violation and slacks of +0.044 ns at the slow and
++0.163 ns at the fast corner with a 5% derate, with its clock at 2 ns (sequencer and flow benches of
+the final CI run).
 
 ## Model
 
@@ -198,7 +234,19 @@ model bench writes from block simulations at the corner: test-mode captures and 
 and 0.95 V (pedestal and gain of every cell), a 500 ns hold (droop) and one turn of the pointer
 (offsets). Without the file the model uses nominal tt values.
 
-@MODELTABLE@
+| Parameter (model bench, final CI run) | tt | ss_cold | ff_hot | sf_cold | Unit |
+|---|---|---|---|---|---|
+| Pedestal, over the cells | 1.1995 to 1.2015 | 1.1930 to 1.1954 | 1.2342 to 1.2354 | 1.1696 to 1.1716 | V |
+| Gain, over the cells | 0.979 to 0.981 | 0.999 to 1.002 | 0.956 to 0.959 | 0.968 to 0.974 | |
+| Sampling offset after the clock edge | 435 to 442 | 675 to 701 | 316 to 321 | 550 to 562 | ps |
+| Droop, worst cell | 0.18 | 0.04 | 0.58 | 0.26 | mV/us |
+| Read settling time constant | 2.48 | 2.73 | 2.03 | 2.08 | ns |
+| Model against the transistors, worst cell and level | 2.39 | 2.43 | 2.25 | 2.39 | mV |
+
+The worst cell at every corner is the last one sampled before the stop, read at 0.95 V: with no cell
+tracking behind it, its charge injection depends on the source impedance of the input bus, which
+differs between the test gate (from which the model takes its parameters) and the signal gate by about
+1 mV.
 
 The model's transfer is linear by construction, so its long records show the spread between cells,
 the droop over the reads and the timing of a 1 GS/s record, and not the transistor INL, which the inl

@@ -512,3 +512,17 @@ netlist to the end, at ss_cold and sf_cold:
 The loose set is now xmu 0.4. The cause of the collapse was not found: every failure was a Newton
 iteration that did not converge at any step size at one time point, in a stretch of the run where
 nothing else happens, which points at the bridges' outputs rather than at a device.
+
+## Channel bench over 12 CPU-minutes a corner under d_cosim (attempts 1 to 3)
+
+Attempt 1: XSPICE's trtol of 1 doubled the steps of a capture, and `xtrtol=7` brought them back (2 500
+to 1 217 steps over the first 40 ns). Attempt 2: time marks after every sequencer event, clock edges
+included, gave 11 211 steps at tt; marks only after the events that follow a quiet stretch gave
+10 629. Attempt 3: the steps a phase of the tt run show where the rest goes: 5 125 in the five 20 ns
+tight windows, 3 782 in the reads (1 114 of them in the pass whose reads see a clock period), 923 in
+the loose part of the captures and about 800 elsewhere. A 1.5 ns shorter tight window and one mark a
+slot fewer would save about 680 steps (6%), not enough, and each change of the loose set so far moved
+the point where the bench's time steps collapse (see above), so neither was taken. Run alone on this
+machine the bench takes 13.6 CPU-minutes at tt, and the last bench with PWL controls 13.0 beside it
+(11 492 steps): under d_cosim each step costs about 12% more CPU. The whole sign-off run stays within
+its 150 CPU-minutes (142).
