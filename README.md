@@ -223,7 +223,7 @@ sequencer expects. OUT settles to 1 mV 22 to 24 ns after REN rises, and the held
 0.89 time points a ns, against 2.9 to 3.0 in the readout bench, whose maximum step is 2.5 ns. Power
 splits into 0.55 mW from VDD and 1.29 mW from VDDHV at tt. The 2 GS/s bench reads its 16 cells with
 gains of 0.981 to 0.992 and ramp steps of 13.7 to 18.1 mV, RUN 220 ps from the retiming edges at a
-1 ns clock. Under mismatch at ss_cold the sampling instants stay 971 to 1030 ps apart, the follower
+1 ns clock. Under mismatch at ss_cold the sampling instants stay 974 to 1022 ps apart, the follower
 offsets spread over 13 to 27 mV within one sample, and every read lies within 14.8 mV of the line
 through its level's median. The loop gain crosses unity at 63 to 106 MHz. The noise figure is an
 estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient.

@@ -11,7 +11,8 @@ simulations.
 Each figure below names the run that produced it and whether it comes from the schematic, from the
 extracted array (Magic, capacitance only, with the other blocks as schematics) or from the model.
 Unless a figure says otherwise, it comes from the `signoff run` of the final CI run, whose corners
-are listed under Operating conditions.
+are listed under Operating conditions. The pointer_stop and pointer_edge figures come from `signoff
+sim` runs of the same ring, which no row uses, and the crossed corners from a `make crossed` run.
 
 ## Block diagram
 
@@ -107,7 +108,7 @@ blocks as schematics.
 | Whole channel at 2 GS/s from a 1 GHz clock (stretch) | 16 | | | | cells | at least 16 | extracted (channel_2g) |
 
 Under mismatch at ss_cold (30 fixed-seed samples) the pointer reads 16 in every sample with sampling
-instants 971 to 1030 ps apart, and the read path reads every cell within its window, the follower
+instants 974 to 1022 ps apart, and the read path reads every cell within its window, the follower
 offsets spreading over 13 to 27 mV within one sample (pointer and readout benches). The untrimmed
 pedestal, the same in both modes, is what the per-cell gain and offset fit removes; the ADC's input
 range must cover the read span plus 50 mV on either side.
@@ -126,12 +127,12 @@ The ring shifts and stops from a held clock up to a 1 ns clock period.
 |---|---|---|
 | Clock edges before RSTB | at least 4 | pointer bench |
 | RUN against the clock | a quarter period after an edge | pointer_edge bench |
-| RUN sampled after each clock edge | 7 to 30 ps | pointer_edge bench, every corner |
+| RUN sampled after each clock edge | 7 to 30 ps | pointer_edge bench, every corner (signoff sim, outside CI) |
 | RUN margin to the retiming edges, 500 MHz, sequencer launch | 446 to 478 ps | channel bench, every corner |
 | RUN margin to the retiming edges, 1 ns clock | 174 to 203 ps | pointer_1ns bench, every corner |
-| Last strobe falls after RUN falls | 2.2 to 3.6 ns (third clock edge) | pointer_stop and pointer_edge benches |
-| Latest strobe rise after RUN falls | 1.52 ns (ss_cold) | pointer_stop bench |
-| Sampling instants 1 ns apart, 30 mismatch samples | 971 to 1030 ps | pointer bench, ss_cold |
+| Last strobe falls after RUN falls | 2.2 to 3.6 ns (third clock edge) | pointer_stop and pointer_edge benches (signoff sim, outside CI) |
+| Latest strobe rise after RUN falls | 1.52 ns (ss_cold) | pointer_stop bench (signoff sim, outside CI) |
+| Sampling instants 1 ns apart, 30 mismatch samples | 974 to 1022 ps | pointer bench, ss_cold |
 | Edges after a test level change before the stop | at least 48 | channel bench |
 
 RUN reaches the retiming latches through two inverters whose delay follows the clock generator over
@@ -181,7 +182,7 @@ not depend on the read history of the cell.
 OUT settles to within 1 mV of its end-of-slot level 22 to 24 ns after REN rises, the select change,
 at every corner (channel bench, extracted array, worst slot of five passes). The address must
 therefore be stepped while REN is low, at the start of the slot, so that a whole settling time lies
-between the select change and the ADC's sample at 45 ns, about 20 ns more than it needs.
+between the select change and the ADC's sample at 45 ns, with about 15 ns to spare.
 
 The ADC's input range must cover the read span plus 50 mV of untrimmed pedestal on either side, the
 window in which the readout bench judges every cell. The oldest sample sits in cell POS + 1 (mod 16).
