@@ -147,9 +147,10 @@ Four planted faults are [[fault]] entries, each applied by signoff to a copy of 
 
 The model fault names the bandwidth row because the model row would cost about 10 CPU-minutes over
 its four corners. Under it the bandwidth bench finds the path's level at 1 MHz down to 0.008 to 0.07
-at three corners, where a corner taken under that level would still read 964 to 2 502 MHz, so the
-bench gives no bandwidth to a path that has lost a tenth of its level (0 MHz at tt, ss_cold and
-sf_cold, 55 MHz at ff_hot, `signoff sim` of the patched copy). The model row's figures under the fault
+at three corners, where a corner taken under that level would still read 964 and 2 502 MHz at ss_cold
+and sf_cold, so the bench gives no bandwidth to a path that has lost a tenth of its level (0 MHz at tt,
+ss_cold and sf_cold, 55 MHz at ff_hot, the fault run of the final CI run, 98 failures for fault_logic
+in the same run). The model row's figures under the fault
 come from `signoff sim` of the model bench on a patched copy (tt, ss_cold, ff_hot, sf_cold).
 
 ## Model
@@ -249,22 +250,22 @@ Each bench is a plain ngspice deck in benches/, whose transients give their maxi
 final CI run (8 cores, three runs at a time). ngspice prints wall time only, and the CI machine ran
 nothing else, so the CPU of each ngspice run is taken as its analysis time; the command benches were
 timed with `/usr/bin/time` around `signoff sim` while designing. The CPU figures are therefore
-estimates, and they add up to the 142 CPU-minutes that .ci/run printed within a few percent.
+estimates, and they add up to the 148 CPU-minutes that .ci/run printed within a few percent.
 
 | Bench | Holds | Prints | Runs | Steps a run | CPU a run | CPU in all |
 |---|---|---|---|---|---|---|
-| channel | lwb_channel and the sequencer (d_cosim) | cells_ok over five passes, POS of each, run margin, held-read steps a ns, read settling, gains, ramp steps | 4 | 10 386 to 11 035 | 12.5 min | 49.9 min |
-| readout | array, decoder, readbus, ota, bias | cells_ok, residuals, offsets | 30 | 2 348 to 2 408 | 1.0 min | 30.5 min |
-| pointer | clkgen, ring, array | strobes_ok, spacing, gap, duty error, stop figures | 30 | 863 to 875 | 0.6 min | 18.7 min |
+| channel | lwb_channel and the sequencer (d_cosim) | cells_ok over five passes, POS of each, run margin, held-read steps a ns, read settling, gains, ramp steps | 4 | 10 386 to 11 035 | 13.5 min | 54.0 min |
+| readout | array, decoder, readbus, ota, bias | cells_ok, residuals, offsets | 30 | 2 348 to 2 408 | 1.0 min | 30.0 min |
+| pointer | clkgen, ring, array | strobes_ok, spacing, gap, duty error, stop figures | 30 | 863 to 875 | 0.8 min | 22.8 min |
 | model | every leaf, command | error_mv, pedestals, gains, offsets, droop, settling | 4 | about 6 500 in eleven decks | 2.4 min | 9.5 min |
-| inl | inmux, array, read side | inl_pp_mv | 4 | 3 441 to 3 577 | 1.4 min | 5.8 min |
+| inl | inmux, array, read side | inl_pp_mv | 4 | 3 441 to 3 577 | 1.6 min | 6.6 min |
 | channel_2g | lwb_channel, PWL controls | cells_ok over two levels and a ramp at 2 GS/s | 1 | 5 297 | 5.1 min | 5.1 min |
-| pointer_1ns | clkgen, ring, array | strobes_ok and run_margin_ps at a 1 ns clock | 4 | 1 561 to 1 802 | 1.3 min | 5.0 min |
+| pointer_1ns | clkgen, ring, array | strobes_ok and run_margin_ps at a 1 ns clock | 4 | 1 561 to 1 802 | 1.1 min | 4.5 min |
 | flow | sequencer, command | route_violations, slack_slow_ns, slack_fast_ns | 1 | | 2.5 min | 2.5 min |
-| power | lwb_channel and the sequencer (d_cosim) | sampling_mw over two turns after the first | 1 | 1 496 | 1.3 min | 1.3 min |
-| ota_loop | array, decoder, bias, readbus, ota | phase margin at three read levels | 4 | | 0.3 min | 1.3 min |
+| power | lwb_channel and the sequencer (d_cosim) | sampling_mw over two turns after the first | 1 | 1 496 | 1.5 min | 1.5 min |
+| ota_loop | array, decoder, bias, readbus, ota | phase margin at three read levels | 4 | | 0.3 min | 1.2 min |
 | startup | bias, readbus, ota, decoder | settle_us (0.2 and 100 us ramps) | 4 | 1 175 to 2 266 | 0.3 min | 1.1 min |
-| noise | array, read side | input_noise_mv (.noise) | 4 | | 0.2 min | 0.9 min |
+| noise | array, read side | input_noise_mv (.noise) | 4 | | 0.3 min | 1.0 min |
 | supply_order | inmux, array, decoder, readbus, ota, bias | orders_ok, ihv_ratio (three orders) | 3 | 680 to 859 an order | 0.2 min | 0.6 min |
 | droop | inmux, array | droop_mv | 4 | 711 to 717 | 4 s | 0.2 min |
 | sequencer | sequencer and model, command | failures, unknown_outputs | 1 | | 8 s | 0.1 min |
@@ -273,12 +274,12 @@ estimates, and they add up to the 142 CPU-minutes that .ci/run printed within a 
 | storage (lwb_array) | array | storage_max_ff (.ac) | 4 | | 1 s | 0.0 min |
 | pulse (`make pulse`, not in CI) | lwb_channel and the sequencer (d_cosim) | the 16 reads of a pulse, for the plots | 1 | 3 450 | 3.1 min | |
 
-The three planted faults of signoff/lynwavebuffer.toml took 57 s of wall time (bandwidth and
+The three planted faults of signoff/lynwavebuffer.toml took 45 s of wall time (bandwidth and
 stability at four corners, the sequencer bench once), and DRC, LVS, extraction and the layout fault of
-lwb_array.toml about 20 s. The final run of .ci/run in a fresh clone printed 8 467 s of user and 48 s
-of system CPU, 142 CPU-minutes, in 21 minutes of wall time, and ended in SIGNOFF OPEN on lwb_array and
-SIGNOFF PASS on lynwavebuffer. That is within the 150 CPU-minutes that keep CI inside its time on a
-2-core machine. The channel bench took 13.6 CPU-minutes at tt when run alone today (`/usr/bin/time`
+lwb_array.toml about 25 s. The final run of .ci/run in a fresh clone printed 8 810 s of user and 47 s
+of system CPU, 148 CPU-minutes, in 22 minutes of wall time, and ended in SIGNOFF OPEN on lwb_array and
+SIGNOFF PASS on lynwavebuffer. The run before it, on the same circuits and benches, printed 142. Both
+are within the 150 CPU-minutes that keep CI inside its time on a 2-core machine, but with little room. The channel bench took 13.6 CPU-minutes at tt when run alone today (`/usr/bin/time`
 around `signoff sim`, 10 631 steps), and the last bench with PWL controls (11 492 steps) took 13.0 beside
 it on the same machine, where it had taken 11.0 in an earlier session. Both are over the 12
 CPU-minutes a corner that the channel bench should stay within (channel_cpu in signoff/pending): the
