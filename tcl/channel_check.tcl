@@ -181,8 +181,8 @@ proc channel::edges {waves name from to threshold} {
     }
 }
 
-# the sequencer's read slots against the plan: ren rises 6 ns into every slot, give or take the
-# bridge and the buffer. the reads are taken from the plan, so a slot out of place voids the run.
+# the read slots against the plan: ren rises 6 ns into every slot, give or take the bridge and the
+# buffer. the reads are taken from the plan, so a slot out of place voids the run. returns the rises.
 proc channel::check_slots {waves times threshold} {
     dict with times {}
     set rises [lmap crossing [edges $waves ren $read [expr {$read + $channel::slots * $channel::slot}] $threshold] {
@@ -198,6 +198,7 @@ proc channel::check_slots {waves times threshold} {
             error "pass $name: ren rose at [format %.3f [expr {$rise * 1e9}]] ns in slot $cell, expected [format %.3f [expr {$expected * 1e9}]] ns"
         }
     }
+    return $rises
 }
 
 # distance from each run edge at the retiming latches to the nearest edge of ph1 or ph2 that closes
@@ -224,26 +225,15 @@ proc channel::run_margin {waves times threshold} {
     return $margin
 }
 
-# time from ren rising until out stays within 1 mV of its value at the end of the slot, worst slot
-# of a pass
-proc channel::read_settle {waves times threshold} {
+# time from ren rising (one rise a slot, from check_slots) until out stays within 1 mV of its value
+# at the end of the slot, worst slot of a pass
+proc channel::read_settle {waves times rises} {
     dict with times {}
     set worst 0
     set clock [dict get $waves time]
     set out [dict get $waves out]
-    for {set cell 0} {$cell < $channel::slots} {incr cell} {
-        set slot [expr {$read + $cell * $channel::slot}]
-        set end [expr {$slot + $channel::slot - 0.1e-9}]
-        set enable {}
-        foreach edge [edges $waves ren $slot $end $threshold] {
-            if {[lindex $edge 1] eq "rise"} {
-                set enable [lindex $edge 0]
-                break
-            }
-        }
-        if {$enable eq ""} {
-            error "pass $name: ren never rose in slot $cell"
-        }
+    foreach enable $rises cell [lsearch -all [lrepeat $channel::slots x] x] {
+        set end [expr {$read + ($cell + 1) * $channel::slot - 0.1e-9}]
         set final [value_at $waves out $end]
         set settled $enable
         # last point outside the band, then the band edge between it and the next point
@@ -306,11 +296,11 @@ proc channel::judge {waves vdd} {
     for {set index 0} {$index < [count]} {incr index} {
         set times [times $index]
         set name [dict get $times name]
-        check_slots $waves $times $threshold
+        set rises [check_slots $waves $times $threshold]
         set facts [pointer $waves $times $threshold]
         dict set report $name pointer $facts
         dict set report $name run_margin [run_margin $waves $times $threshold]
-        dict set report $name read_settle [read_settle $waves $times $threshold]
+        dict set report $name read_settle [read_settle $waves $times $rises]
         if {[dict get $facts stray] || [dict get $facts first] != 0 || [dict get $facts last] != [dict get $facts pos]} {
             set pointer_ok 0
         }
