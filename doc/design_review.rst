@@ -218,8 +218,9 @@ found R6 to R9.
        allowed them. The channel and pulse benches run loose, damped steps except over the last turn
        and stop of every pass, and a read slot has three control events instead of five. Before the
        model, the flow and the stretch bench the whole run took 115 CPU-minutes, within 125. With them,
-       and with the sequencer driving the channel, it takes 142 to 148, within 150, and the channel
-       bench 12.5 to 13.5 a corner, over its 12 (pending item channel_cpu).
+       and with the sequencer driving the channel, three CI runs of the same design took 142, 148 and
+       152 against 150, and the channel bench 12.5 to 13.5 a corner, over its 12 (pending items ci_cpu
+       and channel_cpu).
      - CPU sum printed by .ci/run; README bench table
    * - R6
      - On the extracted array the absolute maximum is 1.0 V at ff, 85 C and VDD 1.08 V, below VDD, and

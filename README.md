@@ -276,10 +276,12 @@ estimates, and they add up to the 148 CPU-minutes that .ci/run printed within a 
 
 The three planted faults of signoff/lynwavebuffer.toml took 45 s of wall time (bandwidth and
 stability at four corners, the sequencer bench once), and DRC, LVS, extraction and the layout fault of
-lwb_array.toml about 25 s. The final run of .ci/run in a fresh clone printed 8 810 s of user and 47 s
-of system CPU, 148 CPU-minutes, in 22 minutes of wall time, and ended in SIGNOFF OPEN on lwb_array and
-SIGNOFF PASS on lynwavebuffer. The run before it, on the same circuits and benches, printed 142. Both
-are within the 150 CPU-minutes that keep CI inside its time on a 2-core machine, but with little room. The channel bench took 13.6 CPU-minutes at tt when run alone today (`/usr/bin/time`
+lwb_array.toml about 25 s. The run of .ci/run in a fresh clone that these figures come from printed
+8 810 s of user and 47 s of system CPU, 148 CPU-minutes, in 22 minutes of wall time, and ended in
+SIGNOFF OPEN on lwb_array and SIGNOFF PASS on lynwavebuffer. Three runs of the same circuits and
+benches printed 142, 148 and 152 CPU-minutes (the last on the final commit, which only moved a
+measurement of the channel check), so the whole run sits at the 150 CPU-minutes that keep CI inside its
+time on a 2-core machine and crossed it once (ci_cpu in signoff/pending). The channel bench took 13.6 CPU-minutes at tt when run alone today (`/usr/bin/time`
 around `signoff sim`, 10 631 steps), and the last bench with PWL controls (11 492 steps) took 13.0 beside
 it on the same machine, where it had taken 11.0 in an earlier session. Both are over the 12
 CPU-minutes a corner that the channel bench should stay within (channel_cpu in signoff/pending): the

@@ -525,4 +525,5 @@ slot fewer would save about 680 steps (6%), not enough, and each change of the l
 the point where the bench's time steps collapse (see above), so neither was taken. Run alone on this
 machine the bench takes 13.6 CPU-minutes at tt, and the last bench with PWL controls 13.0 beside it
 (11 492 steps): under d_cosim each step costs about 12% more CPU. The whole sign-off run stays within
-its 150 CPU-minutes (142 and 148 in the last two CI runs).
+its 150 CPU-minutes in two of the last three CI runs (142 and 148) and crossed it in the third (152),
+on the same circuits and benches, so the whole run is also pending (ci_cpu).
