@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/lynwavebuffer.toml
 CORNER ?= tt
 PLANS := channel pulse power
-PWL_PLANS := channel_2g
+PWL_PLANS := channel_2g model
 STIMULI := $(PLANS:%=benches/%_stimulus.inc) $(PWL_PLANS:%=benches/%_stimulus.inc)
 PROGRAMS := $(PLANS:%=benches/%_program.svh)
 SEQUENCER ?= rtl/lwb_sequencer.sv

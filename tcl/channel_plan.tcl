@@ -25,19 +25,27 @@ namespace eval channel {
     }
 
     # plans whose benches read the cells back and run in phases of tolerance
-    variable phased {channel pulse channel_2g}
+    variable phased {channel pulse channel_2g model}
 
     # clock period where it is not 2 ns
     variable periods {channel_2g 1e-9}
 
     # plans driven by pwl sources written from the plan, without the sequencer. the sequencer is
     # constrained to a 2 ns clock, so a faster clock needs the tester's timeline in spice.
-    variable pwl_plans {channel_2g}
+    variable pwl_plans {channel_2g model model_capture}
+
+    # the model bench's reference input: levels from a sample age on, oldest sample first, repeated over
+    # the last two turns of the stop, so that a cell's neighbour still holds the level the cell samples
+    # when it connects to the bus a ns before the cell samples. after the stop the input parks in the
+    # middle of the span.
+    variable stretches {{0.70 0} {0.825 5} {0.95 11}}
+    variable park 0.825
 
     # passes whose reads get one clock period 40 ns into every slot
     variable clocked_reads {normal_high}
 
     # name mode level stop_count; the ramp pass runs from low to high over 16 ns
+    # model_capture is the timeline of the model bench's captures, whose levels the bench sets itself
     variable plans {
         channel {
             {normal_low  normal low   21}
@@ -56,6 +64,12 @@ namespace eval channel {
             {normal_low  normal low   17}
             {normal_high normal high  18}
             {ramp        normal ramp  19}
+        }
+        model {
+            {stretches   normal stretches 34}
+        }
+        model_capture {
+            {capture     normal dc        21}
         }
     }
     variable passes [dict get $plans channel]
@@ -86,6 +100,24 @@ proc channel::pulse_shape {times} {
         lappend corners [list $t [expr {$low + ($high - $low) * exp(-$k / 4.0)}] ramp]
     }
     return $corners
+}
+
+# the reference input of the model bench: {time volts} steps over the last two turns, each half a
+# sampling interval ahead of the first sample age of its stretch
+proc channel::stretch_steps {times} {
+    variable stretches
+    variable period
+    variable slots
+    set half [expr {$period / 2}]
+    set centre [dict get $times centre]
+    set steps {}
+    foreach turn {1 0} {
+        foreach stretch $stretches {
+            lassign $stretch volts age
+            lappend steps [list [expr {$centre + ($age - 8 - $turn * $slots) * $half}] $volts]
+        }
+    }
+    return $steps
 }
 
 proc channel::level {name} {
@@ -154,10 +186,21 @@ proc channel::pwl_times {index} {
     dict create name $name mode $mode level $level count $count start $start \
         clock_start [expr {$start + $half}] clock_stop [expr {$run_fall + 4.5 * $half}] \
         reset_fall [expr {$start + 4.6 * $half}] reset_rise [expr {$start + 6 * $half}] \
-        run_rise $run_rise run_fall $run_fall last_edge $last_edge \
+        run_rise $run_rise run_fall $run_fall last_edge $last_edge centre $centre \
         ramp_start [expr {$centre - 8 * $half}] ramp_end [expr {$centre + 8 * $half}] \
         input_step $input_step read [expr {$start + round(($run_fall - $start) * 1e9 + 10.5) * 1e-9}] \
         tight_from [expr {$last_edge - 8 * $period - 50e-12}] loose_from [expr {$input_step - 0.5e-9}]
+}
+
+# clock changes {time level} of a pwl pass: a rise on every period from clock_start, held low from
+# clock_stop
+proc channel::clock_changes {times} {
+    variable period
+    set changes {}
+    for {set t [dict get $times clock_start]} {$t < [dict get $times clock_stop]} {set t [expr {$t + $period}]} {
+        lappend changes [list $t 1] [list [expr {$t + $period / 2}] 0]
+    }
+    return $changes
 }
 
 # the sequencer's output events of one pass that may follow a quiet stretch, in its own time: its

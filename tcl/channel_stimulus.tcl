@@ -14,33 +14,13 @@ set edge 50e-12
 # read controls pass through kit buffers, so slower source edges only save time steps
 set control_edge 300e-12
 
-# pwl of an analog level from {time volts} corners, each held until the next
-proc level_pwl {corners} {
-    global edge
-    set points {}
-    set last {}
-    foreach corner $corners {
-        lassign $corner time volts kind
-        if {$last ne "" && $kind ne "ramp"} {
-            lappend points [ns [expr {$time - $edge / 2}]] [format %.4f $last]
-            set time [expr {$time + $edge / 2}]
-        }
-        lappend points [expr {$points eq "" ? 0 : [ns $time]}] [format %.4f $volts]
-        set last $volts
-    }
-    return $points
-}
-
 # clock and controls of one pass for a plan without the sequencer. read slots in address order: ren low
 # and precharge on, address at 1 ns, ren high as the precharge ends at 6 ns. precharge is held between
 # passes, so that rbus and out wait at vpre.
 proc pwl_controls {times} {
     global controls
-    set period $channel::period
+    dict lappend controls clock {*}[channel::clock_changes $times]
     dict with times {}
-    for {set t $clock_start} {$t < $clock_stop} {set t [expr {$t + $period}]} {
-        dict lappend controls clock [list $t 1] [list [expr {$t + $period / 2}] 0]
-    }
     dict lappend controls reset [list $reset_fall 0] [list $reset_rise 1]
     dict lappend controls run [list $run_rise 1] [list $run_fall 0]
     dict lappend controls test [list $start [expr {$mode eq "test"}]]
@@ -85,6 +65,10 @@ for {set index 0} {$index < [channel::count]} {incr index} {
     } elseif {$level eq "pulse"} {
         lappend input {*}[channel::pulse_shape $times]
         set after [expr {$channel::low + $channel::step}]
+    } elseif {$level eq "stretches"} {
+        set steps [channel::stretch_steps $times]
+        lappend input [list $start [lindex $steps 0 1]] {*}[lrange $steps 1 end]
+        set after $channel::park
     } else {
         set before [channel::level $level]
         set after [expr {$level eq "low" ? $before + $channel::step : $before - $channel::step}]
@@ -139,7 +123,7 @@ if {$pwl} {
 } else {
     puts $out ".model tester d_cosim simulation=\"ivlng\" sim_args=\[\"\$ROOT/build/cosim/${plan}.vvp\"\] delay=[expr {$channel::lag * 1e9}]n"
 }
-puts $out [card vin in_source 0 [level_pwl $input]]
+puts $out [card vin in_source 0 [level_pwl $input $edge]]
 
 # a time mark 10 ps before each of the sequencer's outputs reaches the bench. d_cosim cannot take
 # back a step that has passed an event by more than its delay, so a step must end in between, and
@@ -151,7 +135,7 @@ if {!$pwl} {
     }
     puts $out [card vmark mark 0 $points]
 }
-puts $out [card vvtest vtest_source 0 [level_pwl $tester]]
+puts $out [card vvtest vtest_source 0 [level_pwl $tester $edge]]
 
 # run in phases of tolerance. xspice cuts trtol from 7 to 1 in a deck with a devices, which halves
 # the steps; the bridges carry logic only, so the analog steps keep ngspice's own trtol.

@@ -18,6 +18,23 @@ proc logic_pwl {changes initial edge} {
     return $points
 }
 
+# pwl of an analog level from {time volts ?ramp?} corners in time order: a step of one edge at each
+# corner, or a straight line from the corner before where the corner is a ramp
+proc level_pwl {corners edge} {
+    set points {}
+    set last {}
+    foreach corner $corners {
+        lassign $corner time volts kind
+        if {$last ne "" && $kind ne "ramp"} {
+            lappend points [ns [expr {$time - $edge / 2}]] [format %.4f $last]
+            set time [expr {$time + $edge / 2}]
+        }
+        lappend points [expr {$points eq "" ? 0 : [ns $time]}] [format %.4f $volts]
+        set last $volts
+    }
+    return $points
+}
+
 proc card {name plus minus points} {
     set lines [list "$name $plus $minus pwl("]
     foreach {time value} $points {

@@ -408,6 +408,29 @@ test channel-2g-phases {each 2 gs/s pass is tight over its last turn and its sto
     channel::use channel
 } -result {3 {}}
 
+test channel-model-stretches {the model plan holds 0.70, 0.825 and 0.95 V from sample ages 0, 5 and 11 over the last two turns} -setup {
+    channel::use model
+} -body {
+    set times [channel::times 0]
+    set centre [dict get $times centre]
+    lmap step [channel::stretch_steps $times] {
+        list [format %.1f [expr {([lindex $step 0] - $centre) * 1e9}]] [lindex $step 1]
+    }
+} -cleanup {
+    channel::use channel
+} -result {{-24.0 0.70} {-19.0 0.825} {-13.0 0.95} {-8.0 0.70} {-3.0 0.825} {3.0 0.95}}
+
+test channel-clock-changes {a rise every period from the clock start, the clock low from its stop} -setup {
+    channel::use model_capture
+} -body {
+    set changes [channel::clock_changes [channel::times 0]]
+    list [llength $changes] [lmap change [list [lindex $changes 0] [lindex $changes 1] [lindex $changes end]] {
+        list [format %.1f [expr {[lindex $change 0] * 1e9}]] [lindex $change 1]
+    }]
+} -cleanup {
+    channel::use channel
+} -result {32 {{1.0 1} {2.0 0} {32.0 0}}}
+
 test channel-plan-period {the 500 mhz plan is back on a 2 ns clock after the 2 gs/s plan} -body {
     channel::use channel_2g
     channel::use channel
