@@ -149,7 +149,7 @@ module sequencer_tb;
     function automatic real cell_level(input int index, input real level_v, input realtime sampled,
                                        input realtime read_time);
         realtime held = read_time - sampled - channel.offset_ps[index];
-        return channel.pedestal_v[index] + channel.gain[index] * level_v
+        return channel.pedestal_v[test_bit][index] + channel.gain[test_bit][index] * level_v
             - channel.droop_v_per_s[index] * held * 1.0e-12;
     endfunction
 

@@ -266,6 +266,11 @@ found R6 to R9.
      - row supply_order at tt, ss_cold and sf_cold, 3 of 3, and at the crossings ss_cold_high,
        ss_cold_mixed and ss_cold_bcs (doc/crossed_corners.md); pending item supply_order_ramps for the
        0.2 us ramp
+   * - R10
+     - Model parameters and reference both from kit-strobed test-mode block decks; the whole channel read 11 mV off.
+     - high
+     - Parameters per mode from ring-strobed captures; reference is the whole channel.
+     - row model
 
 Cases worked through that held: the shifter reset against a normal flip at sf_cold (the reset gate
 sits at 0 V in operation); a brown-out of VDD with VDDHV up (the reset returns at VDD 0.646 V at ff_hot

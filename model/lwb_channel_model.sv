@@ -16,9 +16,11 @@ module lwb_channel_model (
 
     localparam int CELLS = 16;
 
-    // nominal tt values, replaced by +lwb_params=PATH
-    real pedestal_v [CELLS];
-    real gain [CELLS];
+    // nominal tt values, replaced by +lwb_params=PATH. pedestal and gain are kept for each mode, index
+    // 0 normal and 1 test, because the signal gate and the test gate leave the bus at different levels
+    // when a cell's switch opens
+    real pedestal_v [2][CELLS];
+    real gain [2][CELLS];
     real droop_v_per_s [CELLS];
     real offset_ps [CELLS];
     real precharge_v = 2.012;
@@ -28,6 +30,7 @@ module lwb_channel_model (
     // held state of each cell
     real sample_v [CELLS];
     real sample_time_ps [CELLS];
+    logic sample_test [CELLS];
 
     // ring state
     logic run_retimed = 1'b0;
@@ -45,12 +48,15 @@ module lwb_channel_model (
     initial begin
         string path;
         for (int i = 0; i < CELLS; i++) begin
-            pedestal_v[i] = 1.2005;
-            gain[i] = 0.980;
+            pedestal_v[0][i] = 1.2005;
+            gain[0][i] = 0.980;
+            pedestal_v[1][i] = 1.2005;
+            gain[1][i] = 0.980;
             droop_v_per_s[i] = 177.0;
             offset_ps[i] = 438.0;
             sample_v[i] = 0.825;
             sample_time_ps[i] = 0.0;
+            sample_test[i] = 1'b0;
             fall_edge[i] = -1;
         end
         if ($value$plusargs("lwb_params=%s", path))
@@ -63,7 +69,7 @@ module lwb_channel_model (
     task automatic read_parameters(input string path);
         integer handle, count, index;
         string line, key;
-        real value, pedestal, slope, droop, offset;
+        real value, pedestal, slope, test_pedestal, test_slope, droop, offset;
         handle = $fopen(path, "r");
         if (handle == 0)
             $fatal(1, "lwb_channel_model: cannot open %s", path);
@@ -74,14 +80,16 @@ module lwb_channel_model (
             if (count == 0 || $sscanf(line, "%s", key) < 1 || key.substr(0, 0) == "#")
                 continue;
             if (key == "cell") begin
-                if ($sscanf(line, "cell %d %f %f %f %f", index, pedestal, slope, droop, offset) != 5
-                    || index < 0 || index >= CELLS)
+                if ($sscanf(line, "cell %d %f %f %f %f %f %f", index, pedestal, slope, test_pedestal,
+                            test_slope, droop, offset) != 7 || index < 0 || index >= CELLS)
                     $fatal(1, "lwb_channel_model: bad line in %s: %s", path, line);
                 // a strobe cannot fall before the clock edge that ends it
                 if (offset < 0.0)
                     $fatal(1, "lwb_channel_model: cell %0d samples %g ps before its edge", index, -offset);
-                pedestal_v[index] = pedestal;
-                gain[index] = slope;
+                pedestal_v[0][index] = pedestal;
+                gain[0][index] = slope;
+                pedestal_v[1][index] = test_pedestal;
+                gain[1][index] = test_slope;
                 droop_v_per_s[index] = droop;
                 offset_ps[index] = offset;
             end else if ($sscanf(line, "%s %f", key, value) == 2) begin
@@ -99,7 +107,8 @@ module lwb_channel_model (
     endtask
 
     function automatic real cell_level(input int index);
-        return pedestal_v[index] + gain[index] * sample_v[index]
+        int mode = sample_test[index] ? 1 : 0;
+        return pedestal_v[mode][index] + gain[mode][index] * sample_v[index]
             - droop_v_per_s[index] * ($realtime - sample_time_ps[index]) * 1e-12;
     endfunction
 
@@ -145,6 +154,7 @@ module lwb_channel_model (
             begin
                 #(offset_ps[index]);
                 sample_v[index] = test ? vtest_v : in_v;
+                sample_test[index] = test;
                 sample_time_ps[index] = $realtime;
                 pos = index[3:0];
             end

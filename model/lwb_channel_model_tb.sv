@@ -103,7 +103,7 @@ module lwb_channel_model_tb;
     end
 
     initial begin
-        int levels, pulses, seed, edges, number;
+        int levels, pulses, seed, edges, number, mode;
         real level, phase_ps;
         if (!$value$plusargs("levels=%d", levels))
             levels = 0;
@@ -111,6 +111,10 @@ module lwb_channel_model_tb;
             pulses = 0;
         if (!$value$plusargs("seed=%d", seed))
             seed = 1;
+        // +test=1 samples the levels through VTEST in test mode
+        if (!$value$plusargs("test=%d", mode))
+            mode = 0;
+        test = mode != 0;
         if (levels == 0 && pulses == 0)
             $fatal(1, "lwb_channel_model_tb: give +levels=N or +pulses=N");
         number = 0;
@@ -120,6 +124,7 @@ module lwb_channel_model_tb;
             level = LOW_V + (HIGH_V - LOW_V) * step / (levels - 1);
             pulsed = 1'b0;
             dc_v = level;
+            vtest_v = level;
             #10000;
             capture(18, 1'b0, 0.0);
             $display("level %0d %.6f", number, level);

@@ -60,8 +60,8 @@ proc model::crossing {data name level direction after} {
     error "$name never crosses [format %.3f $level] V ($direction) after [format %.4g $after] s"
 }
 
-# every crossing of a level, either direction
-proc model::crossings {data name level} {
+# every crossing of a level in time order, either direction or rising only
+proc model::crossings {data name level {direction either}} {
     set column [column $data $name]
     set found {}
     set previous {}
@@ -69,7 +69,7 @@ proc model::crossings {data name level} {
         set value [lindex $row $column]
         if {$previous ne {}} {
             lassign $previous t0 v0
-            if {($v0 < $level) != ($value < $level)} {
+            if {$direction eq "rise" ? ($v0 < $level && $value >= $level) : (($v0 < $level) != ($value < $level))} {
                 set t1 [lindex $row 0]
                 lappend found [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($value - $v0)}]
             }
@@ -165,15 +165,42 @@ proc model::transfer {levels stores held reads} {
     dict create cells $result read_gain $read_gain
 }
 
-# sampling instant of each cell after a clock edge: the mean of the strb fall and the strbb rise at
-# half supply, against the last clock crossing before it
-proc model::strobe_offsets {data vdd after} {
+# strobe rises at half supply in time order, as {time cell}. strobes are numbered in the order in
+# which they rise after reset, and strobe n must rise on cell n mod 16.
+proc model::strobes {data vdd} {
     variable cells
     set half [expr {$vdd / 2.0}]
-    set edges [crossings $data v(clkp) $half]
-    set offsets {}
+    set strobes {}
     for {set cell 0} {$cell < $cells} {incr cell} {
-        set rise [crossing $data v(strb$cell) $half rise $after]
+        foreach t [crossings $data v(strb$cell) $half rise] {
+            lappend strobes [list $t $cell]
+        }
+    }
+    set strobes [lsort -real -index 0 $strobes]
+    set number 0
+    foreach strobe $strobes {
+        if {[lindex $strobe 1] != $number % $cells} {
+            error "strobe $number rose on cell [lindex $strobe 1], expected cell [expr {$number % $cells}]"
+        }
+        incr number
+    }
+    return $strobes
+}
+
+# sampling instant of each cell after its clock edge: the mean of the strb fall and the strbb rise at
+# half supply, against the last clock crossing before it. the instants are taken from strobes first to
+# first + 15, so that the first strobes after run and the last two of a stop can be left out.
+proc model::sampling_offsets {data vdd first} {
+    variable cells
+    set half [expr {$vdd / 2.0}]
+    set strobes [strobes $data $vdd]
+    if {[llength $strobes] < $first + $cells + 2} {
+        error "[llength $strobes] strobes rose, strobes $first to [expr {$first + $cells - 1}] and two after them needed"
+    }
+    set edges [crossings $data v(clkp) $half]
+    set offsets [lrepeat $cells {}]
+    foreach strobe [lrange $strobes $first [expr {$first + $cells - 1}]] {
+        lassign $strobe rise cell
         set fall [crossing $data v(strb$cell) $half fall $rise]
         set open [crossing $data v(strbb$cell) $half rise $rise]
         set instant [expr {($fall + $open) / 2.0}]
@@ -182,7 +209,7 @@ proc model::strobe_offsets {data vdd after} {
             if {$t <= $instant} { set edge $t }
         }
         if {$edge eq {}} { error "cell $cell samples before the first clock edge" }
-        lappend offsets [expr {($instant - $edge) * 1e12}]
+        lset offsets $cell [expr {($instant - $edge) * 1e12}]
     }
     return $offsets
 }
@@ -216,13 +243,14 @@ proc model::settle_time {data first slot ren_at read_at count} {
 proc model::write_parameters {path corner precharge settle cells} {
     set handle [open $path w]
     puts $handle "# lwb_channel_model parameters at $corner, written by tcl/model_bench.tcl"
-    puts $handle "# cell index, pedestal (V), gain, droop (V/s, positive falling), sampling offset (ps)"
+    puts $handle "# cell index, normal-mode pedestal (V) and gain, test-mode pedestal (V) and gain,"
+    puts $handle "# droop (V/s, positive falling), sampling offset (ps)"
     puts $handle [format "precharge_v %.6f" $precharge]
     puts $handle [format "settle_ps %.1f" [expr {$settle * 1e12}]]
     set index 0
     foreach cell $cells {
-        lassign $cell pedestal gain droop offset
-        puts $handle [format "cell %d %.6f %.6f %.5g %.2f" $index $pedestal $gain $droop $offset]
+        lassign $cell pedestal gain test_pedestal test_gain droop offset
+        puts $handle [format "cell %d %.6f %.6f %.6f %.6f %.5g %.2f" $index $pedestal $gain $test_pedestal $test_gain $droop $offset]
         incr index
     }
     close $handle
@@ -258,28 +286,64 @@ proc model::read_model {path} {
     return $reads
 }
 
-# worst |model - transistor| over captures and cells, with where it lies
-proc model::compare {model transistor} {
-    if {[llength $model] != [llength $transistor]} {
-        error "[llength $model] model captures against [llength $transistor] transistor captures"
+# input level at a time, from {time volts} steps in time order, the first one the level from the start
+proc model::level_at {steps t} {
+    if {$t < [lindex $steps 0 0]} { error "time [format %.4g $t] s lies before the input starts" }
+    set level {}
+    foreach step $steps {
+        if {[lindex $step 0] <= $t} { set level [lindex $step 1] }
+    }
+    return $level
+}
+
+# cells whose input stayed at one level from settle before their sampling instant until after it, as
+# {cell volts}. a cell needs the bus settled when it samples, and its neighbour, whose switch opens a
+# sampling interval later, must still see the same level, or its charge moves the cell through the
+# coupling between the two storage nodes.
+proc model::settled_cells {instants steps settle after} {
+    set settled {}
+    set cell 0
+    foreach t $instants {
+        if {![string is double -strict $t]} { error "cell $cell: sampling instant '$t' is not a number" }
+        set level [level_at $steps $t]
+        set steady 1
+        set before [lindex $steps 0 1]
+        foreach step [lrange $steps 1 end] {
+            lassign $step change volts
+            if {$change > $t - $settle && $change < $t + $after && $volts != $before} { set steady 0 }
+            set before $volts
+        }
+        if {$steady} { lappend settled [list $cell $level] }
+        incr cell
+    }
+    return $settled
+}
+
+# worst |model - transistor| over the settled cells, as {mV volts cell}. model holds the model's
+# sixteen reads for each of the levels, transistor the sixteen reads of the channel, and every level
+# must have at least count settled cells.
+proc model::compare_cells {levels model settled transistor count} {
+    variable cells
+    if {[llength $model] != [llength $levels]} { error "[llength $model] sets of model reads for [llength $levels] levels" }
+    if {[llength $transistor] != $cells} { error "the channel read [llength $transistor] cells" }
+    foreach level $levels {
+        set found [llength [lsearch -all -real -index 1 $settled $level]]
+        if {$found < $count} { error "$found cells sampled $level V settled, $count needed" }
     }
     set worst -1.0
     set where {}
-    set capture 0
-    foreach modelled $model measured $transistor {
-        if {[llength $modelled] != [llength $measured]} { error "capture $capture: cell counts differ" }
-        set cell 0
-        foreach a $modelled b $measured {
-            if {![string is double -strict $a] || ![string is double -strict $b]} { error "capture $capture cell $cell: not a number" }
-            set error [expr {abs($a - $b)}]
-            if {$error > $worst} {
-                set worst $error
-                set where [list $capture $cell]
-            }
-            incr cell
+    foreach pair $settled {
+        lassign $pair cell level
+        set index [lsearch -real $levels $level]
+        if {$index < 0} { error "cell $cell sampled $level V, which the model did not run" }
+        set a [lindex $model $index $cell]
+        set b [lindex $transistor $cell]
+        if {![string is double -strict $a] || ![string is double -strict $b]} { error "cell $cell: not a number" }
+        set error [expr {abs($a - $b)}]
+        if {$error > $worst} {
+            set worst $error
+            set where [list $level $cell]
         }
-        incr capture
     }
-    if {$worst < 0} { error "nothing to compare" }
     list [expr {$worst * 1e3}] {*}$where
 }

@@ -13,14 +13,14 @@ namespace eval sweep {
     variable high 0.95
 }
 
-# per cell {pedestal gain droop offset} from a parameter file
+# per cell {pedestal gain droop offset} of normal mode, in which the records run, from a parameter file
 proc sweep::parameters {path} {
     if {![file readable $path]} { error "cannot read $path" }
     set handle [open $path]
     set cells {}
     while {[gets $handle line] >= 0} {
         if {[lindex $line 0] ne "cell"} continue
-        if {[llength $line] != 6} {
+        if {[llength $line] != 8} {
             close $handle
             error "$path: garbled line '$line'"
         }
@@ -34,7 +34,8 @@ proc sweep::parameters {path} {
             close $handle
             error "$path: cell [lindex $line 1] out of order"
         }
-        lappend cells [lrange $line 2 end]
+        lassign [lrange $line 2 end] pedestal gain - - droop offset
+        lappend cells [list $pedestal $gain $droop $offset]
     }
     close $handle
     if {[llength $cells] != $model::cells} { error "$path holds [llength $cells] cells" }

@@ -93,9 +93,18 @@ test model-transfer-count "levels and sets of reads must match" -body {
 
 # strobe timing
 test model-offsets "each cell samples 405 + 2 k ps after its edge" -body {
-    set offsets [model::strobe_offsets [waves::load [file join $cases model_timing_good.txt]] 1.2 2e-9]
+    set offsets [model::sampling_offsets [waves::load [file join $cases model_timing_good.txt]] 1.2 2]
     list [format %.1f [lindex $offsets 0]] [format %.1f [lindex $offsets 15]]
 } -result {405.0 435.0}
+
+test model-strobes-order "twenty strobes in time order, strobe n on cell n mod 16" -body {
+    set strobes [model::strobes [waves::load [file join $cases model_timing_good.txt]] 1.2]
+    list [llength $strobes] [lindex $strobes 16 1] [format %.2f [expr {[lindex $strobes 16 0] * 1e9}]]
+} -result {20 0 19.30}
+
+test model-offsets-late "the offsets need two strobes after the last one used" -body {
+    model::sampling_offsets [waves::load [file join $cases model_timing_good.txt]] 1.2 3
+} -returnCodes error -match glob -result "*20 strobes rose*"
 
 test model-offsets-swapped "swapped strobe polarities fail" -body {
     set data [waves::load [file join $cases model_timing_good.txt]]
@@ -104,18 +113,35 @@ test model-offsets-swapped "swapped strobe polarities fail" -body {
     dict set columns v(strb3) [dict get $columns v(strbb3)]
     dict set columns v(strbb3) $strb
     dict set data columns $columns
-    model::strobe_offsets $data 1.2 2e-9
-} -returnCodes error -match glob -result "*v(strb3) never crosses*"
+    model::sampling_offsets $data 1.2 2
+} -returnCodes error -match glob -result "*expected cell*"
+
+test model-offsets-out-of-turn "two strobes swapped in the ring fail, in either order" -body {
+    set data [waves::load [file join $cases model_timing_good.txt]]
+    set columns [dict get $data columns]
+    foreach name {strb strbb} {
+        set column [dict get $columns v(${name}5)]
+        dict set columns v(${name}5) [dict get $columns v(${name}6)]
+        dict set columns v(${name}6) $column
+    }
+    dict set data columns $columns
+    list [catch {model::sampling_offsets $data 1.2 2} message] $message
+} -result {1 {strobe 5 rose on cell 6, expected cell 5}}
 
 test model-offsets-missing "a table without a strobe fails" -body {
     set data [waves::load [file join $cases model_timing_good.txt]]
     dict unset data columns v(strb7)
-    model::strobe_offsets $data 1.2 2e-9
+    model::sampling_offsets $data 1.2 2
 } -returnCodes error -match glob -result "*no column v(strb7)*"
 
 test model-offsets-absent "a missing timing file fails" -body {
     waves::load [file join $cases model_timing_absent.txt]
 } -returnCodes error -match glob -result "*no such file*"
+
+test model-crossings "both directions, or the rises alone" -body {
+    set data [dict create columns {time 0 v(a) 1} rows {{0 0.0} {1 1.0} {2 0.0} {3 1.0}}]
+    list [model::crossings $data v(a) 0.25] [model::crossings $data v(a) 0.25 rise]
+} -result {{0.25 1.75 2.25} {0.25 2.25}}
 
 # droop
 proc hold {slope} {
@@ -159,24 +185,103 @@ test model-read-absent "a missing output fails" -body {
     model::read_model [file join $cases model_reads_absent.txt]
 } -returnCodes error -match glob -result "*cannot read*"
 
-# comparison
-test model-compare-worst "the worst error wins in either order" -body {
-    set first [model::compare {{1.0 2.0} {1.5 1.5}} {{1.0001 2.002} {1.5 1.5}}]
-    set second [model::compare {{1.0 2.0} {1.5 1.5}} {{1.002 2.0001} {1.5 1.5}}]
-    list [lmap value $first {format %.2f $value}] [lmap value $second {format %.2f $value}]
-} -result {{2.00 0.00 1.00} {2.00 0.00 0.00}}
+# comparison with the channel: level steps at 10.5, 20.5 and 30.5 ns, cell k sampling at 1 + 2 k ns
+proc level_steps {} {
+    list {0 0.70} {10.5e-9 0.825} {20.5e-9 0.95} {30.5e-9 0.70}
+}
 
-test model-compare-sign "a model reading low counts as much as one reading high" -body {
-    format %.2f [lindex [model::compare {{1.997}} {{2.0}}] 0]
-} -result 3.00
+proc instants {} {
+    lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {expr {(1 + 2 * $k) * 1e-9}}
+}
 
-test model-compare-count "captures that do not pair up fail" -body {
-    model::compare {{1.0} {1.0}} {{1.0}}
-} -returnCodes error -match glob -result "*1 transistor captures*"
+test model-level-at "the input level at a time is the last step at or before it" -body {
+    list [model::level_at [level_steps] 10.4e-9] [model::level_at [level_steps] 10.5e-9] [model::level_at [level_steps] 35e-9]
+} -result {0.70 0.825 0.70}
 
-test model-compare-garbled "a read that is not a number fails" -body {
-    model::compare {{1.0 x}} {{1.0 1.0}}
-} -returnCodes error -match glob -result "*not a number*"
+test model-level-at-early "a time before the input starts fails" -body {
+    model::level_at {{1e-9 0.70}} 0.5e-9
+} -returnCodes error -match glob -result "*before the input starts*"
+
+test model-settled "a cell counts when no step lies from 2 ns before to 1.1 ns after its instant" -body {
+    lmap pair [model::settled_cells [instants] [level_steps] 2e-9 1.1e-9] {lindex $pair 0}
+} -result {0 1 2 3 4 6 7 8 9 11 12 13 14}
+
+test model-settled-swapped "settle before and after are not interchangeable" -body {
+    lmap pair [model::settled_cells [instants] [level_steps] 1.1e-9 2e-9] {lindex $pair 0}
+} -result {0 1 2 3 6 7 8 11 12 13}
+
+test model-settled-level "each settled cell carries the level it sampled" -body {
+    lmap pair [model::settled_cells [instants] [level_steps] 2e-9 1.1e-9] {lindex $pair 1}
+} -result {0.70 0.70 0.70 0.70 0.70 0.825 0.825 0.825 0.825 0.95 0.95 0.95 0.95}
+
+test model-settled-same "a step that keeps the level is no change" -body {
+    llength [model::settled_cells [instants] {{0 0.70} {10.5e-9 0.70}} 2e-9 1.1e-9]
+} -result 16
+
+test model-settled-garbled "an instant that is not a number fails" -body {
+    model::settled_cells {1e-9 x} [level_steps] 2e-9 1.1e-9
+} -returnCodes error -match glob -result "*cell 1*not a number*"
+
+proc model_reads {} {
+    lmap level {0.70 0.825 0.95} {lrepeat 16 [expr {1.2 + 0.98 * $level}]}
+}
+
+proc channel_reads {settled} {
+    set reads [lrepeat 16 0.0]
+    foreach pair $settled {
+        lset reads [lindex $pair 0] [expr {1.2 + 0.98 * [lindex $pair 1]}]
+    }
+    return $reads
+}
+
+test model-compare-cells-worst "the worst settled cell wins, whichever comes first" -body {
+    set settled {{1 0.70} {2 0.70} {5 0.825} {6 0.825} {9 0.95} {10 0.95}}
+    set first [channel_reads $settled]
+    lset first 2 [expr {[lindex $first 2] + 0.002}]
+    lset first 9 [expr {[lindex $first 9] - 0.001}]
+    set second [channel_reads $settled]
+    lset second 2 [expr {[lindex $second 2] + 0.001}]
+    lset second 9 [expr {[lindex $second 9] - 0.002}]
+    list [lmap value [model::compare_cells {0.70 0.825 0.95} [model_reads] $settled $first 2] {format %.3f $value}] \
+        [lmap value [model::compare_cells {0.70 0.825 0.95} [model_reads] $settled $second 2] {format %.3f $value}]
+} -result {{2.000 0.700 2.000} {2.000 0.950 9.000}}
+
+test model-compare-cells-unsettled "an unsettled cell does not count, however far off" -body {
+    set settled {{1 0.70} {2 0.70} {5 0.825} {6 0.825} {9 0.95} {10 0.95}}
+    set reads [channel_reads $settled]
+    lset reads 3 2.5
+    format %.3f [lindex [model::compare_cells {0.70 0.825 0.95} [model_reads] $settled $reads 2] 0]
+} -result 0.000
+
+test model-compare-cells-sign "a model reading low counts as much as one reading high" -body {
+    set settled {{1 0.70} {2 0.70} {5 0.825} {6 0.825} {9 0.95} {10 0.95}}
+    set reads [channel_reads $settled]
+    lset reads 6 [expr {[lindex $reads 6] + 0.003}]
+    set low [lindex [model::compare_cells {0.70 0.825 0.95} [model_reads] $settled $reads 2] 0]
+    lset reads 6 [expr {[lindex $reads 6] - 0.006}]
+    set high [lindex [model::compare_cells {0.70 0.825 0.95} [model_reads] $settled $reads 2] 0]
+    list [format %.3f $low] [format %.3f $high]
+} -result {3.000 3.000}
+
+test model-compare-cells-few "a level with fewer settled cells than needed fails" -body {
+    set settled {{1 0.70} {2 0.70} {5 0.825} {9 0.95} {10 0.95}}
+    model::compare_cells {0.70 0.825 0.95} [model_reads] $settled [channel_reads $settled] 2
+} -returnCodes error -match glob -result "*1 cells sampled 0.825 V settled, 2 needed*"
+
+test model-compare-cells-count "model reads for another number of levels fail" -body {
+    model::compare_cells {0.70 0.825 0.95} [lrange [model_reads] 0 1] {} [lrepeat 16 1.9] 0
+} -returnCodes error -match glob -result "*2 sets of model reads for 3 levels*"
+
+test model-compare-cells-short "a channel with fewer reads fails" -body {
+    model::compare_cells {0.70 0.825 0.95} [model_reads] {} [lrepeat 15 1.9] 0
+} -returnCodes error -match glob -result "*read 15 cells*"
+
+test model-compare-cells-garbled "a read that is not a number fails" -body {
+    set settled {{1 0.70} {2 0.70} {5 0.825} {6 0.825} {9 0.95} {10 0.95}}
+    set reads [channel_reads $settled]
+    lset reads 5 1.9x
+    model::compare_cells {0.70 0.825 0.95} [model_reads] $settled $reads 2
+} -returnCodes error -match glob -result "*cell 5: not a number*"
 
 # parameter file, read back by the model in icarus
 test model-parameters "the model reads the parameter file it is given" -setup {
@@ -184,7 +289,7 @@ test model-parameters "the model reads the parameter file it is given" -setup {
     file mkdir $folder
 } -body {
     set cells {}
-    for {set k 0} {$k < 16} {incr k} { lappend cells [list [expr {1.2 + 0.001 * $k}] 0.96 0.0 450.0] }
+    for {set k 0} {$k < 16} {incr k} { lappend cells [list [expr {1.2 + 0.001 * $k}] 0.96 1.1 0.9 0.0 450.0] }
     model::write_parameters [file join $folder params.txt] tt 2.0 2e-9 $cells
     exec iverilog -g2012 -o [file join $folder model_tb] [file join $root model lwb_channel_model.sv] \
         [file join $root model lwb_channel_model_tb.sv]
@@ -195,6 +300,23 @@ test model-parameters "the model reads the parameter file it is given" -setup {
 } -cleanup {
     file delete -force $folder
 } -result {1.8720 1.8870}
+
+test model-parameters-test "in test mode the model takes the test-mode pedestal and gain" -setup {
+    set folder [file join [temporaryDirectory] model_parameters_test]
+    file mkdir $folder
+} -body {
+    set cells {}
+    for {set k 0} {$k < 16} {incr k} { lappend cells [list [expr {1.2 + 0.001 * $k}] 0.96 1.1 0.9 0.0 450.0] }
+    model::write_parameters [file join $folder params.txt] tt 2.0 2e-9 $cells
+    exec iverilog -g2012 -o [file join $folder model_tb] [file join $root model lwb_channel_model.sv] \
+        [file join $root model lwb_channel_model_tb.sv]
+    exec vvp -n [file join $folder model_tb] +lwb_params=[file join $folder params.txt] \
+        +levels=3 +test=1 > [file join $folder reads.txt]
+    set reads [model::read_model [file join $folder reads.txt]]
+    list [format %.4f [lindex [dict get $reads 0] 0]] [format %.4f [lindex [dict get $reads 2] 15]]
+} -cleanup {
+    file delete -force $folder
+} -result {1.7300 1.9550}
 
 # sweep measurements
 source [file join $root tcl model_sweep.tcl]
@@ -226,7 +348,7 @@ test model-sweep-calibrate "reads are referred to the input by each cell's own l
 } -result {0.700 0.900}
 
 test model-sweep-parameters "a garbled parameter line fails" -setup {
-    set path [makeFile "cell 0 1.2 0.96 0 4x0\n" params_garbled.txt]
+    set path [makeFile "cell 0 1.2 0.96 1.1 0.9 0 4x0\n" params_garbled.txt]
 } -body {
     sweep::parameters $path
 } -cleanup {

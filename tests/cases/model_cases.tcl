@@ -1,8 +1,9 @@
 # writes the synthetic model bench inputs into tests/cases or a given folder: tclsh tests/cases/model_cases.tcl ?folder?
 #
-# model_timing_good.txt is a strobe table as the timing deck writes it: a 500 MHz clock crossing 0.6 V
-# on every whole ns, strobe k rising 0.3 ns after edge 3 + k and falling 0.4 ns after edge 5 + k, its
-# complement 10 ps later, so that cell k samples 405 + 2 k ps after an edge. model_slots_good.txt is out
+# model_timing_good.txt is a strobe table as a capture deck writes it: a 500 MHz clock crossing 0.6 V
+# on every whole ns, twenty strobes, strobe n on cell k = n mod 16 rising 0.3 ns after edge 3 + n and
+# falling 0.4 + 0.002 k ns after edge 5 + n, its complement 10 ps later, so that cell k samples
+# 405 + 2 k ps after an edge. model_slots_good.txt is out
 # through four read slots from 10 ns: 2.0 V while pre is high, then a 5 ns exponential toward 1.9 +
 # 0.05 k V from 6 ns into slot k. model_reads_*.txt are outputs of the model testbench.
 
@@ -48,10 +49,13 @@ for {set edge 1} {$edge <= 26} {incr edge} { lappend edges $edge }
 set times {}
 for {set t 0} {$t <= 54} {incr t} { lappend times [expr {$t * 0.5}] }
 set changes $edges
-for {set k 0} {$k < 16} {incr k} {
-    set rise($k) [expr {3 + $k + 0.3}]
-    set fall($k) [expr {5 + $k + 0.4 + 0.002 * $k}]
-    lappend changes $rise($k) $fall($k) [expr {$rise($k) + 0.01}] [expr {$fall($k) + 0.01}]
+for {set k 0} {$k < 16} {incr k} { set pulses($k) {} }
+for {set n 0} {$n < 20} {incr n} {
+    set k [expr {$n % 16}]
+    set rise [expr {3 + $n + 0.3}]
+    set fall [expr {5 + $n + 0.4 + 0.002 * $k}]
+    lappend pulses($k) $rise $fall
+    lappend changes $rise $fall [expr {$rise + 0.01}] [expr {$fall + 0.01}]
 }
 foreach change $changes {
     lappend times [expr {$change - 0.025}] $change [expr {$change + 0.025}]
@@ -61,8 +65,8 @@ foreach t [lsort -real -unique [lmap t $times {format %.4f $t}]] {
     set row [list [expr {$t * 1e-9}] [expr {1.2 * [logic $t $edges 0]}]]
     set bar {}
     for {set k 0} {$k < 16} {incr k} {
-        lappend row [expr {1.2 * [logic $t [list $rise($k) $fall($k)] 0]}]
-        lappend bar [expr {1.2 * [logic $t [list [expr {$rise($k) + 0.01}] [expr {$fall($k) + 0.01}]] 1]}]
+        lappend row [expr {1.2 * [logic $t $pulses($k) 0]}]
+        lappend bar [expr {1.2 * [logic $t [lmap change $pulses($k) {expr {$change + 0.01}}] 1]}]
     }
     lappend rows [concat $row $bar]
 }

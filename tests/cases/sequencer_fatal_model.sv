@@ -13,8 +13,8 @@ module lwb_channel_model (
     output logic [3:0] pos,
     output real        out_v
 );
-    real pedestal_v [16];
-    real gain [16];
+    real pedestal_v [2][16];
+    real gain [2][16];
     real droop_v_per_s [16];
     real offset_ps [16];
 

@@ -141,11 +141,11 @@ Four planted faults are [[fault]] entries, each applied by signoff to a copy of 
 | Fault | Slip | Caught by |
 |---|---|---|
 | fault_circuit | tests/faults/ota_short_nulling_resistor.patch: the OTA's nulling resistor 1 um long instead of 8 um | stability row |
-| fault_circuit_model | tests/faults/mux_gate_drive_on_vdd.patch: the pull-up of the input mux's signal-gate driver on VDD instead of VDDHV, so normal mode loses its input and test mode keeps it | bandwidth row at every corner (seconds); the model row moves from 2.3 to 2.4 mV to 12 to 86 mV |
+| fault_circuit_model | tests/faults/mux_gate_drive_on_vdd.patch: the pull-up of the input mux's signal-gate driver on VDD instead of VDDHV, so normal mode loses its input and test mode keeps it | bandwidth row at every corner (seconds); the model row moves from 1.0 to 2.0 mV to 11 to 95 mV |
 | layout (lwb_array.toml) | tests/faults/follower_well_on_vddhv.patch: every follower's n-well strapped to VDDHV in the layout | LVS |
 | fault_logic | tests/faults/stop_phase_ignored.patch: the sequencer launches RUN from run_rise alone, so only even stop counts are reached | logic_bench row (98 failures) |
 
-The model fault names the bandwidth row because the model row would cost about 10 CPU-minutes over
+The model fault names the bandwidth row because the model row would cost about 24 CPU-minutes over
 its four corners. Under it the bandwidth bench finds the path's level at 1 MHz down to 0.008 to 0.07
 at three corners, where a corner taken under that level would still read 964 and 2 502 MHz at ss_cold
 and sf_cold, so the bench gives no bandwidth to a path that has lost a tenth of its level (0 MHz at tt,
@@ -158,21 +158,36 @@ come from `signoff sim` of the model bench on a patched copy (tt, ss_cold, ff_ho
 model/lwb_channel_model.sv is a real-number model of the channel for a chip's simulations. Its ports
 are the channel's pins, with IN, VTEST and OUT as reals. The ring, RUN's retiming, the stop and POS
 follow the transistors cycle by cycle. Each cell holds pedestal + gain x v(t_sample) - droop x t_hold,
-where t_sample is its strobe's falling edge plus its own offset, and OUT goes to the precharge level
+with the pedestal and gain of the mode in which it sampled (IN through the signal gate or VTEST through
+the test gate), where t_sample is its strobe's falling edge plus its own offset, and OUT goes to the precharge level
 while PRE is high and settles toward the addressed cell through the read path's time constant while
 REN is high. The parameters are read from the file named by `+lwb_params=PATH`; without it the model
 uses nominal tt values typed into it.
 
-The model bench (tcl/model_bench.tcl, a command bench over every leaf block) runs eleven decks at the
-corner through the netlists that signoff supplies: captures of the input mux and array strobed by the
-ring's own drivers at three test-mode levels (0.70, 0.825 and 0.95 V), the reads of those cells, a
-500 ns hold for the droop, and one turn of the pointer for each cell's sampling offset. Pedestal and
-gain come from the test-mode data alone. It writes the parameter file into its run folder (it is not
-committed, because the parameters come from the same run that judges them), runs the model in Icarus
-on three separate normal-mode captures and reads at the same levels, and prints error_mv, the worst
-difference over the 16 cells and three levels. `make model-sweep` runs the model bench at tt and then
-the records too long for CI through the model: 101 levels over the span and 1 000 SiPM-like pulses at
-random phases and stop positions (doc/model_sweep.md, with its plots).
+The model bench (tcl/model_bench.tcl, a command bench over every leaf block) runs eight decks at the
+corner through the netlists that signoff supplies. Six capture decks strobe the input mux and the array
+with lwb_clkgen and lwb_ring on the channel's timeline (plan model_capture in tcl/channel_plan.tcl):
+CLKP and CLKN through 50 ohm, RSTB, RUN and TEST through kit buffers, 21 edges of RUN, so that the last
+16 strobes write every cell once, and IN and VTEST from 50 ohm at their levels from the start. They
+capture 0.70, 0.825 and 0.95 V through the test gate (VTEST, TEST high) and through the signal gate
+(IN). The storage nodes after the stop give each cell a sampling line in each mode; strobes 2 to 17 of
+the first normal-mode capture give each cell's sampling offset, and a 500 ns hold after the last
+capture its droop. One read deck of the normal-mode levels, cell k holding the level k mod 3, gives the
+read line common to both modes, so every cell gets a pedestal and a gain for normal mode and for test
+mode. The bench writes the parameter file into its run folder (it is not committed, because the
+parameters come from the same run that judges them). Its reference is the whole transistor channel,
+as the channel benches simulate it (cells/lwb_channel.spice in benches/channel_fixture.inc), driven by
+benches/model_stimulus.inc (plan model): one normal-mode capture of 34 edges from a 500 MHz clock with
+IN from 50 ohm in flat stretches at 0.70, 0.825 and 0.95 V over the last two turns, then every cell
+read in the channel's 50 ns slot with 2 pF on OUT. The model runs in Icarus at the same three levels,
+and error_mv is the worst difference over the cells whose input held its level from 2.0 ns before
+their last strobe fall until 1.1 ns after it (cells 3 and 4 at 0.70 V, 8 to 10 at 0.825 V and 14, 15
+and 0 at 0.95 V at every corner). The bench fails when fewer than two cells of a level are settled, or
+when the reference's ring or read slots run wrong. The other figures it prints (error_level_v,
+error_cell, settled_cells, reference_pos, the pedestal and gain ranges of each mode, read_gain, the
+offsets, droop, precharge and settle_ns) are ungated. `make model-sweep` runs the model bench at tt
+and then the records too long for CI through the model: 101 levels over the span and 1 000 SiPM-like
+pulses at random phases and stop positions (doc/model_sweep.md, with its plots).
 
 
 ## Results
@@ -184,8 +199,8 @@ holds the array simulates its extracted netlist (Magic, capacitance only) with t
 schematics, so bandwidth, droop and every row below on the array are extracted figures, although
 signoff's table calls them "met on the schematic". The schematic columns of bandwidth and droop are
 `signoff sim --schematic` runs of the same benches on an earlier commit of the same circuits, without
-wire loads. The model row compares the model with those extracted transistor runs; the logic and flow
-rows come from Icarus and from the routed sequencer.
+wire loads. The model row compares the model with a capture and read-out of the whole transistor
+channel on the extracted array; the logic and flow rows come from Icarus and from the routed sequencer.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | Status |
 |---|---|---|---|---|---|---|
@@ -202,7 +217,7 @@ rows come from Icarus and from the routed sequencer.
 | power while sampling, both supplies (mW) | at most 3.5 | 1.84 | | | | met |
 | stability, worst phase margin over three read levels (deg) | at least 60 | 74.7 | 75.7 | 72.8 | 74.7 | met |
 | startup, bias settled after 90% of VDDHV (us) | at most 2 | 0.65 | 0.83 | 0.49 | 0.64 | met |
-| model, model against the transistors (mV) | at most 3 | 2.39 | 2.43 | 2.25 | 2.39 | met |
+| model, model against the whole transistor channel (mV) | at most 3 | 1.19 | 1.03 | 1.99 | 1.32 | met |
 | logic_bench, sequencer failures around the model | at most 0 | 0 of 2 178 checks | | | | met |
 | logic_reset, sequencer outputs unknown after reset | at most 0 | 0 | | | | met |
 | flow_routed, route violations | at most 0 | 0 | | | | met |
@@ -256,8 +271,8 @@ estimates, and they add up to the 148 CPU-minutes that .ci/run printed within a 
 |---|---|---|---|---|---|---|
 | channel | lwb_channel and the sequencer (d_cosim) | cells_ok over five passes, POS of each, run margin, held-read steps a ns, read settling, gains, ramp steps | 4 | 10 386 to 11 035 | 13.5 min | 54.0 min |
 | readout | array, decoder, readbus, ota, bias | cells_ok, residuals, offsets | 30 | 2 348 to 2 408 | 1.0 min | 30.0 min |
+| model | every leaf and the whole channel, command | error_mv against the whole channel, pedestal and gain of each mode, offsets, droop, settling | 4 | 10 526 to 10 775 in eight decks | 5.7 to 6.1 min | 23.5 min |
 | pointer | clkgen, ring, array | strobes_ok, spacing, gap, duty error, stop figures | 30 | 863 to 875 | 0.8 min | 22.8 min |
-| model | every leaf, command | error_mv, pedestals, gains, offsets, droop, settling | 4 | about 6 500 in eleven decks | 2.4 min | 9.5 min |
 | inl | inmux, array, read side | inl_pp_mv | 4 | 3 441 to 3 577 | 1.6 min | 6.6 min |
 | channel_2g | lwb_channel, PWL controls | cells_ok over two levels and a ramp at 2 GS/s | 1 | 5 297 | 5.1 min | 5.1 min |
 | pointer_1ns | clkgen, ring, array | strobes_ok and run_margin_ps at a 1 ns clock | 4 | 1 561 to 1 802 | 1.1 min | 4.5 min |

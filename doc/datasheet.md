@@ -104,7 +104,7 @@ blocks as schematics.
 | Read settling from REN rising, to 1 mV | 22.2 | 23.4 | 23.8 | 22.3 | ns | | extracted (channel) |
 | RUN margin to the retiming edges | 469 | 446 | 478 | 464 | ps | at least 200 | extracted (channel) |
 | Ring from a 1 ns clock | 16 | 16 | 16 | 16 | cells | at least 16 | extracted (pointer_1ns) |
-| Model against the transistors | 2.39 | 2.43 | 2.25 | 2.39 | mV | at most 3 | model and extracted (model) |
+| Model against the whole transistor channel | 1.19 | 1.03 | 1.99 | 1.32 | mV | at most 3 | model and extracted (model) |
 | Whole channel at 2 GS/s from a 1 GHz clock (stretch) | 16 | | | | cells | at least 16 | extracted (channel_2g) |
 
 Under mismatch at ss_cold (30 fixed-seed samples) the pointer reads 16 in every sample with sampling
@@ -228,26 +228,33 @@ the stop and POS follow the transistors cycle by cycle. Cell i reads back
 
     OUT = pedestal_i + gain_i x v(t_sample,i) - droop_i x (t - t_sample,i)
 
-where t_sample,i is the fall of its strobe plus the cell's own sampling offset. OUT goes to the
-precharge level while PRE is high and settles toward the addressed cell through the read path's time
-constant while REN is high. The parameters come from a file named by `+lwb_params=PATH`, which the
-model bench writes from block simulations at the corner: test-mode captures and reads at 0.70, 0.825
-and 0.95 V (pedestal and gain of every cell), a 500 ns hold (droop) and one turn of the pointer
-(offsets). Without the file the model uses nominal tt values.
+where t_sample,i is the fall of its strobe plus the cell's own sampling offset, and pedestal_i and
+gain_i are those of the mode in which the cell sampled (IN through the signal gate, or VTEST through the
+test gate). OUT goes to the precharge level while PRE is high and settles toward the addressed cell
+through the read path's time constant while REN is high. The parameters come from a file named by
+`+lwb_params=PATH`, which the model bench writes from simulations at the corner on the netlists that
+the channel simulates: captures at 0.70, 0.825 and 0.95 V in each mode strobed by the channel's own
+clock generator and ring from a 500 MHz clock, a read-out of the normal-mode captures (pedestal and
+gain of every cell in each mode), a 500 ns hold (droop) and the strobes of one capture (offsets).
+Without the file the model uses nominal tt values.
 
 | Parameter (model bench, final CI run) | tt | ss_cold | ff_hot | sf_cold | Unit |
 |---|---|---|---|---|---|
-| Pedestal, over the cells | 1.1995 to 1.2015 | 1.1930 to 1.1954 | 1.2342 to 1.2354 | 1.1696 to 1.1716 | V |
-| Gain, over the cells | 0.979 to 0.981 | 0.999 to 1.002 | 0.956 to 0.959 | 0.968 to 0.974 | |
-| Sampling offset after the clock edge | 435 to 442 | 675 to 701 | 316 to 321 | 550 to 562 | ps |
-| Droop, worst cell | 0.18 | 0.04 | 0.58 | 0.26 | mV/us |
-| Read settling time constant | 2.48 | 2.73 | 2.03 | 2.08 | ns |
-| Model against the transistors, worst cell and level | 2.39 | 2.43 | 2.25 | 2.39 | mV |
+| Pedestal, normal mode, over the cells | 1.1940 to 1.1986 | 1.1870 to 1.1925 | 1.2298 to 1.2340 | 1.1691 to 1.1746 | V |
+| Gain, normal mode, over the cells | 0.991 to 0.997 | 1.011 to 1.018 | 0.968 to 0.973 | 0.975 to 0.982 | |
+| Pedestal, test mode, over the cells | 1.1967 to 1.2023 | 1.1911 to 1.1971 | 1.2316 to 1.2389 | 1.1714 to 1.1770 | V |
+| Gain, test mode, over the cells | 0.985 to 0.991 | 1.003 to 1.011 | 0.961 to 0.969 | 0.970 to 0.977 | |
+| Sampling offset after the clock edge | 422 to 424 | 667 to 670 | 301 to 302 | 526 to 528 | ps |
+| Droop, worst cell | 0.19 | 0.04 | 0.62 | 0.27 | mV/us |
+| Read settling time constant | 2.48 | 2.72 | 2.03 | 2.07 | ns |
+| Model against the whole transistor channel, worst settled cell and level | 1.19 | 1.03 | 1.99 | 1.32 | mV |
 
-The worst cell at every corner is the last one sampled before the stop, read at 0.95 V: with no cell
-tracking behind it, its charge injection depends on the source impedance of the input bus, which
-differs between the test gate (from which the model takes its parameters) and the signal gate by about
-1 mV.
+The last row compares the model with one normal-mode capture and read-out of the whole transistor
+channel at the corner, with the input in flat stretches at the three levels, over the 8 cells that
+sampled a settled level. The model reads up to 2.0 mV low at 0.70 V, up to 0.6 mV high at 0.825 V and
+up to 1.0 mV low at 0.95 V.
+Part of this is the input bus, which couples to every held sample by about 0.4%: the model's cells
+hold what they sampled, while in the channel the input moved on to 0.825 V after the stop.
 
 The model's transfer is linear by construction, so its long records show the spread between cells,
 the droop over the reads and the timing of a 1 GS/s record, and not the transistor INL, which the inl

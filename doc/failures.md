@@ -454,6 +454,30 @@ is met at every corner with 2.25 to 2.43 mV. The worst cell is always the last o
 the stop, read at 0.95 V: with no cell tracking behind it, its charge injection depends on the source
 impedance of INBUS, which differs between the test gate and the signal gate by about 1 mV.
 
+## Model against the whole transistor channel (row model, attempt 4)
+
+After attempt 3 the model met the row with 2.25 to 2.43 mV, but against normal-mode block decks
+strobed by kit inverters, the same strobes as the decks that made its parameters. Compared with
+normal-mode captures of the whole transistor channel (clock generator and ring from a 500 MHz clock,
+IN from 50 ohm, every cell read through the OTA into 2 pF), the same model read 10.7 to 11.9 mV low
+over the corners. That comparison was made outside the model bench and was not rerun here. The charge
+that a cell keeps when its switch opens depends on how STRB and STRBB move against each other: at tt
+the ring's own strobes hold 0.70 and 0.95 V at 0.710 and 0.970 V (the normal-mode captures of the bench
+below), and in that comparison at ff_hot the ring held 0.95 V at 0.969 to 0.972 V where kit buffers held
+it at 0.950 V. The test gate also leaves a lower gain than the signal gate (0.985 to 0.991 against
+0.991 to 0.997 at tt, from the bench below), and the model took every parameter from test mode.
+
+The model bench's reference is now one normal-mode capture and read-out of the whole channel, with
+IN in flat stretches at 0.70, 0.825 and 0.95 V, judged on the cells that sampled a settled level. Its
+parameters come from captures strobed by lwb_clkgen and lwb_ring on the channel's timeline, in each
+mode through that mode's gate, and the model keeps a pedestal and a gain for each mode. The row is met
+with 1.19, 1.03, 1.99 and 1.32 mV at tt, ss_cold, ff_hot and sf_cold. The first run at tt printed
+8.30 mV, because the settled-cell rule ignored a step back to the level that a cell then sampled
+(cell 1 sampled 0.70 V 0.47 ns after the input had returned to 0.70 V); its unit test now plants that
+case. The bench now takes 5.7 to 6.1 CPU-minutes a corner (about 10 600 steps in eight decks), against
+2.4 before: each ring capture costs about 1 250 steps, and the ring cannot be left out without leaving
+out the strobes that set the charge.
+
 ## Read deck stopped at INBUS
 
 A read deck at chgtol 3e-13 stopped at ss_cold on "timestep too small" at INBUS, which is held by a

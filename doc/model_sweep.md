@@ -9,13 +9,13 @@ reads, and not the transistor INL, which the inl row judges.
 
 | Record | Figure | Value |
 |---|---|---|
-| linearity, 101 levels from 0.70 to 0.95 V, every cell | raw spread between cells | 1.65 mV |
-| | worst peak-to-peak residual of a cell after its own line | 0.0046 mV |
-| | worst input error after the per-cell calibration | 0.1441 mV |
-| 1000 pulses, random phase and stop position | onset error, nominal 1 ns sampling (mean, sigma) | 12.9 ps, 74.1 ps |
-| | onset error, nominal sampling (min, max) | -88.2 ps, 122.5 ps |
-| | onset error, each cell's own offset (mean, sigma) | 12.8 ps, 74.2 ps |
-| | onset error, each cell's own offset (min, max) | -85.8 ps, 121.1 ps |
+| linearity, 101 levels from 0.70 to 0.95 V, every cell | raw spread between cells | 1.03 mV |
+| | worst peak-to-peak residual of a cell after its own line | 0.0036 mV |
+| | worst input error after the per-cell calibration | 0.1487 mV |
+| 1000 pulses, random phase and stop position | onset error, nominal 1 ns sampling (mean, sigma) | 12.5 ps, 74.2 ps |
+| | onset error, nominal sampling (min, max) | -85.7 ps, 120.5 ps |
+| | onset error, each cell's own offset (mean, sigma) | 12.5 ps, 74.2 ps |
+| | onset error, each cell's own offset (min, max) | -85.4 ps, 120.1 ps |
 | | largest sample below the 0.95 V peak (min, max) | -46.0 mV, -0.0 mV |
 
 The onset is taken where the samples cross 0.825 V, interpolated between the two samples

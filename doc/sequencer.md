@@ -48,9 +48,10 @@ pos_error. In normal mode LEVEL selects the other level, and in test mode IN car
 so a read from the wrong input shows. The settings are scrambled after c0 and a start is pulsed during
 every read-out. The control outputs are compared with the timeline above an eighth of a period after
 every quarter period. Each cell read 45 ns into its slot must lie within 1 mV of pedestal + gain x
-level - droop x hold time, from the parameters that the model holds, and POS, pos_read and
-pos_expected must agree. The model reads benches/sequencer_model.txt, which spreads pedestal, gain,
-droop and sampling offset over the cells (pedestals 4 mV apart), so that a read from the wrong cell
+level - droop x hold time, from the parameters that the model holds for the mode of the capture, and
+POS, pos_read and pos_expected must agree. The model reads benches/sequencer_model.txt, which spreads
+pedestal, gain, droop and sampling offset over the cells (pedestals 4 mV apart, the test-mode pedestal
+5 mV under the normal-mode one), so that a read from the wrong cell or with the wrong mode's parameters
 fails. Each failed check of a sequence counts once in `failures`.
 
 benches/sequencer_reset_tb.sv holds three sequencers, with their clocks running, held low and held
