@@ -261,45 +261,47 @@ bandwidth, the noise spectrum, the droop and the model's records.
 ## Benches
 
 Each bench is a plain ngspice deck in benches/, whose transients give their maximum step and print
-`steps = N`, except the model, sequencer and flow benches, which are commands. Steps are from the
-final CI run (8 cores, three runs at a time). ngspice prints wall time only, and the CI machine ran
-nothing else, so the CPU of each ngspice run is taken as its analysis time; the command benches were
-timed with `/usr/bin/time` around `signoff sim` while designing. The CPU figures are therefore
-estimates, and they add up to the 148 CPU-minutes that .ci/run printed within a few percent.
+`steps = N`, except the model, sequencer and flow benches, which are commands. Steps and CPU are from
+the final CI run (8 cores). ngspice prints wall time only, and the CI machine ran nothing else, so the
+CPU of each ngspice run is taken as its analysis time. The model bench was timed with `/usr/bin/time`
+around `signoff sim` on the same machine, and the sequencer and flow benches in an earlier session. The CPU
+figures are therefore estimates, and they add up to 109 of the 112 CPU-minutes that .ci/run printed.
 
 | Bench | Holds | Prints | Runs | Steps a run | CPU a run | CPU in all |
 |---|---|---|---|---|---|---|
-| channel | lwb_channel and the sequencer (d_cosim) | cells_ok over five passes, POS of each, run margin, held-read steps a ns, read settling, gains, ramp steps | 4 | 10 386 to 11 035 | 13.5 min | 54.0 min |
-| readout | array, decoder, readbus, ota, bias | cells_ok, residuals, offsets | 30 | 2 348 to 2 408 | 1.0 min | 30.0 min |
+| channel | lwb_channel and the sequencer (d_cosim) | cells_ok over five passes, POS of each, run margin, held-read steps a ns, read settling, gains, ramp steps | 4 | 10 386 to 11 035 | 9.0 to 9.4 min | 36.8 min |
 | model | every leaf and the whole channel, command | error_mv against the whole channel, pedestal and gain of each mode, offsets, droop, settling | 4 | 10 526 to 10 775 in eight decks | 5.7 to 6.1 min | 23.5 min |
-| pointer | clkgen, ring, array | strobes_ok, spacing, gap, duty error, stop figures | 30 | 863 to 875 | 0.8 min | 22.8 min |
-| inl | inmux, array, read side | inl_pp_mv | 4 | 3 441 to 3 577 | 1.6 min | 6.6 min |
-| channel_2g | lwb_channel, PWL controls | cells_ok over two levels and a ramp at 2 GS/s | 1 | 5 297 | 5.1 min | 5.1 min |
-| pointer_1ns | clkgen, ring, array | strobes_ok and run_margin_ps at a 1 ns clock | 4 | 1 561 to 1 802 | 1.1 min | 4.5 min |
+| readout | array, decoder, readbus, ota, bias | cells_ok, residuals, offsets | 30 | 2 348 to 2 408 | 0.7 min | 20.0 min |
+| pointer | clkgen, ring, array | strobes_ok, spacing, gap, duty error, stop figures | 30 | 863 to 875 | 0.5 min | 13.9 min |
+| inl | inmux, array, read side | inl_pp_mv | 4 | 3 441 to 3 577 | 0.9 min | 3.5 min |
+| channel_2g | lwb_channel, PWL controls | cells_ok over two levels and a ramp at 2 GS/s | 1 | 5 297 | 2.9 min | 2.9 min |
 | flow | sequencer, command | route_violations, slack_slow_ns, slack_fast_ns | 1 | | 2.5 min | 2.5 min |
-| power | lwb_channel and the sequencer (d_cosim) | sampling_mw over two turns after the first | 1 | 1 496 | 1.5 min | 1.5 min |
-| ota_loop | array, decoder, bias, readbus, ota | phase margin at three read levels | 4 | | 0.3 min | 1.2 min |
-| startup | bias, readbus, ota, decoder | settle_us (0.2 and 100 us ramps) | 4 | 1 175 to 2 266 | 0.3 min | 1.1 min |
-| noise | array, read side | input_noise_mv (.noise) | 4 | | 0.3 min | 1.0 min |
-| supply_order | inmux, array, decoder, readbus, ota, bias | orders_ok, ihv_ratio (three orders) | 3 | 680 to 859 an order | 0.2 min | 0.6 min |
-| droop | inmux, array | droop_mv | 4 | 711 to 717 | 4 s | 0.2 min |
+| pointer_1ns | clkgen, ring, array | strobes_ok and run_margin_ps at a 1 ns clock | 4 | 1 561 to 1 802 | 0.6 min | 2.3 min |
+| power | lwb_channel and the sequencer (d_cosim) | sampling_mw over two turns after the first | 1 | 1 496 | 0.8 min | 0.8 min |
+| ota_loop | array, decoder, bias, readbus, ota | phase margin at three read levels | 4 | | 0.2 min | 0.7 min |
+| startup | bias, readbus, ota, decoder | settle_us (0.2 and 100 us ramps) | 4 | 1 175 to 2 266 | 0.2 min | 0.7 min |
+| noise | array, read side | input_noise_mv (.noise) | 4 | | 0.1 min | 0.5 min |
+| supply_order | inmux, array, decoder, readbus, ota, bias | orders_ok, ihv_ratio (three orders) | 3 | 680 to 859 an order | 0.1 min | 0.4 min |
+| droop | inmux, array | droop_mv | 4 | 711 to 717 | 2 s | 0.1 min |
 | sequencer | sequencer and model, command | failures, unknown_outputs | 1 | | 8 s | 0.1 min |
-| overrange | inmux, array | abs_max_v, droop_top_mv (ten levels) | 1 | 444 to 473 a level | 2 s | 0.0 min |
-| bandwidth | inmux, array | f3db_mhz (.ac), lf_gain | 4 | | 1 s | 0.0 min |
+| overrange | inmux, array | abs_max_v, droop_top_mv (ten levels) | 1 | 444 to 473 a level | 1 s | 0.0 min |
+| bandwidth | inmux, array | f3db_mhz (.ac), lf_gain | 4 | | 0.1 s | 0.0 min |
 | storage (lwb_array) | array | storage_max_ff (.ac) | 4 | | 1 s | 0.0 min |
-| pulse (`make pulse`, not in CI) | lwb_channel and the sequencer (d_cosim) | the 16 reads of a pulse, for the plots | 1 | 3 450 | 3.1 min | |
+| pulse (`make pulse`, not in CI) | lwb_channel and the sequencer (d_cosim) | the 16 reads of a pulse, for the plots | 1 | 3 450 | 3.1 min, earlier session | |
 
-The three planted faults of signoff/lynwavebuffer.toml took 45 s of wall time (bandwidth and
+The three planted faults of signoff/lynwavebuffer.toml took 39 s of wall time (bandwidth and
 stability at four corners, the sequencer bench once), and DRC, LVS, extraction and the layout fault of
-lwb_array.toml about 25 s. The run of .ci/run in a fresh clone that these figures come from printed
-8 810 s of user and 47 s of system CPU, 148 CPU-minutes, in 22 minutes of wall time, and ended in
-SIGNOFF OPEN on lwb_array and SIGNOFF PASS on lynwavebuffer. Three runs of the same circuits and
-benches printed 142, 148 and 152 CPU-minutes (the last on the final commit, which only moved a
-measurement of the channel check), so the whole run sits at the 150 CPU-minutes that keep CI inside its
-time on a 2-core machine and crossed it once (ci_cpu in signoff/pending). The channel bench took 13.6 CPU-minutes at tt when run alone today (`/usr/bin/time`
-around `signoff sim`, 10 631 steps), and the last bench with PWL controls (11 492 steps) took 13.0 beside
-it on the same machine, where it had taken 11.0 in an earlier session. Both are over the 12
-CPU-minutes a corner that the channel bench should stay within (channel_cpu in signoff/pending): the
+lwb_array.toml about 20 s. The run of .ci/run in a fresh clone that these figures come from printed
+6 663 s of user and 38 s of system CPU, 112 CPU-minutes, in 17 minutes of wall time, and ended in
+SIGNOFF OPEN on lwb_array and SIGNOFF PASS on lynwavebuffer. In that run each step took 1.45 to 1.8
+times less CPU than in the three CI runs before the model bench took its reference from the whole
+channel (the channel bench 9.0 to 9.4 CPU-minutes a corner, where those runs took 12.5 to 13.5 on the
+same steps). Those runs printed 142, 148 and 152 CPU-minutes with a model bench of 9.5, and the model
+bench now takes about 17 CPU-minutes more at this run's CPU a step, so at their CPU a step the whole
+run would cross the 150 CPU-minutes that keep CI inside its time on a 2-core machine (ci_cpu in
+signoff/pending), and the channel bench is over the 12 CPU-minutes a corner that it should stay within
+(channel_cpu in signoff/pending). Run alone in an earlier session the channel bench took 13.6
+CPU-minutes at tt (10 631 steps), and the last bench with PWL controls (11 492 steps) 13.0: the
 sequencer's bench takes 7% fewer steps, but each costs about 12% more CPU under d_cosim.
 
 The channel bench runs five passes: two normal-mode DC passes (0.70 and 0.95 V, stops after 21 and 24
