@@ -106,13 +106,12 @@ proc model::capture_times {} {
 # and test through kit buffers, IN and VTEST from 50 ohm at their levels from the start, so that every
 # cell tracks the level while the ring clears, as after turns at one level. the tolerances change as in
 # the channel's pass, from the loose set to the tight one a period before the last turn of writes, and
-# stay tight through the hold. returns the time at which the run ends.
-proc model::capture_deck {path stores mode level hold} {
+# stay tight through the hold.
+proc model::capture_deck {path times stores mode level hold} {
     variable cells
     variable idle_input
     variable droop_after
     variable droop_hold
-    set times [capture_times]
     set test [expr {$mode eq "test"}]
     set edge 50e-12
     set stop [expr {[dict get $times input_step] + 0.5e-9}]
@@ -317,10 +316,13 @@ proc model::run {} {
     foreach capture $captures {
         lassign $capture mode level
         set hold [expr {$index == [llength $captures] - 1}]
-        capture_deck model_capture_$index.sp $stores $mode $level $hold
+        capture_deck model_capture_$index.sp $times $stores $mode $level $hold
         incr steps [simulate $folder model_capture_$index.sp]
         set data [waves::load model_capture_$index.txt]
         set strobes [strobes $data $env(SIGNOFF_VDD)]
+        if {[llength $strobes] != [dict get $times count] - 1} {
+            error "capture $index: [llength $strobes] strobes rose in [dict get $times count] edges of run"
+        }
         if {[lindex $strobes end-15 0] < [dict get $times tight_from]} {
             error "capture $index: the last turn of writes begins before the tight tolerances"
         }

@@ -252,9 +252,9 @@ Without the file the model uses nominal tt values.
 The last row compares the model with one normal-mode capture and read-out of the whole transistor
 channel at the corner, with the input in flat stretches at the three levels, over the 8 cells that
 sampled a settled level. The model reads up to 2.0 mV low at 0.70 V, up to 0.6 mV high at 0.825 V and
-up to 1.0 mV low at 0.95 V.
-Part of this is the input bus, which couples to every held sample by about 0.4%: the model's cells
-hold what they sampled, while in the channel the input moved on to 0.825 V after the stop.
+up to 1.0 mV low at 0.95 V. Part of this is the input bus, which couples to every held sample by about
+0.4%. The model's cells hold what they sampled, while in the channel the input moved on to 0.825 V
+after the stop.
 
 The model's transfer is linear by construction, so its long records show the spread between cells,
 the droop over the reads and the timing of a 1 GS/s record, and not the transistor INL, which the inl
