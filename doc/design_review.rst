@@ -271,6 +271,11 @@ found R6 to R9.
      - high
      - Parameters per mode from ring-strobed captures; reference is the whole channel.
      - row model
+   * - R11
+     - Datasheet claimed 1 ns clock from any power-up state, 1 ns instants with any clock pair, PRE 5 ns and droop of ring captures.
+     - medium
+     - Datasheet and README state each condition where the figure is given.
+     - documents only
 
 Cases worked through that held: the shifter reset against a normal flip at sf_cold (the reset gate
 sits at 0 V in operation); a brown-out of VDD with VDDHV up (the reset returns at VDD 0.646 V at ff_hot

@@ -10,7 +10,9 @@ without a signal source.
 Sampling is fully synchronous. An 8-stage ring of static master-slave latches holds a single 1, and
 both the master and the slave output of every stage strobe a cell through identical, equally loaded
 drivers, the feedback stage included. A 500 MHz clock therefore gives 16 strobes a turn 1 ns apart,
-with no DLL to lock and no step where the ring closes, and the sampling rate follows the clock.
+with no DLL to lock and no step where the ring closes, and the sampling rate follows the clock, while
+CLKP and CLKN switch together. A skew or duty error of the pair moves every other instant by the same
+time, and the test sequencer's CLKN, one inverter after its CLKP, does so.
 
 The sampling side (clock generator, ring, sample switches) uses sg13_lv devices on VDD (1.08 to
 1.32 V). The read side (followers, read switches, level shifters, bus, OTA, bias) uses sg13_hv devices
@@ -224,7 +226,7 @@ channel on the extracted array; the logic and flow rows come from Icarus and fro
 | flow_slack_slow, worst slack at the slow corner, 5% derate (ns) | at least 0 | +0.044 | | | | met |
 | flow_slack_fast, worst slack at the fast corner, 5% derate (ns) | at least 0 | +0.163 | | | | met |
 | rate_2gsps (stretch), whole channel at 2 GS/s | at least 16 | 16 | | | | met |
-| clock_1ns, ring from a 1 ns clock | at least 16 | 16 | 16 | 16 | 16 | met |
+| clock_1ns, ring from a 1 ns clock (ring cleared at power-up, see Capture in doc/datasheet.md) | at least 16 | 16 | 16 | 16 | 16 | met |
 | run_margin, RUN from the retiming edges (ps) | at least 200 | 469 | 446 | 478 | 464 | met |
 | supply_order, three supply orders | at least 3 | 3 | 3 | | 3 | met |
 | supply_current, VDDHV over quiescent, worst 50 ns | at most 1.5 | 1.25 | 1.21 | | 1.42 | met |
@@ -244,16 +246,20 @@ offsets spread over 13 to 27 mV within one sample, and every read lies within 14
 through its level's median. The loop gain crosses unity at 63 to 106 MHz. The noise figure is an
 estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient.
 The droop figures are small but real (they hold at reltol 1e-6), so the bench lists droop_mv under
-`as_printed` to keep signoff from reading it as a unit slip. The supply_current figure is the worst
-50 ns mean, because every precharge and select edge of a normal read already draws 1.9 times the
-quiescent current for a few ns. The instantaneous peak on the way up is 2.5 times at tt and 3.3 times
-at sf_cold.
+`as_printed` to keep signoff from reading it as a unit slip. The droop bench strobes two cells from
+kit buffers, which hold a sample nearer IN than the ring's strobes do. A sample captured by the ring is
+held higher, nearer VDD, and droops more than these figures at ff_hot and at VDD 1.08 V. The
+supply_current figure is the worst 50 ns mean, because every precharge and select edge of a normal read
+already draws 1.9 times the quiescent current for a few ns. The instantaneous peak on the way up is
+2.5 times at tt and 3.3 times at sf_cold.
 
 doc/crossed_corners.md gives every block's shortest bench at 13 crossings of the ranges (extracted
 array, a `make crossed` run of the same circuits before the sequencer drove the channel). Every row
 holds there: the ring stops from a 1 ns clock and the 500 MHz pointer reads 16, the supply-order row reads 3 of 3 and the
 readout 16 at every crossing. The lowest bandwidth there is 448 MHz (ss, -20 C, high supplies), the
-largest droop 1.73 mV (ff, 85 C, VDD 1.08 V) and the lowest phase margin 70.9 deg.
+largest droop 1.73 mV (ff, 85 C, VDD 1.08 V) and the lowest phase margin 70.9 deg. That droop too
+comes from the droop bench's two cells strobed from kit buffers; a sample captured by the ring is held
+higher, nearer VDD, and droops more at VDD 1.08 V.
 
 doc/datasheet.md shows the main curves: the pulse readback, the read slots, the INL residual, the
 bandwidth, the noise spectrum, the droop and the model's records.

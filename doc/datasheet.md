@@ -34,7 +34,9 @@ TEST -->+-----------+       | TG, MIM, PMOS follower, RSEL  |      +------^-----
 
 An 8-stage ring of static master-slave latches holds a single 1. Both the master and the slave output
 of every stage strobe a cell through identical, equally loaded drivers, the feedback stage included,
-so a 500 MHz clock gives 16 strobes a turn 1 ns apart with no DLL and no step where the ring closes.
+so a 500 MHz clock gives 16 strobes a turn 1 ns apart with no DLL and no step where the ring closes,
+while CLKP and CLKN switch together. A skew or duty error of the pair moves every other instant by the
+same time, and the test sequencer's CLKN, one inverter after its CLKP, does so.
 Each cell is a transmission gate onto a 100 fF MIM capacitor, a PMOS source follower in its own n-well
 tied to its source, and a changeover that connects the follower to the read bus when selected and
 clamps its source otherwise. The sampling side runs on sg13_lv devices from VDD, the read side on
@@ -47,7 +49,7 @@ sg13_hv devices from VDDHV.
 | IN | input | analog | signal, 0.70 to 0.95 V, from a 50 ohm source |
 | VTEST | input | analog | tester DC level, 0.70 to 0.95 V |
 | TEST | input | VDD | high connects VTEST to the input bus and opens IN |
-| CLKP, CLKN | input | VDD | complementary clock, 500 MHz nominal, 50 ps edges |
+| CLKP, CLKN | input | VDD | complementary clock, switching together, 500 MHz nominal, 50 ps edges |
 | RSTB | input | VDD | low, with RUN low, loads the pointer so that cell 0 is strobed first |
 | RUN | input | VDD | asynchronous; rising starts sampling and falling stops it |
 | RADDR[3:0], REN | input | VDD | read address, and read enable (low between slots) |
@@ -68,7 +70,7 @@ oldest sample sits in cell POS + 1 (mod 16).
 | Temperature | -20 | 27 | 85 | C |
 | IN, VTEST (stored span) | 0.70 | | 0.95 | V |
 | Source impedance of IN and VTEST | | 50 | | ohm |
-| Clock period | 1.0 | 2.0 | held | ns |
+| Clock period (ring cleared at power-up, see Capture) | 1.0 | 2.0 | held | ns |
 | Read slot | 50 | | | ns |
 | Load on OUT | | 2 | | pF |
 
@@ -103,15 +105,19 @@ blocks as schematics.
 | Bias start-up after VDDHV reaches 90% | 0.65 | 0.83 | 0.49 | 0.64 | us | at most 2 | schematic (startup) |
 | Read settling from REN rising, to 1 mV | 22.2 | 23.4 | 23.8 | 22.3 | ns | | extracted (channel) |
 | RUN margin to the retiming edges | 469 | 446 | 478 | 464 | ps | at least 200 | extracted (channel) |
-| Ring from a 1 ns clock | 16 | 16 | 16 | 16 | cells | at least 16 | extracted (pointer_1ns) |
+| Ring from a 1 ns clock (ring cleared at power-up, see Capture) | 16 | 16 | 16 | 16 | cells | at least 16 | extracted (pointer_1ns) |
 | Model against the whole transistor channel | 1.19 | 1.03 | 1.99 | 1.32 | mV | at most 3 | model and extracted (model) |
 | Whole channel at 2 GS/s from a 1 GHz clock (stretch) | 16 | | | | cells | at least 16 | extracted (channel_2g) |
 
 Under mismatch at ss_cold (30 fixed-seed samples) the pointer reads 16 in every sample with sampling
-instants 974 to 1022 ps apart, and the read path reads every cell within its window, the follower
-offsets spreading over 13 to 27 mV within one sample (pointer and readout benches). The untrimmed
-pedestal, the same in both modes, is what the per-cell gain and offset fit removes; the ADC's input
-range must cover the read span plus 50 mV on either side.
+instants 974 to 1022 ps apart while CLKP and CLKN switch together, and the read path reads every cell
+within its window, the follower offsets spreading over 13 to 27 mV within one sample (pointer and
+readout benches). The untrimmed pedestal, the same in both modes, is what the per-cell gain and offset
+fit removes; the ADC's input range must cover the read span plus 50 mV on either side.
+
+The droop bench strobes two cells from kit buffers, which hold a sample nearer IN than the ring's
+strobes do. A sample captured by the ring is held higher, nearer VDD, and droops more than these
+figures at ff_hot and at VDD 1.08 V.
 
 ## Capture
 
@@ -120,8 +126,10 @@ and overlaps its neighbour by half a period, so every cell tracks for 2 ns and s
 edge of its own strobe. RUN is retimed on both clock edges, and each retimed copy enables one bank of
 latches and changes only while that bank is opaque. A stop can land on either clock phase, so all 16
 positions are reachable. RSTB only loads a start latch that drives no cell. The latches power up in any
-state and clear within three clock edges, so the clock must run for four edges before RSTB is asserted.
-The ring shifts and stops from a held clock up to a 1 ns clock period.
+state and clear within three clock edges of a 500 MHz clock, so the clock must run for four edges before
+RSTB is asserted. At ss_cold a 1 ns clock does not clear a ring that powers up with every latch at 1, so
+the edges before the first RSTB after power-up must be given at 500 MHz. Once the ring is clear it
+shifts and stops from a held clock up to a 1 ns clock period.
 
 | Parameter | Value | Run |
 |---|---|---|
@@ -132,7 +140,7 @@ The ring shifts and stops from a held clock up to a 1 ns clock period.
 | RUN margin to the retiming edges, 1 ns clock | 174 to 203 ps | pointer_1ns bench, every corner |
 | Last strobe falls after RUN falls | 2.2 to 3.6 ns (third clock edge) | pointer_stop and pointer_edge benches (signoff sim, outside CI) |
 | Latest strobe rise after RUN falls | 1.52 ns (ss_cold) | pointer_stop bench (signoff sim, outside CI) |
-| Sampling instants 1 ns apart, 30 mismatch samples | 974 to 1022 ps | pointer bench, ss_cold |
+| Sampling instants 1 ns apart, 30 mismatch samples, CLKP and CLKN switching together | 974 to 1022 ps | pointer bench, ss_cold |
 | Edges after a test level change before the stop | at least 48 | channel bench |
 
 RUN reaches the retiming latches through two inverters whose delay follows the clock generator over
@@ -165,11 +173,11 @@ array; up to 3.3 times at its peak, for a few ns, as the read bus first drops to
 ## Read-out
 
 A read slot lasts 50 ns. RADDR changes while REN is low, PRE holds the read bus at its precharge level
-for at least 5 ns after the address has changed, REN rises no earlier than PRE falls and selects the
-cell, the follower and the bus load settle the read bus, and the external ADC samples OUT 45 ns into
-the slot. PRE is held high between reads so that the bus and OUT wait at the precharge level. A
-deselected follower has its source clamped to VSS, so the charge frozen at the sampling instant does
-not depend on the read history of the cell.
+for 4 ns after the address has changed (2 ns and 6 ns into the slot), REN rises no earlier than PRE
+falls and selects the cell, the follower and the bus load settle the read bus, and the external ADC
+samples OUT 45 ns into the slot. PRE is held high between reads so that the bus and OUT wait at the
+precharge level. A deselected follower has its source clamped to VSS, so the charge frozen at the
+sampling instant does not depend on the read history of the cell.
 
 | Time in the slot | Event (test sequencer) |
 |---|---|
@@ -309,7 +317,10 @@ analysis and its devices are silent in a transient.
 
 ![droop](droop.png)
 
-Change of two held cells over 500 ns of hold, at tt and ff_hot (droop bench, extracted array).
+Change of two held cells over 500 ns of hold, at tt and ff_hot (droop bench, extracted array). The
+bench strobes the two cells from kit buffers, which hold a sample nearer IN than the ring's strobes
+do; a sample captured by the ring is held higher, nearer VDD, and droops more than these curves at
+ff_hot and at VDD 1.08 V.
 
 ![model linearity](model_linearity.png)
 

@@ -90,7 +90,7 @@ now waits within 30 mV of the middle of the read levels, and slot 0 moves less t
 
 With the smaller POS register, the operating point of the channel came up with every strobe high, and
 the channel check counted them as strobes raised while RUN was low. The latches power up in any state
-and clear within three clock edges once the clock runs (3.5 ns at tt). The channel bench now asserts
+and clear within three clock edges of a 500 MHz clock once it runs (3.5 ns at tt). The channel bench now asserts
 RSTB and checks that no strobe is high from four clock edges after the clock starts, which is the
 operating rule: the clock runs for at least four edges before RSTB.
 
