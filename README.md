@@ -268,7 +268,7 @@ bandwidth, the noise spectrum, the droop and the model's records.
 
 Each bench is a plain ngspice deck in benches/, whose transients give their maximum step and print
 `steps = N`, except the model, sequencer and flow benches, which are commands. Steps and CPU are from
-the final CI run (8 cores). ngspice prints wall time only, and the CI machine ran nothing else, so the
+the CI run after the model bench took its reference from the whole channel (8 cores). ngspice prints wall time only, and the CI machine ran nothing else, so the
 CPU of each ngspice run is taken as its analysis time. The model bench was timed with `/usr/bin/time`
 around `signoff sim` on the same machine, and the sequencer and flow benches in an earlier session. The CPU
 figures are therefore estimates, and they add up to 109 of the 112 CPU-minutes that .ci/run printed.
@@ -309,6 +309,15 @@ signoff/pending), and the channel bench is over the 12 CPU-minutes a corner that
 (channel_cpu in signoff/pending). Run alone in an earlier session the channel bench took 13.6
 CPU-minutes at tt (10 631 steps), and the last bench with PWL controls (11 492 steps) 13.0: the
 sequencer's bench takes 7% fewer steps, but each costs about 12% more CPU under d_cosim.
+
+The last run of .ci/run, in a fresh clone after the documents-only change that followed, took the same
+steps (the channel bench 10 386 to 11 035, the model bench 10 526 to 10 775 in eight decks) but printed
+10 984 s of user and 59 s of system CPU, 184 CPU-minutes, in 30 minutes of wall time, and ended in
+SIGNOFF OPEN on lwb_array and SIGNOFF PASS on lynwavebuffer. Its ngspice analysis times add up to 149.0
+minutes: channel 61.6 (15.0 to 16.0 a corner), readout 33.9, pointer 26.2, inl 7.9, channel_2g 6.3,
+pointer_1ns 5.6, the rest 7.5; the model bench, whose decks print no analysis time, takes about 31 of
+what is left. Each step thus cost about 1.65 times the CPU of the run in the table, and the whole run is
+over its 150 CPU-minutes (ci_cpu) and the channel bench over its 12 a corner (channel_cpu).
 
 The channel bench runs five passes: two normal-mode DC passes (0.70 and 0.95 V, stops after 21 and 24
 edges), two test-mode passes (48 and 49 edges, each following the other level) and a normal-mode 250 mV
