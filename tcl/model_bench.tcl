@@ -257,6 +257,7 @@ proc model::simulate {folder deck} {
 proc model::reference {vdd} {
     variable settle
     variable after
+    variable cells
     channel::use model
     set waves [channel::read_waves model_reference.txt]
     set times [channel::times 0]
@@ -269,7 +270,7 @@ proc model::reference {vdd} {
 
     # each cell samples where its strobe falls for the last time before the reads
     set instants {}
-    for {set cell 0} {$cell < 16} {incr cell} {
+    for {set cell 0} {$cell < $cells} {incr cell} {
         set falls [lsearch -all -inline -index 1 [channel::edges $waves strb$cell [dict get $times reset_fall] \
             [dict get $times read] $threshold] fall]
         if {![llength $falls]} { error "strb$cell of the reference never falls" }
